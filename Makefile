@@ -1,0 +1,45 @@
+# regsyn build and checks
+
+# Export the kit for every tool: xschem silently loses every kit symbol without PDK.
+export PDK := sky130A
+export PDK_ROOT ?= /opt/pdk
+
+PYTHON ?= python3
+BUILD := build
+INSTALLED := $(BUILD)/.installed
+
+.PHONY: all install layout lef check-layout test check
+
+all: layout lef
+
+# Install the package and its Python dependencies when they are missing
+$(INSTALLED): pyproject.toml
+	@mkdir -p $(BUILD)
+	@$(PYTHON) -c "import importlib.metadata as m; m.version('regsyn'); import numpy, scipy, pandas, jinja2, matplotlib, klayout.db, pytest" 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet -e .
+	@touch $@
+
+install: $(INSTALLED)
+
+layout: $(INSTALLED)
+	$(PYTHON) -m regsyn.build layout
+
+lef: layout
+	$(PYTHON) -m regsyn.build lef
+
+check-layout: $(INSTALLED)
+	$(PYTHON) -m regsyn.checks.layout
+
+test: $(INSTALLED)
+	$(PYTHON) -m pytest tests
+
+# Run pytest and both sign-off runs whole, even when one fails, and fail when any does.
+check: all
+	@status=0; \
+	start=$$(date +%s); $(PYTHON) -m pytest tests || status=1; \
+	echo "check: pytest took $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); signoff run signoff/primitives.toml || status=1; \
+	echo "check: signoff primitives took $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); signoff run signoff/neuron.toml || status=1; \
+	echo "check: signoff neuron took $$(( $$(date +%s) - start )) s"; \
+	exit $$status

@@ -1,0 +1,96 @@
+Design review
+=============
+
+This table answers each finding of the design review of the plan, and each case of the second review of the plan. For every finding it gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row says so and names the step of the plan's Order of work that will cover it, and the affected rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The model's rate rows fail at ss_cold and ff_hot when the model keeps the tt value of Cmem, because the MIM follows the capacitor corner by about 12 %.
+     - blocks a requirement
+     - The model takes Cmem from the header's MIM parameters plus the extracted fixed capacitance, and its delays from the tables of the same corner.
+     - Not built yet: the Verilog-A model comes in step 8. The model rows are pending.
+   * - 2
+     - A ratio figure of Iout / Iin - 1 applied to a 10:1 mirror reads -90 % plus a tenth of the real error.
+     - blocks a requirement
+     - The figure divides by N Iin. The primitive mirrors are all 1:1, and ``benches/mirror_ratio.sp`` prints (Iout / (N Iin) - 1) x 100.
+     - ``tests/test_mirror_ratio_bench.py``: ideal mirrors 1 % high and 1 % low print +1.0 and -1.0 for both polarities. The engine's own figure, with N read from the netlist, comes in step 2 and is pending.
+   * - 3
+     - A standalone header built from the kit's lib sections cannot give ss_cold with capacitors high.
+     - blocks a requirement
+     - The standalone header is built from the parameter files that the locked corners name.
+     - Not built yet: the characterization engine comes in step 2 and is pending.
+   * - 4
+     - A dummy tied to the wrong net shorts a diffusion it shares, and LVS drops a shorted dummy, so it cannot see a missing one.
+     - likely to fail a row
+     - A dummy's gate and both diffusions go on the net of the diffusion it shares, which is the rail in the mirror. ``regsyn.checks.layout`` fails a matched strip whose end gate and its two diffusions are not on one net.
+     - ``tests/test_layout_check.py`` (dummy removed at either end, dummy gate cut off the rail) and the ``dummy_removed`` fault in ``signoff/primitives.toml``. The differential pair, whose dummies sit on the tail, is not built yet (step 3), and its half of the fault comes with it.
+   * - 5
+     - Steering idle unit current to vss loses about 0.44 LSB of charge per pulse at code 15, and no DC bench sees it.
+     - risk
+     - A PMOS cascode per bit, and the project's binding ``pulse_charge_error`` row of at most 0.1 LSB.
+     - Not built yet: the DAC and the pulse bench come in step 5. The row is written in ``signoff/neuron.toml`` and pending.
+   * - 6
+     - An input current present at the operating point drives vmem past vth before the one-shot can act, and spike never has an edge.
+     - likely to fail a row
+     - The reset is driven by spike OR the one-shot, and benches step the input on after the operating point.
+     - Not built yet: the neuron comes in step 6 and the crossings in step 9.
+   * - 7
+     - A one-stage comparator either rests half-on at ff_hot or cannot reach the rail at 5.0 V.
+     - likely to fail a row
+     - A two-stage comparator with a lowest usable vth stated in the datasheet.
+     - Not built yet: step 4.
+   * - 8
+     - A sweep sized for a healthy comparator never trips on the half-W fault, so the bench errors and signoff counts no catch.
+     - risk
+     - The offset sweep spans vth plus and minus 150 mV.
+     - Not built yet: step 4. The ``comparator_half_w`` fault is pending.
+   * - 9
+     - Two ``signoff sim`` calls with one output folder erase each other's tables.
+     - risk
+     - Each call of ``make mc`` gets its own ``--out``.
+     - Not built yet: step 9.
+   * - 10
+     - The neuron run and its faults pass 30 minutes on 2 cores when every fault rebuilds everything.
+     - likely to fail CI's 60 minutes
+     - Faults rebuild only the views their patch touches. The layout faults of this release rebuild with ``make layout`` alone.
+     - ``.ci/run`` prints each stage's time. The neuron stage is measured again once the neuron exists.
+   * - 11
+     - A comparator pair sized with the nfet's Pelgrom coefficient misses the offset row about one time in six.
+     - likely to fail a row
+     - Each input device 128 um2.
+     - Not built yet: step 4.
+   * - 12
+     - A square DAC unit of 10 um2 gives a unit sigma of 6.4 % and fails DNL.
+     - likely to fail a row
+     - Long narrow PMOS units of 0.75 x 13.3 um.
+     - Not built yet: the unit array comes in step 3.
+   * - 13
+     - A one-shot fed by 0.1 uA takes 750 ns and pulls the rate slope to 0.78.
+     - risk
+     - The one-shot runs on 0.5 to 1 uA gated on only during the pulse.
+     - Not built yet: step 6.
+   * - 14
+     - The reset switch at minimum L leaks about 1 nA per um of width at ff and 125 C.
+     - risk
+     - The reset switch is drawn with L of at least 1 um.
+     - Not built yet: step 6.
+   * - 15
+     - The spike pin is pulled up only by the comparator's 0.1 uA load. With 100 fF of tile wire it rises at 1 V/us and needs 1.65 us to reach vdd/2, longer than the 1.2 us period at 1 uA, and the reset cuts it off near 1.85 V, below a valid logic high. Unloaded benches that count crossings at vdd/2 cannot see this.
+     - likely to fail a row
+     - Drive the spike pin from an inverter pair inside the cell, fed by the reset signal (comparator OR one-shot). State the largest load that spike may carry and place that load on spike in every neuron bench.
+     - Not built yet: the neuron comes in step 6. The rule is part of the neuron's description in ``doc/primitives.rst`` under Rules for blocks not built yet, and the spike count rows in ``signoff/pending`` name it.
+   * - 16
+     - The PMOS bias branch of the DAC is a single 100 nA unit diode, whose 3 % sigma scales every code alike. At code 15 that is 0.45 LSB sigma between neurons, and the DNL and INL rows cannot see it because each sample is divided by its own LSB.
+     - likely to fail a row
+     - Feed the bias branch 1 uA from the 1:1 reference mirror into ten unit diodes matched with the array, which raises the static current to about 1.6 uA. The project's binding ``dac_lsb_spread`` row holds the spread of ``dac.lsb_na`` to a sigma/mean of 0.022, so that 3 sigma at code 15 stays within 1 LSB.
+     - Not built yet: the DAC comes in step 5. The row is written in ``signoff/neuron.toml`` and pending.
+
+Rows 15 and 16 are cases of the second review. Both were checked by arithmetic on the plan's own figures. Neither was simulated, because neither block exists yet.

@@ -1,0 +1,125 @@
+"""Layout check tests on clean and damaged mirrors."""
+
+import klayout.db as db
+import pytest
+
+from conftest import rewrite_layer
+from regsyn import guard, views
+from regsyn.checks import layout
+from regsyn.primitives import mirror
+
+
+def write(cell, tmp_path):
+    return views.write_gds(cell, tmp_path)
+
+
+@pytest.fixture(params=["n", "p"])
+def mirror_gds(request, tmp_path):
+    return write(mirror.mirror(request.param, "s", f"mirror_{request.param}_s"), tmp_path)
+
+
+def test_clean_mirror_passes(mirror_gds):
+    assert layout.check_layout(mirror_gds, matched=True) == []
+
+
+def test_clean_ring_cells_pass(tmp_path):
+    for cell in guard.cells():
+        assert layout.check_layout(write(cell, tmp_path), matched=False) == [], cell.name
+
+
+@pytest.mark.parametrize("side", ["bottom", "left"])
+def test_ring_cut_by_one_grid_step_fails(mirror_gds, side):
+    def cut(tap):
+        box = tap.bbox()
+        if side == "bottom":
+            slot = db.Box(box.center().x, box.bottom - 10, box.center().x + 5, box.bottom + 400)
+        else:
+            slot = db.Box(box.left - 10, box.center().y, box.left + 400, box.center().y + 5)
+        return tap - db.Region(slot)
+
+    rewrite_layer(mirror_gds, "tap", cut)
+    findings = layout.check_layout(mirror_gds, matched=True)
+    assert len(findings) == 1
+    assert "tap ring missing" in findings[0]
+
+
+def test_ring_cell_cut_by_one_grid_step_fails(tmp_path):
+    path = write(guard.ring_cell("n", "s"), tmp_path)
+    rewrite_layer(path, "tap", lambda tap: tap - db.Region(db.Box(5000, -400, 5005, 100)))
+    findings = layout.check_layout(path, matched=False)
+    assert findings and "tap ring missing" in findings[0]
+
+
+def test_ring_of_the_wrong_type_fails(tmp_path):
+    path = write(mirror.mirror("n", "s"), tmp_path)
+
+    # Turn the p+ ring into an n+ ring by swapping its implant
+    layout_ = db.Layout()
+    layout_.read(str(path))
+    top = layout_.top_cells()[0]
+    psdm = layout_.find_layer(94, 20)
+    nsdm = layout_.find_layer(93, 44)
+    top.shapes(nsdm).insert(top.shapes(psdm))
+    top.shapes(psdm).clear()
+    layout_.write(str(path))
+    findings = layout.check_layout(path, matched=True)
+    assert findings and "p+ tap ring missing" in findings[0]
+
+
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_removed_dummy_fails(mirror_gds, end):
+    def drop_end_finger(poly):
+        fingers = sorted(poly.each(), key=lambda polygon: polygon.bbox().left)
+        victim = fingers[0] if end == "first" else fingers[-1]
+        return poly - db.Region(victim)
+
+    rewrite_layer(mirror_gds, "poly", drop_end_finger)
+    findings = layout.check_layout(mirror_gds, matched=True)
+    assert len(findings) == 1
+    assert f"{end} end dummy missing" in findings[0]
+
+
+@pytest.mark.parametrize("layer", ["li", "mcon"])
+def test_dummy_gate_cut_off_the_rail_fails(mirror_gds, layer):
+    # Remove the li pad or the mcon over the first dummy's gate contact, so the gate floats
+    gds = db.Layout()
+    gds.read(str(mirror_gds))
+    poly = db.Region(gds.top_cells()[0].shapes(gds.find_layer(66, 20)))
+    finger = min(poly.each(), key=lambda polygon: polygon.bbox().left).bbox()
+
+    def drop_gate_contact(shapes):
+        pads = [p for p in shapes.each()
+                if p.bbox().top < 0 and p.bbox().bottom >= finger.bottom
+                and p.bbox().left >= finger.left and p.bbox().right <= finger.right]
+        assert len(pads) == 1
+        return shapes - db.Region(pads[0])
+
+    rewrite_layer(mirror_gds, layer, drop_gate_contact)
+    findings = layout.check_layout(mirror_gds, matched=True)
+    assert len(findings) == 1
+    assert "first end dummy missing" in findings[0]
+
+
+def test_unmatched_cell_is_not_judged_for_dummies(mirror_gds):
+    rewrite_layer(mirror_gds, "poly", lambda poly: poly - db.Region(sorted(poly.each(), key=lambda p: p.bbox().left)[0]))
+    assert layout.check_layout(mirror_gds, matched=False) == []
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(layout.LayoutError, match="missing"):
+        layout.check_layout(tmp_path / "absent.gds", matched=True)
+
+
+def test_garbled_gds_fails(cases):
+    with pytest.raises(layout.LayoutError, match="cannot read"):
+        layout.check_layout(cases / "garbled.gds", matched=True)
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
+    assert layout.main([str(tmp_path / "absent.gds"), "--matched"]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+def test_command_line_passes_a_clean_mirror(mirror_gds, capsys):
+    assert layout.main([str(mirror_gds), "--matched"]) == 0
+    assert "1 of 1 files pass" in capsys.readouterr().out

@@ -1,0 +1,40 @@
+# regsyn
+
+regsyn is a Python library that draws matched 3.3 V analog cells on the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5. Each cell comes from one Python description as a GDS layout drawn with klayout.db, a SPICE netlist written from the same parameters, and a LEF abstract written by Magic. The library is being proved on a leaky integrate-and-fire neuron with a 4-bit weighted synapse.
+
+## Getting started
+
+You need the SKY130A kit under `$PDK_ROOT` (default `/opt/pdk`), and Magic, Netgen, KLayout, ngspice and xschem on your `PATH`. You also need `signoff`, the sign-off tool that judges the cells. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make
+make check
+```
+
+`make` installs the package and its Python dependencies when they are missing and builds every view of every cell into `build/`. `make check` does the same set-up, runs the tests, and runs both sign-off runs, `signoff/primitives.toml` and `signoff/neuron.toml`. It prints the time each stage took and fails when any of them fails.
+
+## Cells
+
+| Cell | What it is | Ports |
+|---|---|---|
+| `mirror_n_s`, `mirror_n_m`, `mirror_n_l` | interdigitated NMOS mirror 1:1 in a p+ tap ring | in, out, vss |
+| `mirror_p_s`, `mirror_p_m`, `mirror_p_l` | interdigitated PMOS mirror 1:1 in an n+ ring in n-well | in, out, vdd |
+| `tap_ring_s`, `tap_ring_m`, `tap_ring_l` | closed p+ tap ring, 10, 20 and 40 um inner side | vss |
+| `nwell_ring_s`, `nwell_ring_m`, `nwell_ring_l` | closed n+ ring in n-well, 10, 20 and 40 um inner side | vdd |
+
+The mirrors and rings are described in `doc/primitives.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
+
+## Other targets
+
+| Target | What it does |
+|---|---|
+| `make layout` | writes the GDS and netlist of every cell |
+| `make lef` | writes the LEF of every cell with Magic |
+| `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, and that every strip of a matched primitive ends in a dummy on one net at both ends |
+| `make test` | runs pytest |
+
+## What is open
+
+`signoff/pending` lists every figure not met yet and every row, cell and fault not built yet. CI prints it, and no release is cut while it holds a row. The design review of the plan and the project's answer to each finding are in `doc/design_review.rst`.
