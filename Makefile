@@ -8,9 +8,12 @@ PYTHON ?= python3
 BUILD := build
 INSTALLED := $(BUILD)/.installed
 
-.PHONY: all install layout lef check-layout test check
+BENCH ?= mirror
+CORNER ?= tt
 
-all: layout lef
+.PHONY: all install layout lef benches char extract check-layout test check
+
+all: layout lef benches
 
 # Install the package and its Python dependencies when they are missing
 $(INSTALLED): pyproject.toml
@@ -27,10 +30,22 @@ layout: $(INSTALLED)
 lef: layout
 	$(PYTHON) -m regsyn.build lef
 
+# Netlist every bench schematic once; the engine renders these for each run.
+benches: $(INSTALLED)
+	$(PYTHON) -m regsyn.char --netlist
+
+# Run one bench standalone at one corner: make char BENCH=mirror CORNER=ss_cold
+char: layout benches
+	$(PYTHON) -m regsyn.char $(BENCH) --corner $(CORNER)
+
+# Write build/extracted/CELL.spice with signoff's extraction, for standalone runs on it
+extract: layout
+	signoff extract signoff/neuron.toml mirror_ref
+
 check-layout: $(INSTALLED)
 	$(PYTHON) -m regsyn.checks.layout
 
-test: $(INSTALLED)
+test: layout benches
 	$(PYTHON) -m pytest tests
 
 # Run pytest and both sign-off runs whole, even when one fails, and fail when any does.

@@ -20,13 +20,13 @@ This table answers each finding of the design review of the plan, and each case 
    * - 2
      - A ratio figure of Iout / Iin - 1 applied to a 10:1 mirror reads -90 % plus a tenth of the real error.
      - blocks a requirement
-     - The figure divides by N Iin. The primitive mirrors are all 1:1, and ``benches/mirror_ratio.sp`` prints (Iout / (N Iin) - 1) x 100.
-     - ``tests/test_mirror_ratio_bench.py``: ideal mirrors 1 % high and 1 % low print +1.0 and -1.0 for both polarities. The engine's own figure, with N read from the netlist, comes in step 2 and is pending.
+     - ``mirror_ref`` is 1:1 at 1 uA. The mirror bench's figure is (Iout / (N Iin) - 1) x 100, with N read from the DUT's netlist, schematic or extracted. The primitive bench ``benches/mirror_ratio.sp`` prints the same figure for the 1:1 primitives.
+     - ``tests/test_char_figures.py``: a hand calculation of a 10:1 source 1 % high prints 1.0, and the engine on ideal 1:1 and 10:1 stand-ins prints +1.0 and -1.0. ``signoff run signoff/neuron.toml``: ``mirror_sigma`` 0.733 % over 40 samples on the extracted cell.
    * - 3
      - A standalone header built from the kit's lib sections cannot give ss_cold with capacitors high.
      - blocks a requirement
-     - The standalone header is built from the parameter files that the locked corners name.
-     - Not built yet: the characterization engine comes in step 2 and is pending.
+     - The standalone header takes the kit's tt section as its pattern and swaps in the parameter, corner and rescap files that the locked corners name.
+     - ``tests/test_char_header.py``: a 22.2 um MIM reads 1.1234 pF at ss_cold and 0.8816 pF at ff_hot standalone, the same as ``signoff sim``. ``tests/test_char_signoff.py``: 40 standalone samples of the extracted mirror give signoff's sigma.
    * - 4
      - A dummy tied to the wrong net shorts a diffusion it shares, and LVS drops a shorted dummy, so it cannot see a missing one.
      - likely to fail a row

@@ -64,7 +64,7 @@ Mirror
      - vss, met1 on the p+ ring
      - vdd, met1 on the n+ ring
 
-The six signed-off mirrors are all 1:1, with two finger pairs a side.
+The six mirrors of the primitive library are all 1:1, with two finger pairs a side. The reference mirror ``mirror_ref`` of the neuron is drawn by the same generator.
 
 .. list-table::
    :header-rows: 1
@@ -88,6 +88,11 @@ The six signed-off mirrors are all 1:1, with two finger pairs a side.
      - 5.0 x 3.5 um
      - 4
      - 70 um2
+     - B A A B
+   * - ``mirror_ref``
+     - 0.65 x 20 um
+     - 4
+     - 52 um2
      - B A A B
 
 Results
@@ -127,7 +132,37 @@ The figures below come from ``signoff run signoff/primitives.toml`` on the extra
      - within 0.1 %
      - 3.40 %
 
-These mirrors run at a W/L of 2 to 5.7, so at 1 uA they sit near weak inversion, where gm/Id is high and the current mismatch is large. For a 1 uA bias mirror with sigma(dI/I) under 1 %, draw long narrow fingers that bring gm/Id near 5, as the reference mirror of the neuron does.
+These mirrors run at a W/L of 2 to 5.7, so at 1 uA they sit near weak inversion, where gm/Id is high and the current mismatch is large. For a 1 uA bias mirror with sigma(dI/I) under 1 %, draw long narrow fingers in strong inversion, as ``mirror_ref`` does. There sigma(dI/I) falls as 1/L whatever the width, so ``mirror_ref`` takes L = 20 um, the longest that one model bin of nfet_g5v0d10v5 covers (8 to 20.2 um). ``python3 studies/mirror_ref_length.py`` compares candidate fingers over 40 samples at tt on the schematic netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - W x L per finger
+     - WL a side
+     - error_pct without mismatch
+     - sigma over 40 samples
+   * - 0.65 x 12 um
+     - 31 um2
+     - 0.334 %
+     - 1.273 %
+   * - 0.65 x 15 um
+     - 39 um2
+     - 0.283 %
+     - 1.021 %
+   * - 0.65 x 20 um
+     - 52 um2
+     - 0.229 %
+     - 0.768 %
+   * - 1.0 x 15 um
+     - 60 um2
+     - 0.582 %
+     - 0.950 %
+   * - 2.5 x 7 um
+     - 70 um2
+     - 1.388 %
+     - 1.845 %
+
+The chosen 0.65 x 20 um fingers give 0.733 % on the extracted cell, just above the design target of 0.7 % and inside the limit of 1 %. A longer device needs fingers in series, which the generator does not draw yet. Its strip is 203 um long and the cell is 845 um2. ``doc/characterization.rst`` gives its sign-off figure.
 
 Layout check
 ------------

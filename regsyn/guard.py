@@ -69,7 +69,8 @@ def draw_ring(cell, kind, net, inner):
     mcon = R["mcon_size"]
     across = LI_INSET
     length = x2 - x1 + 2 * t
-    for offset in contact_column(length, licon, tech.CONTACT_PITCH, R["licon_tap_enclose_end"]):
+    end_margin = max(R["licon_tap_enclose_end"], LI_INSET + R["li_enclose_licon_end"])
+    for offset in contact_column(length, licon, tech.CONTACT_PITCH, end_margin):
         for base in (y1 - t, y2):
             cell.box("licon", x1 - t + offset, base + across, x1 - t + offset + licon, base + across + licon)
     for offset in contact_column(length - 2 * across, mcon, tech.MCON_PITCH, 0):

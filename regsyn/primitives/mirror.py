@@ -169,6 +169,16 @@ def mirror(polarity, size, name=None):
     return cell
 
 
+# Reference mirror of the neuron: 1:1 at 1 uA. At W/L this low the fingers sit in strong inversion,
+# where sigma(dI/I) falls as 1/L alone, so L is the longest that one model bin covers.
+REFERENCE = MirrorSize(w=0.65, l=20.0, pairs=2)
+
+
+def reference():
+    return mirror("n", REFERENCE, "mirror_ref")
+
+
 def cells():
-    """The signed-off mirrors: both polarities at every size."""
-    return [mirror(polarity, size, f"mirror_{polarity}_{size}") for polarity in ("n", "p") for size in SIZES]
+    """The signed-off mirrors: both polarities at every size, and the reference mirror."""
+    return [mirror(polarity, size, f"mirror_{polarity}_{size}") for polarity in ("n", "p") for size in SIZES] + [
+        reference()]

@@ -1,0 +1,123 @@
+"""Characterization engine command line."""
+
+import argparse
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+from regsyn.char import EngineError
+from regsyn.char import header as headers
+from regsyn.char.netlist import render, xschem_netlist
+from regsyn.char.run import parse_values, run_ngspice, spice_init
+
+BENCHES = Path("benches")
+BUILD = Path("build")
+
+
+def load_bench(name):
+    """Import the figure code of benches/NAME.py."""
+    path = BENCHES / f"{name}.py"
+    if not path.is_file():
+        raise EngineError(f"{path}: no figure code for bench {name}")
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_names():
+    return sorted(path.stem for path in BENCHES.glob("*.sch"))
+
+
+def netlist_benches(folder):
+    """Netlist every bench schematic once, at build time."""
+    for name in bench_names():
+        path = xschem_netlist(BENCHES / f"{name}.sch", folder)
+        print(f"char: netlisted {BENCHES / name}.sch to {path}", file=sys.stderr, flush=True)
+
+
+def characterize(name, bench, conditions, header_text, dut_path, folder, standalone=True):
+    """Render one bench against one DUT netlist, run it, and return its figures."""
+    bench_netlist = BUILD / "benches" / f"{name}.spice"
+    if not bench_netlist.is_file():
+        raise EngineError(f"{bench_netlist}: bench is not netlisted; run make benches")
+    dut_path = Path(dut_path)
+    if not dut_path.is_file():
+        raise EngineError(f"{dut_path}: DUT netlist is missing")
+    dut_text = dut_path.read_text()
+    conditions = {**conditions, "DUT_PATH": str(dut_path.resolve())}
+    deck = render(bench_netlist.read_text(), dut_text, conditions, header_text, str(bench_netlist), str(dut_path))
+    init = None
+    if standalone:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        init = spice_init(folder, headers.kit_models())
+    output = run_ngspice(deck, folder, init)
+    raw = parse_values(output, bench.RAW, str(Path(folder) / "run.out"))
+    return bench.figures(raw, dut_text, str(dut_path))
+
+
+def conditions_for(bench, corner_name, vdd, temp):
+    conditions = {f"VOLTAGE:{name}": value for name, value in bench.voltages(vdd).items()}
+    conditions.update({"CORNER": corner_name, "TEMPERATURE": temp})
+    return conditions
+
+
+def standalone(args):
+    bench = load_bench(args.bench)
+    corner = headers.corners(args.limits).get(args.corner)
+    if corner is None:
+        raise EngineError(f"no corner {args.corner} in {args.limits}")
+    dut = args.dut or (BUILD / ("extracted" if args.extracted else "netlist") / f"{bench.DUT}.spice")
+    text = headers.header(corner, mismatch=args.seed is not None, seed=args.seed or 1)
+    run = f"{args.corner}" + (f"_seed{args.seed}" if args.seed is not None else "")
+    folder = Path(args.out or BUILD / "char" / args.bench / run)
+    print(f"char: {args.bench} at {args.corner} on {dut} in {folder}", file=sys.stderr, flush=True)
+    conditions = conditions_for(bench, args.corner, corner["vdd"], corner["temp"])
+    return characterize(args.bench, bench, conditions, text, dut, folder)
+
+
+def signoff_mode(args):
+    bench = load_bench(args.bench)
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise EngineError(f"sign-off mode needs {', '.join(missing)} from signoff")
+    header_path = Path(os.environ["SIGNOFF_HEADER"])
+    if not header_path.is_file():
+        raise EngineError(f"{header_path}: signoff's header is missing")
+    conditions = conditions_for(bench, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                                float(os.environ["SIGNOFF_TEMP"]))
+    return characterize(args.bench, bench, conditions, f".include {header_path}", os.environ["SIGNOFF_NETLIST"],
+                        os.environ["SIGNOFF_DIR"], standalone=False)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m regsyn.char", description="Run a characterization bench.")
+    parser.add_argument("bench", nargs="?", help="bench name, as in benches/NAME.sch")
+    parser.add_argument("--netlist", action="store_true", help="netlist every bench into build/benches")
+    parser.add_argument("--signoff", action="store_true", help="sign-off mode, run by signoff as a bench command")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--limits", default=str(headers.LIMITS), help="locked limits file with the corners")
+    parser.add_argument("--dut", help="DUT netlist; default build/netlist/DUT.spice")
+    parser.add_argument("--extracted", action="store_true", help="use build/extracted/DUT.spice")
+    parser.add_argument("--seed", type=int, help="switch mismatch on with this seed")
+    parser.add_argument("--out", help="run folder")
+    args = parser.parse_args(argv)
+    try:
+        if args.netlist:
+            netlist_benches(BUILD / "benches")
+            return 0
+        if not args.bench:
+            parser.error("name a bench, or give --netlist")
+        figures = signoff_mode(args) if args.signoff else standalone(args)
+    except EngineError as error:
+        print(f"char: FAIL {error}", file=sys.stderr, flush=True)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

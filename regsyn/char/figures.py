@@ -1,0 +1,73 @@
+"""Shared figure code."""
+
+import re
+
+from regsyn.char import EngineError
+from regsyn.char.netlist import logical_lines
+
+PARAMETER = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def number(text):
+    """Read a SPICE number with an optional scale suffix."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise EngineError(f"{text!r} is not a SPICE number")
+    value = float(match.group(1))
+    return value * SCALE.get(match.group(2), 1.0)
+
+
+def base_net(name):
+    """The port a net of an extracted netlist belongs to: Magic names the pieces of net n as n__*."""
+    return name.split("__", 1)[0]
+
+
+def subckt_devices(text, name, source):
+    """(drain, gate, source, body, parameters) of each MOS line in one subcircuit."""
+    inside = False
+    devices = []
+    for _, line in logical_lines(text):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == name.lower()
+            continue
+        if keyword.startswith(".ends"):
+            if inside:
+                return devices
+            continue
+        if inside and keyword.startswith("x") and any("fet" in field for field in fields):
+            parameters = {}
+            for field in fields[6:]:
+                match = PARAMETER.match(field)
+                if match:
+                    parameters[match.group(1).lower()] = number(match.group(2))
+            devices.append((*fields[1:5], parameters))
+    if inside:
+        raise EngineError(f"{source}: .subckt {name} has no .ends")
+    raise EngineError(f"{source}: no .subckt {name}")
+
+
+def mirror_ratio(text, name, source, input_pin="in", output_pin="out"):
+    """Read a mirror's ratio N from its netlist: the output devices' W/L over the input devices'."""
+    sides = {input_pin: 0.0, output_pin: 0.0}
+    for drain, gate, source_net, _, parameters in subckt_devices(text, name, source):
+        if base_net(gate) != input_pin:
+            continue
+        ends = {base_net(drain), base_net(source_net)}
+        if input_pin in ends and output_pin in ends:
+            raise EngineError(f"{source}: a device of {name} joins {input_pin} and {output_pin}")
+        side = output_pin if output_pin in ends else input_pin if input_pin in ends else None
+        if side is None:
+            continue
+        try:
+            size = parameters["w"] / parameters["l"] * parameters.get("m", 1.0)
+        except KeyError:
+            raise EngineError(f"{source}: a device of {name} has no W or L") from None
+        sides[side] += size
+    if sides[input_pin] <= 0 or sides[output_pin] <= 0:
+        raise EngineError(f"{source}: {name} has no input or no output device on gate {input_pin}")
+    return sides[output_pin] / sides[input_pin]

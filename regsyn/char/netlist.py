@@ -1,0 +1,134 @@
+"""Bench netlisting, checks and rendering."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from regsyn.char import EngineError
+
+PIN_TOKEN = re.compile(r"\$\{PIN\|([^|{}]*)\|([^|{}]*)\}")
+CONDITION = re.compile(r"\$\{(VOLTAGE:[A-Za-z_]\w*|CORNER|TEMPERATURE|DUT_PATH)\}")
+AUTO_NET = re.compile(r"(?<![\w.\[])net\d+(?![\w\[])")
+
+
+def xschem_netlist(schematic, folder, rcfile="xschem/xschemrc"):
+    """Netlist a bench schematic with xschem and return the path of its SPICE netlist."""
+    if shutil.which("xschem") is None:
+        raise EngineError("xschem is not on PATH")
+    schematic = Path(schematic)
+    if not schematic.is_file():
+        raise EngineError(f"{schematic}: schematic is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / f"{schematic.stem}.spice"
+    if output.exists():
+        output.unlink()
+
+    # Create $HOME/.xschem first: without it xschem can exit 1 and write no netlist.
+    home = Path(os.environ.get("HOME") or "/tmp")
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    env = {**os.environ, "PDK": os.environ.get("PDK", "sky130A"), "HOME": str(home)}
+    command = ["xschem", "-n", "-s", "-r", "-x", "-q", "--tcl", "set lvs_netlist 1",
+               "--tcl", "set undo_type memory", "--rcfile", str(rcfile),
+               "-o", str(folder), "-N", output.name, str(schematic)]
+    result = subprocess.run(command, capture_output=True, text=True, env=env, timeout=300)
+    if result.returncode != 0 or not output.is_file():
+        raise EngineError(f"{schematic}: xschem wrote no netlist (exit {result.returncode}): "
+                          f"{result.stderr.strip()[-400:]}")
+    return output
+
+
+def check_netlist(text, source):
+    """Fail on what xschem writes with exit 0 when a bench is broken."""
+    for number, line in enumerate(text.splitlines(), 1):
+        if "IS MISSING" in line:
+            raise EngineError(f"{source}:{number}: symbol missing: {line.strip()}")
+        if line.lstrip().startswith("*"):
+            continue
+        found = AUTO_NET.search(line)
+        if found:
+            raise EngineError(f"{source}:{number}: auto-named net {found.group(0)} (a pin touches nothing): {line.strip()}")
+
+
+def check_substituted(text, source):
+    """Fail on any ${ left after substitution."""
+    for number, line in enumerate(text.splitlines(), 1):
+        if "${" in line:
+            raise EngineError(f"{source}:{number}: unresolved ${{ after substitution: {line.strip()}")
+
+
+def substitute(text, conditions, source):
+    """Replace ${VOLTAGE:name}, ${CORNER}, ${TEMPERATURE} and ${DUT_PATH}; fail on one not given."""
+    def value(match):
+        key = match.group(1)
+        if key not in conditions:
+            raise EngineError(f"{source}: no value for ${{{key}}}")
+        return str(conditions[key])
+    return CONDITION.sub(value, text)
+
+
+def logical_lines(text):
+    """Join SPICE continuation lines; yield (first line number, joined text)."""
+    current = None
+    start = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and current is not None:
+            current += " " + line[1:].strip()
+            continue
+        if current is not None:
+            yield start, current
+        current, start = line, number
+    if current is not None:
+        yield start, current
+
+
+def subckt_pins(text, name, source):
+    """The port list of a subcircuit, continuation lines and bus bits included."""
+    for _, line in logical_lines(text):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            return [field for field in fields[2:] if "=" not in field]
+    raise EngineError(f"{source}: no .subckt {name}")
+
+
+def reorder_pins(text, dut_text, source, dut_source):
+    """Rewrite each DUT line's ${PIN|net|pin} tokens as nets in the DUT's .subckt order."""
+    lines = text.splitlines()
+    for number, line in logical_lines(text):
+        tokens = PIN_TOKEN.findall(line)
+        if not tokens:
+            continue
+        fields = PIN_TOKEN.sub("", line).split()
+        if len(fields) != 2:
+            raise EngineError(f"{source}:{number}: DUT line needs an instance name and a subcircuit: {line.strip()}")
+        instance, subckt = fields
+        nets = {}
+        for net, pin in tokens:
+            if pin in nets:
+                raise EngineError(f"{source}:{number}: DUT pin {pin} is named twice")
+            nets[pin] = net
+        pins = subckt_pins(dut_text, subckt, dut_source)
+        for pin in pins:
+            if pin not in nets:
+                raise EngineError(f"{source}:{number}: DUT pin {pin} of {subckt} is not named by the bench")
+        for pin in nets:
+            if pin not in pins:
+                raise EngineError(f"{source}:{number}: bench pin {pin} is not a pin of {subckt} in {dut_source}")
+        lines[number - 1] = " ".join([instance] + [nets[pin] for pin in pins] + [subckt])
+        index = number
+        while index < len(lines) and lines[index].startswith("+"):
+            lines[index] = "*"
+            index += 1
+    return "\n".join(lines) + "\n"
+
+
+def render(bench_text, dut_text, conditions, header, source, dut_source):
+    """Turn a netlisted bench into a deck: checks, conditions, DUT pins, then the header."""
+    check_netlist(bench_text, source)
+    text = substitute(bench_text, conditions, source)
+    text = reorder_pins(text, dut_text, source, dut_source)
+    check_substituted(text, source)
+    title, _, body = text.partition("\n")
+    return f"{title}\n{header.rstrip()}\n{body}"

@@ -1,0 +1,85 @@
+"""ngspice runs and their printed values."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from regsyn.char import EngineError
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FATAL = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|timestep too small|"
+                   r"singular matrix|no such vector|simulation\(s\) aborted", re.I | re.M)
+
+# A safety net only: every bench caps its own transient length.
+RUN_TIMEOUT = 1800
+
+
+def spice_init(folder, models):
+    """Write the kit's ngspice start-up with one thread into a run folder, and return the folder.
+
+    The kit asks for ngbehavior=hsa, which changes how W and nf combine and how mismatch draws
+    fall, so a run without it disagrees with signoff's runs of the same deck and seed.
+    """
+    kit = Path(models) / "spinit"
+    if not kit.is_file():
+        raise EngineError(f"{kit}: the kit's ngspice start-up file is missing")
+    lines = [line for line in kit.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(["set num_threads=1"] + lines) + "\n")
+    return Path(folder).resolve()
+
+
+def run_ngspice(deck, folder, init=None):
+    """Run one deck in batch mode with one thread in a folder of its own; return what ngspice printed.
+
+    init names the folder of the .spiceinit to use; without it the caller's environment decides,
+    which in sign-off mode is signoff's.
+    """
+    if shutil.which("ngspice") is None:
+        raise EngineError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "run.sp"
+    path.write_text(deck)
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    if init is not None:
+        env["SPICE_USERINIT_DIR"] = str(init)
+    try:
+        result = subprocess.run(["ngspice", "-b", str(path.resolve())], cwd=folder, capture_output=True,
+                                text=True, env=env, timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise EngineError(f"{path}: ngspice ran past {RUN_TIMEOUT} s") from None
+    output = result.stdout + result.stderr
+    (folder / "run.out").write_text(output)
+    if result.returncode != 0:
+        raise EngineError(f"{path}: ngspice exited {result.returncode}; see {folder / 'run.out'}")
+    fatal = FATAL.search(output)
+    if fatal:
+        line = output[fatal.start():].splitlines()[0].strip()
+        raise EngineError(f"{path}: ngspice failed: {line}")
+    return output
+
+
+def parse_values(output, names, source):
+    """Pick the named values from 'name = value' lines; each must appear, once, as a finite number."""
+    found = {}
+    for line in output.splitlines():
+        match = VALUE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise EngineError(f"{source}: {name} is printed as {text!r}, not a number") from None
+        if not math.isfinite(value):
+            raise EngineError(f"{source}: {name} is {text}")
+        if name in found and found[name] != value:
+            raise EngineError(f"{source}: {name} is printed twice, as {found[name]} and {value}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise EngineError(f"{source}: ngspice printed no {', '.join(missing)}")
+    return found

@@ -21,10 +21,11 @@ make check
 |---|---|---|
 | `mirror_n_s`, `mirror_n_m`, `mirror_n_l` | interdigitated NMOS mirror 1:1 in a p+ tap ring | in, out, vss |
 | `mirror_p_s`, `mirror_p_m`, `mirror_p_l` | interdigitated PMOS mirror 1:1 in an n+ ring in n-well | in, out, vdd |
+| `mirror_ref` | the neuron's reference mirror, NMOS 1:1 for 1 uA | in, out, vss |
 | `tap_ring_s`, `tap_ring_m`, `tap_ring_l` | closed p+ tap ring, 10, 20 and 40 um inner side | vss |
 | `nwell_ring_s`, `nwell_ring_m`, `nwell_ring_l` | closed n+ ring in n-well, 10, 20 and 40 um inner side | vdd |
 
-The mirrors and rings are described in `doc/primitives.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
+The mirrors and rings are described in `doc/primitives.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
 
 ## Other targets
 
@@ -32,6 +33,9 @@ The mirrors and rings are described in `doc/primitives.rst`. Each cell is writte
 |---|---|
 | `make layout` | writes the GDS and netlist of every cell |
 | `make lef` | writes the LEF of every cell with Magic |
+| `make benches` | netlists every bench schematic in `benches/` with xschem |
+| `make char BENCH=mirror CORNER=tt` | runs one bench standalone at one corner |
+| `make extract` | writes `build/extracted/mirror_ref.spice` with `signoff extract` |
 | `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, and that every strip of a matched primitive ends in a dummy on one net at both ends |
 | `make test` | runs pytest |
 
