@@ -86,11 +86,11 @@ This table answers each finding of the design review of the plan, and each case 
      - The spike pin is pulled up only by the comparator's 0.1 uA load. With 100 fF of tile wire it rises at 1 V/us and needs 1.65 us to reach vdd/2, longer than the 1.2 us period at 1 uA, and the reset cuts it off near 1.85 V, below a valid logic high. Unloaded benches that count crossings at vdd/2 cannot see this.
      - likely to fail a row
      - Drive the spike pin from an inverter pair inside the cell, fed by the reset signal (comparator OR one-shot). State the largest load that spike may carry and place that load on spike in every neuron bench.
-     - Not built yet: the neuron comes in step 6. The rule is part of the neuron's description in ``doc/primitives.rst`` under Rules for blocks not built yet, and the spike count rows in ``signoff/pending`` name it.
+     - Not built yet: the neuron comes in step 6. The rule is part of the neuron's description in ``doc/primitives.rst`` under Rules for blocks not built yet, and the spike count rows in ``signoff/pending`` name it. ``studies/spike_drive.sp``, a 0.1 uA PMOS load into 100 fF at tt, reaches vdd/2 1.64 us after the NMOS stage turns off.
    * - 16
-     - The PMOS bias branch of the DAC is a single 100 nA unit diode, whose 3 % sigma scales every code alike. At code 15 that is 0.45 LSB sigma between neurons, and the DNL and INL rows cannot see it because each sample is divided by its own LSB.
+     - The PMOS bias branch of the DAC is a single 100 nA unit diode, whose mismatch scales every code alike. At code 15 that is about 0.4 LSB sigma between neurons, and the DNL and INL rows cannot see it because each sample is divided by its own LSB.
      - likely to fail a row
      - Feed the bias branch 1 uA from the 1:1 reference mirror into ten unit diodes matched with the array, which raises the static current to about 1.6 uA. The project's binding ``dac_lsb_spread`` row holds the spread of ``dac.lsb_na`` to a sigma/mean of 0.022, so that 3 sigma at code 15 stays within 1 LSB.
-     - Not built yet: the DAC comes in step 5. The row is written in ``signoff/neuron.toml`` and pending.
+     - Not built yet: the DAC comes in step 5. The row is written in ``signoff/neuron.toml`` and pending. ``studies/dac_bias_spread.sh``, 40 samples at tt with 0.75 x 13.3 um units and no cascode, gives a gain error at code 15 of 2.66 % sigma with one diode and 0.83 % with ten.
 
-Rows 15 and 16 are cases of the second review. Both were checked by arithmetic on the plan's own figures. Neither was simulated, because neither block exists yet.
+Rows 15 and 16 are cases of the second review. Both held: the arithmetic on the plan's own figures and the two studies named above agree. Both studies use plain kit devices in place of blocks that do not exist yet.
