@@ -69,8 +69,9 @@ def standalone(args):
     if corner is None:
         raise EngineError(f"no corner {args.corner} in {args.limits}")
     dut = args.dut or (BUILD / ("extracted" if args.extracted else "netlist") / f"{bench.DUT}.spice")
-    text = headers.header(corner, mismatch=args.seed is not None, seed=args.seed or 1)
-    run = f"{args.corner}" + (f"_seed{args.seed}" if args.seed is not None else "")
+    mismatch = args.seed is not None
+    text = headers.header(corner, mismatch=mismatch, seed=args.seed if mismatch else 1)
+    run = f"{args.corner}_seed{args.seed}" if mismatch else args.corner
     folder = Path(args.out or BUILD / "char" / args.bench / run)
     print(f"char: {args.bench} at {args.corner} on {dut} in {folder}", file=sys.stderr, flush=True)
     conditions = conditions_for(bench, args.corner, corner["vdd"], corner["temp"])
