@@ -22,7 +22,6 @@ def standalone_pf(cases, corner_name, folder):
     bench = f"{title}\n.include ${{DUT_PATH}}\n{body}"
     dut = cases / "mim_22u.spice"
     text = render(bench, dut.read_text(), {"DUT_PATH": str(dut)}, headers.header(corner), "mim", str(dut))
-    folder.mkdir(parents=True, exist_ok=True)
     output = run_ngspice(text, folder, spice_init(folder, headers.kit_models()))
     return parse_values(output, ["cap_pf"], "mim")["cap_pf"]
 

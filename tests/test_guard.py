@@ -71,3 +71,18 @@ def test_ring_refuses_an_unknown_kind_and_an_off_grid_opening():
         guard.draw_ring(Cell(name="ring", ports=["vss"]), "x", "vss", (0, 0, 5000, 5000))
     with pytest.raises(ValueError, match="off the grid"):
         guard.draw_ring(Cell(name="ring", ports=["vss"]), "p", "vss", (0, 0, 5001, 5000))
+
+
+@pytest.mark.parametrize("width", [5000, 5270, 5300, 5340, 13985])
+def test_end_contacts_of_a_side_keep_the_li_enclosure_of_two_adjacent_edges(width):
+    # li.5 wants 0.08 um of li on two adjacent edges of a licon; the end licons of the bottom and
+    # top sides get it only along the side, so they must stand 0.08 um inside the li's end.
+    cell = Cell(name="ring", ports=["vss"])
+    guard.draw_ring(cell, "p", "vss", (0, 0, width, 4000))
+    outer_left = -guard.TAP_WIDTH
+    outer_right = width + guard.TAP_WIDTH
+    li_left = outer_left + guard.LI_INSET
+    li_right = outer_right - guard.LI_INSET
+    bottom = [box for box in (p.bbox() for p in cell.region("licon").each()) if box.top <= 0]
+    assert min(box.left for box in bottom) - li_left >= 80
+    assert li_right - max(box.right for box in bottom) >= 80

@@ -48,10 +48,7 @@ def characterize(name, bench, conditions, header_text, dut_path, folder, standal
     dut_text = dut_path.read_text()
     conditions = {**conditions, "DUT_PATH": str(dut_path.resolve())}
     deck = render(bench_netlist.read_text(), dut_text, conditions, header_text, str(bench_netlist), str(dut_path))
-    init = None
-    if standalone:
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        init = spice_init(folder, headers.kit_models())
+    init = spice_init(folder, headers.kit_models()) if standalone else None
     output = run_ngspice(deck, folder, init)
     raw = parse_values(output, bench.RAW, str(Path(folder) / "run.out"))
     return bench.figures(raw, dut_text, str(dut_path))

@@ -27,6 +27,7 @@ def spice_init(folder, models):
     if not kit.is_file():
         raise EngineError(f"{kit}: the kit's ngspice start-up file is missing")
     lines = [line for line in kit.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / ".spiceinit").write_text("\n".join(["set num_threads=1"] + lines) + "\n")
     return Path(folder).resolve()
 
