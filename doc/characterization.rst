@@ -26,19 +26,48 @@ A bench is an xschem schematic ``benches/NAME.sch`` with its figure code in ``be
 
 The control code prints each raw value as ``name = value``. The figure code names the raw values it needs in ``RAW`` and computes the figures from them in ``figures()``.
 
-``make benches`` netlists every bench once with ``xschem -n -s -r -x -q --tcl "set lvs_netlist 1"``, with ``$HOME/.xschem`` created first and ``--tcl 'set undo_type memory'``. ``make all`` does this too.
+``make benches`` netlists every bench once with ``xschem -n -s -r -x -q``, with ``$HOME/.xschem`` created first and ``--tcl 'set undo_type memory'``. ``make all`` does this too. A bench is netlisted as a top level, and the engine fails when xschem wraps it in its ``.subckt``, because such a deck simulates nothing.
+
+A DUT drawn in xschem is netlisted as a subcircuit for LVS by ``xschem_netlist(schematic, folder, subcircuit=True)`` in ``regsyn.char.netlist``, with ``--tcl 'set undo_type memory; set lvs_netlist 1'`` and ``--command 'xschem set format lvs_format'``, and the engine fails when the ``.subckt`` wrapper is missing. Give every setting in one ``--tcl``, because xschem keeps only the last ``--tcl`` of a command line. A bench netlisted with ``--tcl 'set lvs_netlist 1' --tcl 'set undo_type memory'`` loses the first setting without a word, and a DUT netlisted that way comes out with its ``.subckt`` line commented out.
 
 Rendering a bench
 -----------------
 
-For each run the engine takes the netlisted bench through these steps.
+For each run the engine takes the netlisted bench and the DUT netlist through these steps.
 
-1. It fails on any line with ``IS MISSING`` or an auto-named net such as ``net3``, naming the line, because xschem exits 0 on both (XSchem cheat sheet, section Failures that exit 0).
+1. It checks the bench and the DUT as the table under Netlist checks says, and fails naming the file and the line.
 2. It replaces the conditions, and fails on a condition it has no value for.
 3. It rewrites each DUT line in the pin order of the DUT's ``.subckt`` line, continuation lines and bus bits included. A DUT pin that the bench does not name, or a bench pin that the DUT lacks, fails with the pin's name.
 4. It fails on any ``${`` that is left.
 5. It puts the model header after the title line, runs ngspice in batch mode with one thread in a run folder of its own, and fails when ngspice exits non-zero or prints an error.
 6. It reads the raw values. A value that is missing, printed as something other than a finite number, or printed twice with two values fails.
+
+Netlist checks
+--------------
+
+The engine reads two netlists on every run, the bench and the DUT, and checks both before it simulates. The DUT is the one that the run names: ``build/netlist/CELL.spice`` as regsyn or xschem writes it, ``build/extracted/CELL.spice`` from ``make extract``, or ``$SIGNOFF_NETLIST``, the extracted netlist that signoff hands the engine in sign-off mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - The engine refuses
+   * - bench and DUT
+     - a line holding ``IS MISSING``, which xschem writes with exit 0 for a symbol it cannot find (XSchem cheat sheet, section Failures that exit 0)
+   * - bench and DUT
+     - an auto-named net such as ``net3`` outside a comment, which xschem writes with exit 0 for a pin that touches nothing
+   * - bench, after substitution, and DUT
+     - any ``${`` left over
+   * - bench netlisted by xschem
+     - a ``.subckt`` wrapper around the bench
+   * - DUT netlisted by xschem
+     - a missing ``.subckt`` wrapper
+   * - DUT
+     - a ``.subckt`` of the DUT's name defined twice in the file, because ngspice would take one of the two without a word
+   * - DUT
+     - a ``.subckt`` line that names one pin twice, or a pin after a parameter
+
+Pins are matched without regard to case, as SPICE does, and each net keeps the bench's spelling. A ``.subckt`` line's pins end at ``params:`` or at the first ``name=value`` field, with or without spaces around the ``=``. The cases in ``tests/cases/`` whose names begin with ``dut_`` hold one example of each, and ``tests/test_char_netlist.py`` runs them.
 
 Standalone mode
 ---------------
@@ -73,7 +102,7 @@ Sign-off mode
 Agreement with signoff
 ----------------------
 
-``tests/test_char_header.py`` charges a 22.2 um square MIM at 1 uA. Standalone, it reads 1.1234 pF at ss_cold and 0.8816 pF at ff_hot, the same as ``signoff sim`` at those corners. ``tests/test_char_signoff.py`` runs the mirror bench standalone on the extracted ``mirror_ref`` for seeds 1 to 40, and gets the same sigma as ``signoff sim``, 0.7330 %.
+``tests/test_char_header.py`` charges a 22.2 um square MIM at 1 uA. Standalone, it reads 1.1234 pF at ss_cold and 0.8816 pF at ff_hot, the same as ``signoff sim`` at those corners. ``tests/test_char_signoff.py`` runs the mirror bench standalone on the extracted ``mirror_ref`` for seeds 1 to 40, and gets the same sigma as ``signoff sim``, 0.6209 %.
 
 Mirror bench
 ------------
@@ -87,16 +116,19 @@ Mirror bench
      - Value
      - Run
    * - ``mirror_sigma``, sigma of ``error_pct`` over 40 samples at tt, extracted with RC
-     - 0.733 % (limit 1 %, design target 0.7 %)
+     - 0.621 % (limit 1 %, design target 0.7 %)
      - ``signoff run signoff/neuron.toml``
+   * - the same over 200 samples of another draw
+     - 0.704 %
+     - ``signoff sim signoff/neuron.toml mirror --samples 200 --seed 7``
    * - ``error_pct`` without mismatch at tt, extracted
-     - 0.245 %
+     - 0.303 %
      - ``python -m regsyn.char mirror --extracted``
+   * - ``error_pct`` without mismatch at ss_cold and ff_hot, extracted
+     - 0.225 % and 0.384 %
+     - ``python -m regsyn.char mirror --extracted --corner CORNER``
    * - ``error_pct`` without mismatch at tt, schematic
-     - 0.229 %
+     - 0.302 %
      - ``make char``
-   * - ``error_pct`` without mismatch at ss_cold, schematic
-     - 0.256 %
-     - ``make char CORNER=ss_cold``
 
-The error without mismatch comes from the drain voltages: the output sits about 1 V above the diode.
+The error without mismatch comes from the drain voltages: the output sits about 1 V above the diode. ``doc/primitives.rst`` gives the mirror's size and why the design target is not held with margin.

@@ -98,3 +98,87 @@ def test_xschem_bench_with_a_missing_symbol_fails_although_xschem_exits_0(cases,
     path = xschem_netlist(cases / "bench_missing_symbol.sch", tmp_path)
     with pytest.raises(EngineError, match="symbol missing"):
         check_netlist(path.read_text(), str(path))
+
+
+# DUT netlists: every one the engine reads is checked like a bench
+
+
+def render_dut(cases, dut_name, bench="bench_mirror.spice"):
+    return render(read(cases, bench), read(cases, dut_name), CONDITIONS, "*", "bench", dut_name)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("dut_is_missing.spice", r"dut_is_missing.spice:5: symbol missing"),
+    ("dut_extracted_auto_net.spice", r"dut_extracted_auto_net.spice:5: auto-named net net3"),
+    ("dut_unresolved.spice", r"dut_unresolved.spice:3: unresolved"),
+    ("dut_pin_twice.spice", r"dut_pin_twice.spice:2: .subckt mirror_ref names pin in twice"),
+    ("dut_pin_after_parameters.spice", r"dut_pin_after_parameters.spice:2: .subckt mirror_ref has vss after its parameters"),
+])
+def test_broken_dut_fails_naming_its_file_and_line(cases, case, message):
+    with pytest.raises(EngineError, match=message):
+        render_dut(cases, case)
+
+
+@pytest.mark.parametrize("case, message", [("dut_missing_symbol", "symbol missing"),
+                                           ("dut_open_pin", "auto-named net net1")])
+def test_xschem_dut_that_xschem_netlists_with_exit_0_fails(cases, tmp_path, case, message):
+    path = xschem_netlist(cases / case / "mirror_ref.sch", tmp_path, subcircuit=True)
+    with pytest.raises(EngineError, match=message):
+        render(read(cases, "bench_mirror.spice"), path.read_text(), CONDITIONS, "*", "bench", str(path))
+
+
+def test_clean_xschem_dut_is_wrapped_and_renders(cases, tmp_path):
+    path = xschem_netlist(cases / "dut_schematic_clean" / "mirror_ref.sch", tmp_path, subcircuit=True)
+    text = path.read_text()
+    assert ".subckt mirror_ref in out vss" in text
+    assert "sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2.6 nf=4 m=1" in text
+    deck = render(read(cases, "bench_mirror.spice"), text, CONDITIONS, "*", "bench", str(path))
+    assert "XDUT in out 0 mirror_ref" in deck
+
+
+def test_xschem_bench_is_not_wrapped(tmp_path):
+    text = xschem_netlist("benches/mirror.sch", tmp_path).read_text()
+    assert "**.subckt mirror" in text
+    assert not any(line.startswith(".subckt") for line in text.splitlines())
+
+
+def test_engine_reads_the_dut_through_the_check_in_signoff_mode(cases, tmp_path, monkeypatch, capsys):
+    from regsyn.char.__main__ import main
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cases / "dut_extracted_auto_net.spice",
+                        "SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3",
+                        "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, str(value))
+    assert main(["mirror", "--signoff"]) == 1
+    assert "auto-named net net3" in capsys.readouterr().err
+
+
+# Pins: matched without regard to case, ended by parameters
+
+
+@pytest.mark.parametrize("bench, dut", [("bench_mirror.spice", "dut_upper_case_pins.spice"),
+                                        ("bench_upper_case_pins.spice", "dut_params.spice")])
+def test_pins_match_without_regard_to_case_and_keep_the_benchs_nets(cases, bench, dut):
+    deck = render_dut(cases, dut, bench)
+    assert "XDUT in out 0 mirror_ref" in deck
+
+
+def test_params_keyword_ends_the_pins(cases):
+    assert subckt_pins(read(cases, "dut_params.spice"), "mirror_ref", "dut") == ["in", "out", "vss"]
+
+
+def test_parameters_with_spaces_around_the_equals_sign_end_the_pins(cases):
+    assert subckt_pins(read(cases, "dut_spaced_parameters.spice"), "mirror_ref", "dut") == ["in", "out", "vss"]
+    assert "XDUT in out 0 mirror_ref" in render_dut(cases, "dut_spaced_parameters.spice")
+
+
+def test_subckt_defined_twice_fails(cases):
+    with pytest.raises(EngineError, match=r"dut:6: .subckt mirror_ref is defined twice \(first at line 2\)"):
+        subckt_pins(read(cases, "dut_defined_twice.spice"), "mirror_ref", "dut")
+
+
+def test_bench_naming_a_pin_twice_in_two_spellings_fails():
+    text = "t\nX1 ${PIN|a|in} ${PIN|b|IN} ${PIN|0|vss} mirror_ref\n"
+    with pytest.raises(EngineError, match="named twice"):
+        reorder_pins(text, DUT, "bench", "dut")

@@ -11,10 +11,15 @@ from regsyn.char import EngineError
 PIN_TOKEN = re.compile(r"\$\{PIN\|([^|{}]*)\|([^|{}]*)\}")
 CONDITION = re.compile(r"\$\{(VOLTAGE:[A-Za-z_]\w*|CORNER|TEMPERATURE|DUT_PATH)\}")
 AUTO_NET = re.compile(r"(?<![\w.\[])net\d+(?![\w\[])")
+PARAMETER_SPACES = re.compile(r"\s*=\s*")
 
 
-def xschem_netlist(schematic, folder, rcfile="xschem/xschemrc"):
-    """Netlist a bench schematic with xschem and return the path of its SPICE netlist."""
+def xschem_netlist(schematic, folder, rcfile="xschem/xschemrc", subcircuit=False):
+    """Netlist a schematic with xschem and return the path of its SPICE netlist.
+
+    A bench is netlisted as a top level. A DUT (subcircuit=True) is netlisted for LVS, wrapped in
+    its .subckt and written with each symbol's lvs_format.
+    """
     if shutil.which("xschem") is None:
         raise EngineError("xschem is not on PATH")
     schematic = Path(schematic)
@@ -30,18 +35,31 @@ def xschem_netlist(schematic, folder, rcfile="xschem/xschemrc"):
     home = Path(os.environ.get("HOME") or "/tmp")
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     env = {**os.environ, "PDK": os.environ.get("PDK", "sky130A"), "HOME": str(home)}
-    command = ["xschem", "-n", "-s", "-r", "-x", "-q", "--tcl", "set lvs_netlist 1",
-               "--tcl", "set undo_type memory", "--rcfile", str(rcfile),
+
+    # Give every setting in one --tcl: xschem keeps only the last --tcl of a command line.
+    settings = "set undo_type memory"
+    extra = []
+    if subcircuit:
+        settings += "; set lvs_netlist 1"
+        extra = ["--command", "xschem set format lvs_format"]
+    command = ["xschem", "-n", "-s", "-r", "-x", "-q", "--tcl", settings, *extra, "--rcfile", str(rcfile),
                "-o", str(folder), "-N", output.name, str(schematic)]
     result = subprocess.run(command, capture_output=True, text=True, env=env, timeout=300)
     if result.returncode != 0 or not output.is_file():
         raise EngineError(f"{schematic}: xschem wrote no netlist (exit {result.returncode}): "
                           f"{result.stderr.strip()[-400:]}")
+
+    # Check the wrapper: a bench wrapped in its .subckt would simulate nothing.
+    wrapped = any(fields[:2] == [".subckt", schematic.stem]
+                  for fields in (line.split() for _, line in logical_lines(output.read_text())))
+    if wrapped != subcircuit:
+        state = "lacks" if subcircuit else "has"
+        raise EngineError(f"{output}: xschem's netlist {state} the .subckt {schematic.stem} wrapper")
     return output
 
 
 def check_netlist(text, source):
-    """Fail on what xschem writes with exit 0 when a bench is broken."""
+    """Fail on what xschem writes with exit 0 when a bench or a DUT is broken."""
     for number, line in enumerate(text.splitlines(), 1):
         if "IS MISSING" in line:
             raise EngineError(f"{source}:{number}: symbol missing: {line.strip()}")
@@ -50,6 +68,12 @@ def check_netlist(text, source):
         found = AUTO_NET.search(line)
         if found:
             raise EngineError(f"{source}:{number}: auto-named net {found.group(0)} (a pin touches nothing): {line.strip()}")
+
+
+def check_dut(text, source):
+    """Fail on a DUT netlist, schematic or extracted, that holds what check_netlist refuses or a ${ token."""
+    check_netlist(text, source)
+    check_substituted(text, source)
 
 
 def check_substituted(text, source):
@@ -85,12 +109,33 @@ def logical_lines(text):
 
 
 def subckt_pins(text, name, source):
-    """The port list of a subcircuit, continuation lines and bus bits included."""
-    for _, line in logical_lines(text):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
-            return [field for field in fields[2:] if "=" not in field]
-    raise EngineError(f"{source}: no .subckt {name}")
+    """The port list of a subcircuit, continuation lines and bus bits included.
+
+    Pins end at params: or at the first name=value field, with or without spaces around the =.
+    A subcircuit defined twice fails, because ngspice would silently take one of the two.
+    """
+    found = None
+    for number, line in logical_lines(text):
+        fields = PARAMETER_SPACES.sub("=", line).split()
+        if len(fields) < 2 or fields[0].lower() != ".subckt" or fields[1].lower() != name.lower():
+            continue
+        if found is not None:
+            raise EngineError(f"{source}:{number}: .subckt {name} is defined twice (first at line {found[0]})")
+        pins = []
+        parameters = False
+        for field in fields[2:]:
+            if field.lower() == "params:" or "=" in field:
+                parameters = True
+            elif parameters:
+                raise EngineError(f"{source}:{number}: .subckt {name} has {field} after its parameters")
+            elif field.lower() in (pin.lower() for pin in pins):
+                raise EngineError(f"{source}:{number}: .subckt {name} names pin {field} twice")
+            else:
+                pins.append(field)
+        found = (number, pins)
+    if found is None:
+        raise EngineError(f"{source}: no .subckt {name}")
+    return found[1]
 
 
 def reorder_pins(text, dut_text, source, dut_source):
@@ -106,17 +151,19 @@ def reorder_pins(text, dut_text, source, dut_source):
         instance, subckt = fields
         nets = {}
         for net, pin in tokens:
-            if pin in nets:
+            if pin.lower() in nets:
                 raise EngineError(f"{source}:{number}: DUT pin {pin} is named twice")
-            nets[pin] = net
+            nets[pin.lower()] = (pin, net)
         pins = subckt_pins(dut_text, subckt, dut_source)
         for pin in pins:
-            if pin not in nets:
+            if pin.lower() not in nets:
                 raise EngineError(f"{source}:{number}: DUT pin {pin} of {subckt} is not named by the bench")
-        for pin in nets:
-            if pin not in pins:
+        known = {pin.lower() for pin in pins}
+        for key, (pin, _) in nets.items():
+            if key not in known:
                 raise EngineError(f"{source}:{number}: bench pin {pin} is not a pin of {subckt} in {dut_source}")
-        lines[number - 1] = " ".join([instance] + [nets[pin] for pin in pins] + [subckt])
+        ordered = [nets[pin.lower()][1] for pin in pins]
+        lines[number - 1] = " ".join([instance] + ordered + [subckt])
         index = number
         while index < len(lines) and lines[index].startswith("+"):
             lines[index] = "*"
@@ -127,6 +174,7 @@ def reorder_pins(text, dut_text, source, dut_source):
 def render(bench_text, dut_text, conditions, header, source, dut_source):
     """Turn a netlisted bench into a deck: checks, conditions, DUT pins, then the header."""
     check_netlist(bench_text, source)
+    check_dut(dut_text, dut_source)
     text = substitute(bench_text, conditions, source)
     text = reorder_pins(text, dut_text, source, dut_source)
     check_substituted(text, source)
