@@ -21,7 +21,7 @@ This table answers each finding of the design review of the plan, and each case 
      - A ratio figure of Iout / Iin - 1 applied to a 10:1 mirror reads -90 % plus a tenth of the real error.
      - blocks a requirement
      - ``mirror_ref`` is 1:1 at 1 uA. The mirror bench's figure is (Iout / (N Iin) - 1) x 100, with N read from the DUT's netlist, schematic or extracted. The primitive bench ``benches/mirror_ratio.sp`` prints the same figure for the 1:1 primitives.
-     - ``tests/test_char_figures.py``: a hand calculation of a 10:1 source 1 % high prints 1.0, and the engine on ideal 1:1 and 10:1 stand-ins prints +1.0 and -1.0. ``signoff run signoff/neuron.toml``: ``mirror_sigma`` 0.733 % over 40 samples on the extracted cell.
+     - ``tests/test_char_figures.py``: a hand calculation of a 10:1 source 1 % high prints 1.0, and the engine on ideal 1:1 and 10:1 stand-ins prints +1.0 and -1.0. ``signoff run signoff/neuron.toml``: ``mirror_sigma`` 0.621 % over 40 samples on the extracted cell.
    * - 3
      - A standalone header built from the kit's lib sections cannot give ss_cold with capacitors high.
      - blocks a requirement

@@ -5,13 +5,14 @@ import sys
 from pathlib import Path
 
 from regsyn import guard, views
-from regsyn.primitives import mirror
+from regsyn.primitives import mirror, mos
 
 BUILD = Path("build")
 
 # Generated cells and the source each is written from
 GENERATORS = [
     ("regsyn/guard.py", guard.cells),
+    ("regsyn/primitives/mos.py", mos.cells),
     ("regsyn/primitives/mirror.py", mirror.cells),
 ]
 

@@ -17,12 +17,13 @@ CONTACT_MARGIN = 80
 
 @dataclass
 class Finger:
-    """One poly finger: the device it belongs to, its gate net, and where its gate is contacted."""
+    """One poly finger: the device it belongs to, its gate and drain nets, and its own L when not the row's."""
 
     device: str
     gate: str
     drain: str
     dummy: bool = False
+    length: int = None
 
 
 @dataclass
@@ -42,13 +43,19 @@ class Row:
     bottom_contact: tuple = ()                        # (y1, y2) of the licon over bottom gate contacts
     poly_top: int = 0
     poly_bottom: int = 0
+    flip: bool = False                                # active gates contacted below, dummies above
 
     @property
     def x1(self):
         return self.diff_box[2]
 
-    def pitch(self):
-        return self.l + SD_WIDTH
+    @property
+    def gate_contact(self):
+        return self.bottom_contact if self.flip else self.top_contact
+
+    @property
+    def dummy_contact(self):
+        return self.top_contact if self.flip else self.bottom_contact
 
 
 def polycon_space(polarity):
@@ -77,20 +84,23 @@ def check_size(polarity, w, l):
         raise ValueError(f"W {w} nm or L {l} nm is off the grid")
 
 
-def draw_row(cell, polarity, w, l, fingers, regions, x0=0, y0=0):
+def draw_row(cell, polarity, w, l, fingers, regions, x0=0, y0=0, flip=False):
     """Draw one diffusion strip with its poly fingers, contacts and implants.
 
     `fingers` lists each poly finger from left to right, `regions` the net of each of the
-    len(fingers) + 1 diffusion regions between and beside them.
+    len(fingers) + 1 diffusion regions between and beside them. Active gates are contacted above
+    the strip and dummies below it, or the other way round when flip is set.
     """
     check_size(polarity, w, l)
     if len(regions) != len(fingers) + 1:
         raise ValueError(f"{len(fingers)} fingers need {len(fingers) + 1} region nets, got {len(regions)}")
-    row = Row(polarity=polarity, w=w, l=l, x0=x0, y0=y0)
-    pitch = row.pitch()
+    lengths = [l if finger.length is None else finger.length for finger in fingers]
+    for length in lengths:
+        check_size(polarity, w, length)
+    row = Row(polarity=polarity, w=w, l=l, x0=x0, y0=y0, flip=flip)
 
     # Diffusion and implants
-    length = len(fingers) * l + len(regions) * SD_WIDTH
+    length = sum(lengths) + len(regions) * SD_WIDTH
     row.diff_box = (x0, y0, x0 + length, y0 + w)
     cell.box("diff", *row.diff_box)
     sdm = "psdm" if polarity == "p" else "nsdm"
@@ -107,8 +117,8 @@ def draw_row(cell, polarity, w, l, fingers, regions, x0=0, y0=0):
     li_y2 = y0 + licon_offsets[-1] + licon + R["li_enclose_licon_end"]
     mcon = R["mcon_size"]
     mcon_offsets = contact_column(li_y2 - li_y1, mcon, tech.MCON_PITCH, 0)
-    for index, net in enumerate(regions):
-        rx = x0 + index * pitch
+    starts = [x0 + sum(lengths[:index]) + index * SD_WIDTH for index in range(len(regions))]
+    for rx, net in zip(starts, regions):
         row.regions.append((rx, rx + SD_WIDTH, net))
         cx = rx + R["licon_diff_enclose_end"]
         for offset in licon_offsets:
@@ -126,29 +136,33 @@ def draw_row(cell, polarity, w, l, fingers, regions, x0=0, y0=0):
     # Poly fingers and gate contacts
     space = polycon_space(polarity)
     reach = space + licon + R["licon_poly_enclose_end"]
+    extend = R["poly_extend_gate"]
     row.top_contact = (y0 + w + space, y0 + w + space + licon)
     row.bottom_contact = (y0 - space - licon, y0 - space)
     row.poly_top = y0 + w + reach
     row.poly_bottom = y0 - reach
     npc_grow = R["npc_enclose_polycon"]
-    top_npc = []
-    for index, finger in enumerate(fingers):
-        fx = x0 + SD_WIDTH + index * pitch
-        row.fingers.append((fx, fx + l, finger))
-        cx = fx + (l - licon) // 2 // tech.GRID * tech.GRID
-        if finger.dummy:
-            cell.box("poly", fx, y0 - reach, fx + l, y0 + w + R["poly_extend_gate"])
+    gate_heads = []
+    for index, (finger, finger_l) in enumerate(zip(fingers, lengths)):
+        fx = starts[index] + SD_WIDTH
+        row.fingers.append((fx, fx + finger_l, finger))
+        cx = fx + (finger_l - licon) // 2 // tech.GRID * tech.GRID
+        upward = finger.dummy == flip
+        if upward:
+            cell.box("poly", fx, y0 - extend, fx + finger_l, y0 + w + reach)
+            cy1, cy2 = row.top_contact
+        else:
+            cell.box("poly", fx, y0 - reach, fx + finger_l, y0 + w + extend)
             cy1, cy2 = row.bottom_contact
+        if finger.dummy:
             cell.box("npc", cx - npc_grow, cy1 - npc_grow, cx + licon + npc_grow, cy2 + npc_grow)
         else:
-            cell.box("poly", fx, y0 - R["poly_extend_gate"], fx + l, y0 + w + reach)
-            cy1, cy2 = row.top_contact
-            top_npc.append(cx)
+            gate_heads.append(cx)
         cell.box("licon", cx, cy1, cx + licon, cy2)
-        cell.box("li", fx, cy1, fx + l, cy2)
-    if top_npc:
-        cy1, cy2 = row.top_contact
-        cell.box("npc", min(top_npc) - npc_grow, cy1 - npc_grow, max(top_npc) + licon + npc_grow, cy2 + npc_grow)
+        cell.box("li", fx, cy1, fx + finger_l, cy2)
+    if gate_heads:
+        cy1, cy2 = row.gate_contact
+        cell.box("npc", min(gate_heads) - npc_grow, cy1 - npc_grow, max(gate_heads) + licon + npc_grow, cy2 + npc_grow)
 
     # Netlist lines, one per group of fingers that share a drain
     add_devices(cell, row)
@@ -158,7 +172,6 @@ def draw_row(cell, polarity, w, l, fingers, regions, x0=0, y0=0):
 def add_devices(cell, row):
     """Group the row's fingers into netlist lines and share each region's area among its groups."""
     w_um = row.w / 1000.0
-    l_um = row.l / 1000.0
     sd_um = SD_WIDTH / 1000.0
     groups = []
     for index, (_, _, finger) in enumerate(row.fingers):
@@ -171,7 +184,7 @@ def add_devices(cell, row):
         source_region = index + 1 if drain_region == index else index
         last = groups[-1] if groups else None
         if (last and not finger.dummy and not last["dummy"] and last["device"] == finger.device
-                and drain_region in last["drains"]):
+                and last["finger"].length == finger.length and drain_region in last["drains"]):
             last["nf"] += 1
             last["sources"].add(source_region)
         else:
@@ -183,11 +196,16 @@ def add_devices(cell, row):
         for region in group["drains"] | group["sources"]:
             touching[region] = touching.get(region, 0) + 1
 
+    # Number the lines of each device on from those of rows drawn before
     counts = {}
+    for device in cell.devices:
+        prefix = device.name.rstrip("0123456789")
+        counts[prefix] = counts.get(prefix, 0) + 1
     for group in groups:
         finger = group["finger"]
         counts[group["device"]] = counts.get(group["device"], 0) + 1
         name = f"{group['device']}{counts[group['device']]}"
+        l_um = (row.l if finger.length is None else finger.length) / 1000.0
         area = sd_um * w_um
         perimeter = 2.0 * (sd_um + w_um)
         drain_net = row.regions[min(group["drains"])][2]

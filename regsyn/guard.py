@@ -90,6 +90,23 @@ def draw_ring(cell, kind, net, inner):
     return Ring(kind=kind, net=net, inner=inner, outer=(x1 - t, y1 - t, x2 + t, y2 + t))
 
 
+def enclose(cell, kind, net, inner):
+    """Close a cell: its ring around an opening, the n-well of an n+ ring, hvi and the boundary over all.
+
+    The ring's bottom side carries the pin of its net. Return the ring.
+    """
+    ring = draw_ring(cell, kind, net, inner)
+    ox1, oy1, ox2, oy2 = ring.outer
+    grow = R["nwell_enclose_ntap_mv"] if kind == "n" else R["hvi_enclose_diff"]
+    edge = (ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow)
+    if kind == "n":
+        cell.box("nwell", *edge)
+    cell.box("hvi", *edge)
+    cell.box("boundary", *edge)
+    cell.pin("met1", net, ox1, oy1, ox2, oy1 + TAP_WIDTH)
+    return ring
+
+
 # Ring cells: inner side of the opening in um at sizes s, m and l
 RING_SIZES = {"s": 10.0, "m": 20.0, "l": 40.0}
 
@@ -104,16 +121,7 @@ def ring_cell(kind, size, name=None):
     name = name or f"{'tap' if kind == 'p' else 'nwell'}_ring_{size}"
     cell = Cell(name=name, ports=[net], kind="ring", params={"body": net})
     side = tech.snap(RING_SIZES[size])
-    ring = draw_ring(cell, kind, net, (0, 0, side, side))
-    ox1, oy1, ox2, oy2 = ring.outer
-    grow = R["nwell_enclose_ntap_mv"] if kind == "n" else R["hvi_enclose_diff"]
-    edge = (ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow)
-    if kind == "n":
-        cell.box("nwell", *edge)
-    cell.box("hvi", *edge)
-    cell.box("boundary", *edge)
-    cell.pin("met1", net, ox1, oy1, ox2, oy1 + TAP_WIDTH)
-    cell.params["ring"] = ring
+    cell.params["ring"] = enclose(cell, kind, net, (0, 0, side, side))
     return cell
 
 

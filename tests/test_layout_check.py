@@ -123,3 +123,35 @@ def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
 def test_command_line_passes_a_clean_mirror(mirror_gds, capsys):
     assert layout.main([str(mirror_gds), "--matched"]) == 0
     assert "1 of 1 files pass" in capsys.readouterr().out
+
+
+# Folded reference mirror
+
+
+@pytest.fixture
+def folded_gds(tmp_path):
+    return write(mirror.reference(), tmp_path)
+
+
+def test_clean_folded_mirror_passes(folded_gds):
+    assert layout.check_layout(folded_gds, matched=True) == []
+
+
+def test_folded_mirror_losing_the_dummies_of_its_bottom_row_fails_on_that_row_alone(folded_gds):
+    def drop_bottom_dummies(poly):
+        bottom = min(polygon.bbox().bottom for polygon in poly.each())
+        ends = [p for p in poly.each() if p.bbox().bottom == bottom and p.bbox().width() == 1000]
+        assert len(ends) == 2
+        return poly - db.Region(ends[0]) - db.Region(ends[1])
+
+    rewrite_layer(folded_gds, "poly", drop_bottom_dummies)
+    findings = layout.check_layout(folded_gds, matched=True)
+    assert len(findings) == 1
+    assert "strip at (0.000, 0.000)" in findings[0] and "end dummy missing" in findings[0]
+
+
+def test_folded_mirror_with_its_ring_cut_fails_on_every_row(folded_gds):
+    rewrite_layer(folded_gds, "tap", lambda tap: tap - db.Region(db.Box(20000, -2000, 20005, 0)))
+    findings = layout.check_layout(folded_gds, matched=True)
+    assert len(findings) == 8
+    assert all("tap ring missing" in finding for finding in findings)

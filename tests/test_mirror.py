@@ -2,9 +2,12 @@
 
 import re
 
+import klayout.db as db
 import pytest
 
 from regsyn import views
+from regsyn.checks import layout
+from regsyn.devices import Finger
 from regsyn.primitives import mirror
 
 
@@ -104,3 +107,128 @@ def test_every_port_is_labelled_on_metal(polarity, rail, bus_layer):
             if shape.is_text():
                 labels[shape.text.string] = name
     assert labels == {rail: "met1_pin", "in": bus_layer, "out": bus_layer}
+
+
+# Centroids and folded rows
+
+
+def gate_centroids(cell):
+    """Gate-area centroid of each active device, from the drawn rows, in nm; also check each gate is drawn."""
+    gates = cell.region("poly") & cell.region("diff")
+    sums = {}
+    for row in cell.params["rows"]:
+        for x1, x2, finger in row.fingers:
+            if finger.dummy:
+                continue
+            box = db.Box(x1, row.y0, x2, row.y0 + row.w)
+            assert (db.Region(box) - gates).is_empty(), f"gate {box} is not drawn"
+            area = box.width() * box.height()
+            total = sums.setdefault(finger.device, [0.0, 0.0, 0.0])
+            total[0] += area
+            total[1] += area * (x1 + x2) / 2
+            total[2] += area * (row.y0 + row.w / 2)
+    return {device: (sx / a, sy / a) for device, (a, sx, sy) in sums.items()}
+
+
+def cell_centre(cell):
+    edge = cell.region("boundary").bbox()
+    return (edge.left + edge.right) / 2, (edge.bottom + edge.top) / 2
+
+
+CENTROID_CASES = [("n", "s", 1), ("p", "m", 1), ("n", "l", 1), ("n", mirror.REFERENCE, mirror.REFERENCE_ROWS),
+                  ("p", mirror.MirrorSize(w=1.0, l=4.0, pairs=2), 4),
+                  ("n", mirror.MirrorSize(w=1.0, l=4.0, pairs=2, ratio=3), 8),
+                  ("p", mirror.MirrorSize(w=0.5, l=6.0, pairs=1, ratio=2, dummy_l=0.5), 3)]
+
+
+@pytest.mark.parametrize("polarity, size, rows", CENTROID_CASES)
+def test_both_gate_centroids_lie_at_the_cells_centre(polarity, size, rows):
+    cell = mirror.mirror(polarity, size, rows=rows)
+    centroids = gate_centroids(cell)
+    assert set(centroids) == {"A", "B"}
+    for device, (x, y) in centroids.items():
+        assert (x, y) == pytest.approx(cell_centre(cell), abs=0.5), device
+
+
+def test_centroid_measure_sees_rows_in_plain_order_off_centre():
+    # Draw the reference mirror with its rows in plain A A A A B B B B order; the check must see it.
+    cell = mirror.mirror("n", mirror.REFERENCE, rows=8)
+    for row, net in zip(cell.params["rows"], ["in"] * 4 + ["out"] * 4):
+        for index, (x1, x2, finger) in enumerate(row.fingers):
+            if not finger.dummy:
+                row.fingers[index] = (x1, x2, Finger(device="A" if net == "in" else "B", gate="in", drain=net))
+    centroids = gate_centroids(cell)
+    assert centroids["A"][1] < cell_centre(cell)[1] < centroids["B"][1]
+
+
+@pytest.mark.parametrize("polarity, size, rows", CENTROID_CASES[3:])
+def test_every_folded_row_ends_in_rail_dummies_and_passes_the_layout_check(tmp_path, polarity, size, rows):
+    cell = mirror.mirror(polarity, size, rows=rows)
+    for row in cell.params["rows"]:
+        assert row.fingers[0][2].dummy and row.fingers[-1][2].dummy
+        assert [finger.dummy for _, _, finger in row.fingers].count(True) == 2
+        assert row.regions[0][2] == row.regions[1][2] == row.regions[-1][2] == mirror.RAIL[polarity]
+    assert layout.check_layout(views.write_gds(cell, tmp_path), matched=True) == []
+
+
+def test_folded_netlist_keeps_the_ratio_and_ties_every_dummy_to_the_rail():
+    cell = mirror.mirror("n", mirror.MirrorSize(w=1.0, l=4.0, pairs=2, ratio=3, dummy_l=1.0), rows=8)
+    widths = {"A": 0.0, "B": 0.0}
+    for line in views.netlist(cell, "test").splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        if fields[0].startswith("XD"):
+            assert fields[1:5] == ["vss"] * 4 and " L=1 " in line
+        else:
+            widths[fields[0][1]] += float(re.search(r" W=([0-9.]+)", line).group(1))
+            assert fields[2:5] == ["in", "vss", "vss"]
+    assert widths == {"A": pytest.approx(4.0), "B": pytest.approx(12.0)}
+
+
+def test_reference_mirror_meets_its_outline():
+    cell = mirror.reference()
+    box = cell.region("boundary").bbox()
+    width, height = box.width() / 1000, box.height() / 1000
+    print(f"mirror_ref: {width:.2f} x {height:.2f} um, {width * height:.1f} um2")
+    assert width * height <= 500.0
+    assert max(width, height) / min(width, height) <= 4.0
+
+
+@pytest.mark.parametrize("rows", [2, 4, 9])
+def test_rows_other_than_one_pair_a_row_are_refused(rows):
+    with pytest.raises(ValueError, match="rows is 1 or 8"):
+        mirror.mirror("n", mirror.MirrorSize(w=1.0, l=4.0, pairs=4), rows=rows)
+
+
+def test_fingers_too_short_for_the_spines_are_refused():
+    mirror.mirror("n", mirror.MirrorSize(w=1.0, l=0.65, pairs=2), rows=4)
+    with pytest.raises(ValueError, match="no room for the spines"):
+        mirror.mirror("n", mirror.MirrorSize(w=1.0, l=0.6, pairs=2), rows=4)
+
+
+def first_moment(pattern, net):
+    rows = [index for index, name in enumerate(pattern) if name == net]
+    return sum(rows) / len(rows)
+
+
+@pytest.mark.parametrize("pairs, ratio", [(4, 1), (2, 1), (2, 3), (1, 2), (3, 2), (6, 1)])
+def test_row_pattern_puts_both_devices_on_the_middle_row(pairs, ratio):
+    pattern = mirror.row_pattern(pairs, ratio)
+    assert pattern.count("in") == pairs and pattern.count("out") == pairs * ratio
+    middle = (len(pattern) - 1) / 2
+    assert first_moment(pattern, "in") == pytest.approx(middle)
+    assert first_moment(pattern, "out") == pytest.approx(middle)
+
+
+def test_row_pattern_of_the_reference_mirror_cancels_a_curved_gradient_and_shares_the_edges():
+    pattern = mirror.row_pattern(4, 1)
+    assert pattern == ["in", "out", "out", "in", "out", "in", "in", "out"]
+    squares = {net: sum(i * i for i, name in enumerate(pattern) if name == net) for net in ("in", "out")}
+    assert squares["in"] == squares["out"]
+
+
+@pytest.mark.parametrize("pairs, ratio", [(1, 1), (3, 1), (5, 1), (2, 0), (0, 1), (7, 2)])
+def test_row_pattern_refuses_what_cannot_share_a_centroid(pairs, ratio):
+    with pytest.raises(ValueError):
+        mirror.row_pattern(pairs, ratio)

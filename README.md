@@ -21,11 +21,13 @@ make check
 |---|---|---|
 | `mirror_n_s`, `mirror_n_m`, `mirror_n_l` | interdigitated NMOS mirror 1:1 in a p+ tap ring | in, out, vss |
 | `mirror_p_s`, `mirror_p_m`, `mirror_p_l` | interdigitated PMOS mirror 1:1 in an n+ ring in n-well | in, out, vdd |
-| `mirror_ref` | the neuron's reference mirror, NMOS 1:1 for 1 uA | in, out, vss |
-| `tap_ring_s`, `tap_ring_m`, `tap_ring_l` | closed p+ tap ring, 10, 20 and 40 um inner side | vss |
-| `nwell_ring_s`, `nwell_ring_m`, `nwell_ring_l` | closed n+ ring in n-well, 10, 20 and 40 um inner side | vdd |
+| `mirror_ref` | the neuron's reference mirror, NMOS 1:1 for 1 uA, folded into eight rows | in, out, vss |
+| `mos_n_s`, `mos_n_m`, `mos_n_l` | one nfet in a p+ tap ring of 10, 20 and 40 um inner side | d, g, s, vss |
+| `mos_p_s`, `mos_p_m`, `mos_p_l` | one pfet in an n+ ring in n-well of 10, 20 and 40 um inner side | d, g, s, vdd |
+| `tap_ring_s`, `tap_ring_m`, `tap_ring_l` | closed p+ tap ring, 10, 20 and 40 um inner side, for `make check-layout` | vss |
+| `nwell_ring_s`, `nwell_ring_m`, `nwell_ring_l` | closed n+ ring in n-well, 10, 20 and 40 um inner side, for `make check-layout` | vdd |
 
-The mirrors and rings are described in `doc/primitives.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
+`signoff run signoff/primitives.toml` signs off the six mirrors and the six single devices. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The cells are described in `doc/primitives.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
 
 ## Other targets
 
