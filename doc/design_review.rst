@@ -30,8 +30,8 @@ This table answers each finding of the design review of the plan, and each case 
    * - 4
      - A dummy tied to the wrong net shorts a diffusion it shares, and LVS drops a shorted dummy, so it cannot see a missing one.
      - likely to fail a row
-     - A dummy's gate and both diffusions go on the net of the diffusion it shares, which is the rail in the mirror. ``regsyn.checks.layout`` fails a matched strip whose end gate and its two diffusions are not on one net.
-     - ``tests/test_layout_check.py`` (dummy removed at either end, dummy gate cut off the rail) and the ``dummy_removed`` fault in ``signoff/primitives.toml``. The differential pair, whose dummies sit on the tail, is not built yet (step 3), and its half of the fault comes with it.
+     - A dummy's gate and both diffusions go on the net of the diffusion it shares: the rail in the mirror, the tail in the differential pair, and vdd or the unit's drain in the unit array. ``regsyn.checks.layout`` fails a matched strip whose end gate and its two diffusions are not on one net.
+     - ``tests/test_layout_check.py`` (dummy removed at either end, dummy gate cut off the rail), ``tests/test_diffpair.py`` (every row ends on tail dummies, and the netlist ties them to the tail), and the ``dummy_removed`` and ``dummy_removed_diffpair`` faults in ``signoff/primitives.toml``. ``signoff run signoff/primitives.toml`` passes lvs on the six pairs.
    * - 5
      - Steering idle unit current to vss loses about 0.44 LSB of charge per pulse at code 15, and no DC bench sees it.
      - risk
@@ -71,7 +71,7 @@ This table answers each finding of the design review of the plan, and each case 
      - A square DAC unit of 10 um2 gives a unit sigma of 6.4 % and fails DNL.
      - likely to fail a row
      - Long narrow PMOS units of 0.75 x 13.3 um.
-     - Not built yet: the unit array comes in step 3.
+     - ``unit_array_m`` in ``signoff run signoff/primitives.toml``: the binding row ``unit_array_m_d0_sigma``, one unit against the ten bias units, reads 2.37 % over 40 samples (at most 3 %), and 2.32 % over 200. The unit's gm/Id at 100 nA is 5.7 (``studies/unit_gm_over_id.sp``), not the 7 that the plan assumed, so its sigma is about 2.2 %.
    * - 13
      - A one-shot fed by 0.1 uA takes 750 ns and pulls the rate slope to 0.78.
      - risk
@@ -92,5 +92,15 @@ This table answers each finding of the design review of the plan, and each case 
      - likely to fail a row
      - Feed the bias branch 1 uA from the 1:1 reference mirror into ten unit diodes matched with the array, which raises the static current to about 1.6 uA. The project's binding ``dac_lsb_spread`` row holds the spread of ``dac.lsb_na`` to a sigma/mean of 0.022, so that 3 sigma at code 15 stays within 1 LSB.
      - Not built yet: the DAC comes in step 5. The row is written in ``signoff/neuron.toml`` and pending. ``studies/dac_bias_spread.sh``, 40 samples at tt with 0.75 x 13.3 um units and no cascode, gives a gain error at code 15 of 2.66 % sigma with one diode and 0.83 % with ten.
+   * - 18
+     - A unit of W 0.5 or 0.75 um is one finger, so a 5 x 5 grid with the unit of 1 at its centre shares that unit's drain with another group, which shorts d0 to it and fails LVS, and a strip of five units cannot end on vdd at both ends.
+     - blocks a requirement
+     - Each unit sits alone in a row, between a dummy on vdd and a dummy on its own drain, so that no two units share a diffusion and the unit of 1 has dummy sites of its own. Every strip ends in a dummy on the net of the diffusion it shares.
+     - ``signoff run signoff/primitives.toml`` passes lvs on ``unit_array_s``, ``_m`` and ``_l``. ``make check-layout`` judges every row's end dummies. ``tests/test_unit_array.py`` checks that every unit row is the same strip and that each drain is its group's net.
+   * - 21
+     - The centroid check allowed one grid step, which reads as one array site, so an MSB unit swapped with a bias unit could not be caught.
+     - risk
+     - The check finds each group by its drain net and holds the gate-area centroids of all groups to 5 nm, one step of the drawing grid. The fault swaps the MSB unit next to the middle row with the bias unit beside it.
+     - The ``centroid_broken`` fault in ``signoff/primitives.toml``, caught by ``make check-layout``: the swap moves the MSB and bias groups 298, 354 and 411 nm apart in y at sizes s, m and l. ``tests/test_layout_check.py`` holds groups 5 nm apart as a pass and 6 nm apart as a failure, in both orders.
 
 Rows 15 and 16 are cases of the second review. Both held: the arithmetic on the plan's own figures and the two studies named above agree. Both studies use plain kit devices in place of blocks that do not exist yet.

@@ -1,12 +1,12 @@
 Primitives
 ==========
 
-regsyn draws every matched cell from a small set of primitives. Each primitive is a Python function that takes sizes and returns a cell with its layout, its netlist and its port list. This guide covers the thick-oxide device rows, the single device, the guard rings and the interdigitated mirror, which are built in this release.
+regsyn draws every matched cell from a small set of primitives. Each primitive is a Python function that takes sizes and returns a cell with its layout, its netlist and its port list. This guide covers the thick-oxide device rows, the single device, the guard rings, the interdigitated mirror, the differential pair, the weighted unit array and the MIM capacitor, which are built in this release.
 
 Devices
 -------
 
-``regsyn.devices.draw_row`` draws one diffusion strip of nfet_g5v0d10v5 or pfet_g5v0d10v5 fingers. Neighbouring fingers share their diffusion. Each diffusion region carries a column of contacts with li1 and met1 over it. Active fingers are contacted above the strip and dummies below it, or the other way round when the row is flipped. A finger may carry its own L, which the folded mirror uses for short dummies. The strip carries nsdm or psdm, and an nfet strip also carries hvntm. The caller draws the well, the hvi marker and the ring around the whole device.
+``regsyn.devices.draw_row`` draws one diffusion strip of nfet_g5v0d10v5 or pfet_g5v0d10v5 fingers. Neighbouring fingers share their diffusion. Each diffusion region carries a column of contacts with li1 and met1 over it. Active fingers are contacted above the strip and dummies below it, or the other way round when the row is flipped. A finger may carry its own L, which the folded mirror and the unit array use for short dummies. An active finger may also be contacted one band further out, so that two gate straps run side by side on one side of a strip, as in the differential pair. The strip carries nsdm or psdm, and an nfet strip also carries hvntm. The caller draws the well, the hvi marker and the ring around the whole device.
 
 .. list-table::
    :header-rows: 1
@@ -265,10 +265,253 @@ The figures below come from ``signoff run signoff/primitives.toml`` on the extra
 
 These mirrors run at a W/L of 2 to 5.7, so at 1 uA they sit near weak inversion, where gm/Id is high and the current mismatch is large. For a 1 uA bias mirror with sigma(dI/I) under 1 %, draw long narrow fingers in strong inversion, as ``mirror_ref`` does.
 
+Differential pair
+-----------------
+
+``regsyn.primitives.diffpair.diffpair`` draws a common-centroid pair in two rows, A B B A over B A A B, where A is the inp device, B the inn device, and each letter is a pair of fingers that share a drain. Each device has two pairs in each row, and their centroids fall on the cell's centre in x and y. Every row ends on the tail diffusion, in a dummy whose gate and both diffusions are on the tail, because a dummy tied to the rail would short the tail to it (design review, finding 4).
+
+The gates are contacted on the rows' outer sides, inn in the band next to the strip and inp one band further out. The two inp straps meet in a met1 jumper left of the rows, and the two inn straps in one right of them. Between the rows runs a channel of five met2 buses, outp, outn, tail, outp, outn from the lower row up. Each drain reaches the bus of its net nearest its own row, so that the lower and upper row's drains at one column never meet, and a met1 jumper over an outer finger joins the two buses of each drain. The tail columns cross the channel and tie both rows' tails to the tail bus. One ring of the well's type surrounds both rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - inp, inn
+     - met1
+     - gates of A and B
+   * - outp, outn
+     - met2
+     - drains of A and B
+   * - tail
+     - met2
+     - common source
+   * - vss or vdd
+     - met1 on the ring
+     - body
+
+Each device has eight fingers of W x L. Area is the outline with the ring, from ``signoff run signoff/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - W x L per finger
+     - WL a side
+     - Area
+   * - ``diffpair_n_s``, ``diffpair_p_s``
+     - 1 x 1 um
+     - 8 um2
+     - 114.4 and 122.6 um2
+   * - ``diffpair_n_m``, ``diffpair_p_m``
+     - 2 x 2 um
+     - 32 um2
+     - 238.6 and 251.2 um2
+   * - ``diffpair_n_l``, ``diffpair_p_l``
+     - 4 x 4 um
+     - 128 um2
+     - 607.0 and 628.3 um2
+
+``benches/diffpair_offset.sp`` puts 0.3 uA into each pair's tail, as the comparator does, holds both drains at one voltage, sweeps the differential input 150 mV either way about a common mode of 1.5 V (n) or 1.2 V (p), and prints the input at which both drain currents are equal. Without mismatch the extracted pairs read within 1e-7 mV at every corner, because the layout is symmetric. The sigma rows are stretch rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Offset sigma, 40 samples
+     - Offset sigma, 200 samples
+     - Hand value
+   * - ``diffpair_n_s``
+     - 4.94 mV
+     - 4.40 mV
+     - 4.10 mV
+   * - ``diffpair_n_m``
+     - 2.20 mV
+     - 2.04 mV
+     - 2.05 mV
+   * - ``diffpair_n_l``
+     - 1.22 mV
+     - 1.06 mV
+     - 1.03 mV
+   * - ``diffpair_p_s``
+     - 6.85 mV
+     - 6.37 mV
+     - 6.00 mV
+   * - ``diffpair_p_m``
+     - 3.59 mV
+     - 3.12 mV
+     - 3.00 mV
+   * - ``diffpair_p_l``
+     - 1.26 mV
+     - 1.50 mV
+     - 1.50 mV
+
+The 40-sample column comes from ``signoff run signoff/primitives.toml`` and the 200-sample column from ``signoff sim signoff/primitives.toml diffpair_offset unit_array --corner tt --samples 200``, both on the extracted cells at tt. The kit varies only the threshold, by its coefficient (8.2 mV um for the nfet and 12 mV um for the pfet) over sqrt(W L) of each device, so the hand value of the offset sigma is sqrt(2) times that coefficient over sqrt(WL a side). ``tests/test_pair_and_array_benches.py`` checks the bench's figure on ideal pairs with a known offset of either sign.
+
+Unit array
+----------
+
+``regsyn.primitives.unit_array.unit_array`` draws the weight DAC's 25 PMOS current sources: 15 weighted units in groups of 1, 2, 4 and 8, and ten bias units. Each unit is one finger, and each sits alone in a row of its own, between a short dummy on vdd at its source and a short dummy on its drain net at its drain. So no two units share a diffusion, the unit of 1 is isolated by dummy sites of its own, and every strip ends in a dummy on the net of the diffusion it shares (design review, finding 18). Every row is the same strip moved up by one pitch, so every unit is drawn alike and has the same neighbours. A dummy row drawn like the unit rows runs along the bottom and the top, the row-end dummies form a dummy column on each side, and an n-well ring surrounds the whole.
+
+The unit of 1 takes the middle row. Every other group takes rows in pairs at equal distance above and below it, so every group's gate centroid lies on the cell's centre in x and y, to the 5 nm grid. Of the ways to share the distances among the groups, the one drawn gives every group the mean square distance closest to that of all rows, so that a curved gradient also cancels as far as it can. From the middle outward the rows hold 1, 8, bias, 4, 8, bias, bias, 2, bias, 8, 4, 8, bias.
+
+Unit gates are contacted above their rows and dummies below, so that across every gap between rows one row's contact faces the other's poly end. The gate, d3, d2, d1, d0 and bias spines run in met2 over the unit fingers, and each row's drain runs in met1 along its row to the spine of its group. vdd reaches the sources and the left dummies through a met1 plate on the left. The cell uses li1, met1 and met2 alone, so the neuron's MIM can lie over it on met3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - gate
+     - met2
+     - gates of all 25 units
+   * - d0, d1, d2, d3
+     - met2
+     - drains of the groups of 1, 2, 4 and 8
+   * - bias
+     - met2
+     - drains of the ten bias units
+   * - vdd
+     - met1 on the ring
+     - sources and well
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Unit W x L
+     - Area
+   * - ``unit_array_s``
+     - 0.5 x 4 um
+     - 354.9 um2 (9.40 x 37.76 um)
+   * - ``unit_array_m``
+     - 0.75 x 13.3 um
+     - 832.3 um2 (18.70 x 44.51 um)
+   * - ``unit_array_l``
+     - 1 x 20 um
+     - 1302.0 um2 (25.40 x 51.26 um)
+
+``unit_array_m`` is the neuron's. The plan's line for the DAC is 1400 um2 with its switches and cascodes, so they have about 570 um2 left beside this array.
+
+``benches/unit_array.sp`` puts 1 uA into the ten bias units as diodes with their drains on the gate, holds every group's drain at the diode voltage, and prints each group's current against its number of units times 100 nA. Without mismatch every group reads within 1e-4 % at every corner. The row ``unit_array_m_d0_sigma``, one unit against the ten bias units, is binding at 3 %, the unit sigma that the plan's DNL budget takes (design review, finding 12). The other sigma rows are stretch rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - s, 40 / 200 samples / hand
+     - m, 40 / 200 samples / hand
+     - l, 40 / 200 samples / hand
+   * - d0, 1 unit
+     - 7.99 / 8.17 / 7.63 %
+     - 2.37 / 2.32 / 2.27 %
+     - 1.39 / 1.61 / 1.50 %
+   * - d1, 2 units
+     - 5.62 / 5.59 / 5.64 %
+     - 1.79 / 1.89 / 1.67 %
+     - 1.11 / 1.18 / 1.11 %
+   * - d2, 4 units
+     - 5.00 / 3.98 / 4.31 %
+     - 1.49 / 1.32 / 1.28 %
+     - 0.81 / 0.86 / 0.85 %
+   * - d3, 8 units
+     - 3.58 / 3.78 / 3.45 %
+     - 1.19 / 1.15 / 1.02 %
+     - 0.75 / 0.73 / 0.68 %
+
+The runs are those named for the pair. The hand value is the unit sigma times sqrt(1/k + 1/10) for a group of k units against the mean of the ten bias units. The unit sigma is gm/Id times the pfet's 12 mV um over sqrt(W L), with gm/Id at 100 nA from ``studies/unit_gm_over_id.sp``: 8.57, 5.68 and 5.34 per volt, so 7.27, 2.16 and 1.43 % for s, m and l. ``unit_array_m``'s unit thus sits at about 2.2 %, inside the plan's 3 %, because its gm/Id is 5.7 and not the 7 the plan assumed.
+
+MIM capacitor
+-------------
+
+``regsyn.primitives.mim.mim`` draws one square sky130_fd_pr__cap_mim_m3_1 plate: a met3 bottom plate 0.14 um larger than the capm top plate, reached by a met3 tab below, and a 3 x 3 via3 array at the top edge of the capm under a met4 tab above. The generator sizes each plate from the kit's sw_cap_mim_ca and sw_cap_mim_dw, which it reads from the kit's capacitor parameter files, so that C = ca (W + dw)(L + dw) reaches the target at tt on the 5 nm grid. The netlist line puts the top plate first.
+
+Met4 covers only the via array and the tab, not the plate. Magic counts met4 over met3 at 84 aF/um2 even where the capm shields them, so a met4 plate over all of the capm extracts 4 % high. The boundary stands 0.6 um outside the met3, half of capm.2b, so that two cells placed side by side keep their bottom plates apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - top
+     - met4
+     - capm top plate, first in the netlist
+   * - bottom
+     - met3
+     - bottom plate
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Plate side
+     - C at tt
+     - Area
+   * - ``mim_s``
+     - 15.665 um
+     - 0.5002 pF
+     - 328.2 um2
+   * - ``mim_m``
+     - 22.215 um
+     - 1.0004 pF
+     - 608.8 um2
+   * - ``mim_l``
+     - 31.475 um
+     - 2.0003 pF
+     - 1151.9 um2
+
+``benches/mim.sp`` charges each top plate at 1 uA with its bottom plate on ground and takes the capacitance from the time between 0.2 and 0.8 V. It compares that with the hand value that the deck computes from the drawn side and the kit's own sw_cap_mim_ca and sw_cap_mim_dw at the corner being run, which are high at ss_cold and low at ff_hot. The binding rows ``mim_s_capacitance`` to ``mim_l_capacitance`` hold the difference within 1 %. ``tests/test_mim.py`` computes the ss_cold value of ``mim_m`` by hand from the kit's numbers and checks the bench on ideal capacitors 1 % high and low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``mim_s``
+     - ``mim_m``
+     - ``mim_l``
+   * - tt
+     - 0.5008 pF, +0.12 %
+     - 1.0010 pF, +0.06 %
+     - 2.0009 pF, +0.03 %
+   * - ss_cold
+     - 0.5651 pF, +0.11 %
+     - 1.1255 pF, +0.05 %
+     - 2.2443 pF, +0.03 %
+   * - ff_hot
+     - 0.4405 pF, +0.14 %
+     - 0.8834 pF, +0.07 %
+     - 1.7702 pF, +0.03 %
+
+The figures come from ``signoff run signoff/primitives.toml`` on the extracted cells.
+
 Layout check
 ------------
 
-``make check-layout`` reads each cell's GDS with klayout.db. It fails, naming the strip and its cell, when a device's diffusion is not inside a closed tap ring of the right type: p+ outside n-well for an nfet, n+ in n-well for a pfet. In a matched primitive it also fails when a strip does not end, at both ends, in a gate whose poly and both neighbouring diffusions are on one net. LVS drops such a shorted dummy, so LVS cannot see a missing one. A ring cell fails when its ring is not closed.
+``make check-layout`` reads each cell's GDS with klayout.db. It fails, naming the strip and its cell, when a device's diffusion is not inside a closed tap ring of the right type: p+ outside n-well for an nfet, n+ in n-well for a pfet. In a matched primitive it also fails when a strip does not end, at both ends, in a gate whose poly and both neighbouring diffusions are on one net. LVS drops such a shorted dummy, so LVS cannot see a missing one. A ring cell fails when its ring is not closed, and a MIM cell, which holds no diffusion, has nothing for the check to judge.
+
+Once every strip of a matched primitive passes, the check also groups the primitive's gates by drain net. It takes the source to be the one net that every gate's diffusions touch, and each gate's other net as its drain. It fails, saying centroid broken, when the gate-area centroids of two groups lie more than 5 nm apart in x or in y, one step of the drawing grid. The nets are named by the port labels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What the patch does
+     - What ``make check-layout`` says
+   * - ``guard_ring_removed``
+     - every ringed cell loses its tap ring
+     - tap ring missing
+   * - ``dummy_removed``
+     - each primitive mirror loses the dummy at the start of its strip
+     - end dummy missing
+   * - ``dummy_removed_diffpair``
+     - the upper row of each pair loses its right end dummy
+     - end dummy missing
+   * - ``centroid_broken``
+     - in each unit array, the MSB unit above the middle row swaps places with the bias unit above it, which moves the MSB group's centroid by one eighth of a row pitch
+     - centroid broken
 
 Rules for blocks not built yet
 ------------------------------

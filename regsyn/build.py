@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from regsyn import guard, views
-from regsyn.primitives import mirror, mos
+from regsyn.primitives import diffpair, mim, mirror, mos, unit_array
 
 BUILD = Path("build")
 
@@ -14,6 +14,9 @@ GENERATORS = [
     ("regsyn/guard.py", guard.cells),
     ("regsyn/primitives/mos.py", mos.cells),
     ("regsyn/primitives/mirror.py", mirror.cells),
+    ("regsyn/primitives/diffpair.py", diffpair.cells),
+    ("regsyn/primitives/unit_array.py", unit_array.cells),
+    ("regsyn/primitives/mim.py", mim.cells),
 ]
 
 

@@ -14,16 +14,21 @@ SD_WIDTH = R["licon_size"] + 2 * R["licon_diff_enclose_end"]
 # edge and stays a full li space from the li over the poly contacts.
 CONTACT_MARGIN = 80
 
+# Pitch of gate contact bands, so that two li straps run side by side on one side of a strip
+BAND_PITCH = R["licon_size"] + R["li_space"]
+
 
 @dataclass
 class Finger:
-    """One poly finger: the device it belongs to, its gate and drain nets, and its own L when not the row's."""
+    """One poly finger: the device it belongs to, its gate and drain nets, its own L when not the row's,
+    and the band of its gate contact, counted outward from the strip."""
 
     device: str
     gate: str
     drain: str
     dummy: bool = False
     length: int = None
+    band: int = 0
 
 
 @dataclass
@@ -52,6 +57,12 @@ class Row:
     @property
     def gate_contact(self):
         return self.bottom_contact if self.flip else self.top_contact
+
+    def gate_band(self, band):
+        """(y1, y2) of the licon over the gate contacts of one band."""
+        y1, y2 = self.gate_contact
+        offset = -band * BAND_PITCH if self.flip else band * BAND_PITCH
+        return y1 + offset, y2 + offset
 
     @property
     def dummy_contact(self):
@@ -139,21 +150,26 @@ def draw_row(cell, polarity, w, l, fingers, regions, x0=0, y0=0, flip=False):
     extend = R["poly_extend_gate"]
     row.top_contact = (y0 + w + space, y0 + w + space + licon)
     row.bottom_contact = (y0 - space - licon, y0 - space)
-    row.poly_top = y0 + w + reach
-    row.poly_bottom = y0 - reach
+    bands = max((finger.band for finger in fingers if not finger.dummy), default=0)
+    row.poly_top = y0 + w + reach + (0 if flip else bands * BAND_PITCH)
+    row.poly_bottom = y0 - reach - (bands * BAND_PITCH if flip else 0)
     npc_grow = R["npc_enclose_polycon"]
     gate_heads = []
     for index, (finger, finger_l) in enumerate(zip(fingers, lengths)):
+        if finger.band < 0 or (finger.dummy and finger.band):
+            raise ValueError(f"finger {index} has band {finger.band}; dummies take band 0, actives 0 or more")
         fx = starts[index] + SD_WIDTH
         row.fingers.append((fx, fx + finger_l, finger))
         cx = fx + (finger_l - licon) // 2 // tech.GRID * tech.GRID
         upward = finger.dummy == flip
-        if upward:
-            cell.box("poly", fx, y0 - extend, fx + finger_l, y0 + w + reach)
-            cy1, cy2 = row.top_contact
+        if finger.dummy:
+            cy1, cy2 = row.dummy_contact
         else:
-            cell.box("poly", fx, y0 - reach, fx + finger_l, y0 + w + extend)
-            cy1, cy2 = row.bottom_contact
+            cy1, cy2 = row.gate_band(finger.band)
+        if upward:
+            cell.box("poly", fx, y0 - extend, fx + finger_l, cy2 + R["licon_poly_enclose_end"])
+        else:
+            cell.box("poly", fx, cy1 - R["licon_poly_enclose_end"], fx + finger_l, y0 + w + extend)
         if finger.dummy:
             cell.box("npc", cx - npc_grow, cy1 - npc_grow, cx + licon + npc_grow, cy2 + npc_grow)
         else:
@@ -161,12 +177,29 @@ def draw_row(cell, polarity, w, l, fingers, regions, x0=0, y0=0, flip=False):
         cell.box("licon", cx, cy1, cx + licon, cy2)
         cell.box("li", fx, cy1, fx + finger_l, cy2)
     if gate_heads:
-        cy1, cy2 = row.gate_contact
+        near = row.gate_band(0)
+        far = row.gate_band(bands)
+        cy1, cy2 = min(near[0], far[0]), max(near[1], far[1])
         cell.box("npc", min(gate_heads) - npc_grow, cy1 - npc_grow, max(gate_heads) + licon + npc_grow, cy2 + npc_grow)
 
     # Netlist lines, one per group of fingers that share a drain
     add_devices(cell, row)
     return row
+
+
+def tie_dummy(cell, row, index):
+    """Tie a dummy's gate contact in met1 to the columns of the two regions beside it, and carry them to it."""
+    mcon = R["mcon_size"]
+    fx1, fx2, _ = row.fingers[index]
+    cy1, cy2 = row.dummy_contact
+    cx = fx1 + (fx2 - fx1 - mcon) // 2 // tech.GRID * tech.GRID
+    cell.box("mcon", cx, cy1, cx + mcon, cy2)
+    strap = (cy1 - R["met1_enclose_mcon_end"], cy2 + R["met1_enclose_mcon_end"])
+    left = row.column_met1[index]
+    right = row.column_met1[index + 1]
+    cell.box("met1", left[0], strap[0], right[2], strap[1])
+    for column in (left, right):
+        cell.box("met1", column[0], min(strap[0], column[1]), column[2], max(strap[1], column[3]))
 
 
 def add_devices(cell, row):

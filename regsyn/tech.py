@@ -42,8 +42,12 @@ LAYERS = {
     "met2_pin": (69, 16),
     "via2": (69, 44),
     "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "via3": (70, 44),
     "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "hvi": (75, 20),
     "capm": (89, 44),
     "nsdm": (93, 44),
@@ -53,7 +57,7 @@ LAYERS = {
     "boundary": (235, 4),
 }
 
-PIN_LAYER = {"li": "li_pin", "met1": "met1_pin", "met2": "met2_pin"}
+PIN_LAYER = {"li": "li_pin", "met1": "met1_pin", "met2": "met2_pin", "met3": "met3_pin", "met4": "met4_pin"}
 
 # Rule values in nm, each beside its rule name in the kit's KLayout deck or Magic tech file
 RULES = {
@@ -114,6 +118,23 @@ RULES = {
     "met2_enclose_via": 55,          # m2.4
     "met2_enclose_via_end": 85,      # m2.5, on two adjacent edges
     "met2_area": 67600,              # m2.6, in nm2 / 1000
+    # via 2, metal 3, via 3, metal 4
+    "met3_width": 300,               # m3.1
+    "met3_space": 300,               # m3.2
+    "via3_size": 200,                # via3.1_a
+    "via3_space": 200,               # via3.2
+    "met3_enclose_via3": 60,         # via3.4
+    "met3_enclose_via3_end": 90,     # via3.5, on two adjacent edges
+    "met4_width": 300,               # m4.1
+    "met4_space": 300,               # m4.2
+    "met4_enclose_via3": 65,         # m4.3
+    # MIM capacitor
+    "capm_width": 1000,              # capm.1
+    "capm_space": 840,               # capm.2a
+    "met3_enclose_capm": 140,        # capm.3
+    "capm_enclose_via3": 140,        # capm.4
+    "capm_met3_space": 500,          # capm.11, to met3 not under capm
+    "capm_bottom_plate_space": 1200, # capm.2b, between bottom plates
     # implants and markers
     "sdm_enclose_diff": 125,         # nsd/psd.5a (Magic cifoutput grows 0.125 um)
     "sdm_width": 380,                # nsdm.2 / psdm.2

@@ -3,9 +3,23 @@
 import os
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from regsyn import tech
+
+
+@dataclass
+class Capacitor:
+    """One netlist line of a capacitor subcircuit, top plate first, sides in um."""
+
+    name: str
+    top: str
+    bottom: str
+    model: str
+    w_um: float
+    l_um: float
+    mf: int = 1
 
 
 def netlist(cell, source):
@@ -13,6 +27,10 @@ def netlist(cell, source):
     lines = [f"* {cell.name}: written by regsyn.build from {source}; do not edit",
              f".subckt {cell.name} {' '.join(cell.ports)}"]
     for device in cell.devices:
+        if isinstance(device, Capacitor):
+            lines.append(f"X{device.name} {device.top} {device.bottom} {device.model} "
+                         f"W={device.w_um:g} L={device.l_um:g} MF={device.mf}")
+            continue
         model = tech.MODELS[device.polarity]
         lines.append(
             f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} {model} "

@@ -25,6 +25,29 @@ def rewrite_layer(path, name, change):
     layout.write(str(path))
 
 
+def gate_centroids(cell):
+    """Gate-area centroid of each active device of a cell's drawn rows, in nm, after checking that each gate is drawn."""
+    gates = cell.region("poly") & cell.region("diff")
+    sums = {}
+    for row in cell.params["rows"]:
+        for x1, x2, finger in row.fingers:
+            if finger.dummy:
+                continue
+            box = db.Box(x1, row.y0, x2, row.y0 + row.w)
+            assert (db.Region(box) - gates).is_empty(), f"gate {box} is not drawn"
+            area = box.width() * box.height()
+            total = sums.setdefault(finger.device, [0.0, 0.0, 0.0])
+            total[0] += area
+            total[1] += area * (x1 + x2) / 2
+            total[2] += area * (row.y0 + row.w / 2)
+    return {device: (sx / a, sy / a) for device, (a, sx, sy) in sums.items()}
+
+
+def cell_centre(cell):
+    edge = cell.region("boundary").bbox()
+    return (edge.left + edge.right) / 2, (edge.bottom + edge.top) / 2
+
+
 @pytest.fixture
 def cases():
     return CASES

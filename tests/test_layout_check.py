@@ -155,3 +155,44 @@ def test_folded_mirror_with_its_ring_cut_fails_on_every_row(folded_gds):
     findings = layout.check_layout(folded_gds, matched=True)
     assert len(findings) == 8
     assert all("tap ring missing" in finding for finding in findings)
+
+
+# Common-centroid check on hand-made gate lists
+
+
+def box(x, y, width=1000, height=1000):
+    return db.Box(x, y, x + width, y + height)
+
+
+def test_groups_on_one_centroid_pass_and_one_grid_step_apart_pass():
+    # A B B A: outp at 0 and 3000 nm, outn at 1000 and 2000 nm.
+    devices = [(box(0, 0), ("tail", "outp")), (box(1000, 0), ("outn", "tail")),
+               (box(2000, 0), ("tail", "outn")), (box(3000, 0), ("outp", "tail"))]
+    assert layout.centroid_faults("pair", devices, 0.001) == []
+    shifted = devices[:3] + [(box(3010, 0), ("outp", "tail"))]
+    assert layout.centroid_faults("pair", shifted, 0.001) == []
+
+
+@pytest.mark.parametrize("first, second", [("outp", "outn"), ("outn", "outp")])
+def test_groups_just_past_one_grid_step_apart_fail_in_either_order(first, second):
+    # Moving one of the outp group's two gates by 12 nm moves its centroid by 6 nm.
+    devices = [(box(0, 0), ("tail", "outp")), (box(1000, 0), ("outn", "tail")),
+               (box(2000, 0), ("tail", "outn")), (box(3012, 0), ("outp", "tail"))]
+    renamed = [(gate, tuple({"outp": first, "outn": second}.get(net, net) for net in nets)) for gate, nets in devices]
+    findings = layout.centroid_faults("pair", renamed, 0.001)
+    assert len(findings) == 1
+    assert "6.0 nm apart in x" in findings[0] and "centroid broken" in findings[0]
+
+
+def test_gate_area_weighs_the_centroid():
+    # A gate twice as wide pulls its group's centroid twice as hard. The in group's plain mean would
+    # sit at 2500 nm, 500 nm from the out group's centroid at (2000, 1500) nm.
+    devices = [(box(0, 1000, width=2000), ("vss", "in")), (box(3500, 1000), ("vss", "in")),
+               (box(1500, 0), ("vss", "out")), (box(1500, 2000), ("vss", "out"))]
+    assert layout.centroid_faults("mirror", devices, 0.001) == []
+
+
+def test_devices_without_one_shared_source_fail():
+    devices = [(box(0, 0), ("a", "b")), (box(1000, 0), ("c", "d"))]
+    findings = layout.centroid_faults("cell", devices, 0.001)
+    assert findings and "no one source net" in findings[0]

@@ -11,6 +11,9 @@ from regsyn import tech
 KIND = {"n": "nfet_g5v0d10v5", "p": "pfet_g5v0d10v5"}
 RING = {"n": "p+ tap ring", "p": "n+ tap ring in n-well"}
 
+# Largest distance between the gate centroids of the groups of one matched primitive, in layout units
+CENTROID_LIMIT = tech.GRID
+
 
 class LayoutError(Exception):
     """The GDS cannot be read or judged."""
@@ -61,7 +64,7 @@ def closed_around(ring_region, strip):
 
 
 def connectivity(layout, top):
-    """Net extraction from diffusion to met2, for probing the nets of dummy gates and their diffusions."""
+    """Net extraction from diffusion to met2, with port labels as net names, for probing nets of gates."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
     for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2"):
@@ -77,6 +80,10 @@ def connectivity(layout, top):
         l2n.connect(layers[lower], layers[upper])
     l2n.connect(layers["poly"], layers["licon"])
     l2n.connect(layers["tap"], layers["licon"])
+    for metal in ("li", "met1", "met2"):
+        gds_layer, datatype = tech.LAYERS[tech.PIN_LAYER[metal]]
+        labels = l2n.make_text_layer(layout.layer(gds_layer, datatype), f"{metal}_labels")
+        l2n.connect(layers[metal], labels)
     l2n.extract_netlist()
     return l2n, layers
 
@@ -100,16 +107,55 @@ def order_gates(strip_box, gates):
     return None
 
 
+def gate_nets(l2n, layers, pieces, gate, dbu):
+    """The net of a gate's poly and the nets of the diffusions beside it."""
+    touching = [piece for piece in pieces.each() if db.Region(piece).interacting(db.Region(gate.sized(1)))]
+    return net_at(l2n, layers["poly"], gate, dbu), [net_at(l2n, layers["sd"], piece, dbu) for piece in touching]
+
+
 def end_dummy_fault(l2n, layers, pieces, gate, side, dbu):
     """Say what is wrong with a strip's end gate, or None when it is a dummy on one net."""
-    touching = [piece for piece in pieces.each() if db.Region(piece).interacting(db.Region(gate.sized(1)))]
-    if len(touching) != 2:
-        return f"{side} end dummy missing (the end gate has {len(touching)} diffusions beside it)"
-    gate_net = net_at(l2n, layers["poly"], gate, dbu)
-    nets = [net_at(l2n, layers["sd"], piece, dbu) for piece in touching]
+    gate_net, nets = gate_nets(l2n, layers, pieces, gate, dbu)
+    if len(nets) != 2:
+        return f"{side} end dummy missing (the end gate has {len(nets)} diffusions beside it)"
     if gate_net is None or None in nets or len({gate_net, *nets}) != 1:
         return f"{side} end dummy missing (the end gate is on {gate_net}, its diffusions on {' and '.join(map(str, nets))})"
     return None
+
+
+def centroid_faults(name, devices, dbu):
+    """Group a matched primitive's gates by drain net and say where the groups' centroids part.
+
+    Each entry of devices is (gate box, the two diffusion nets). The source is the one net that
+    every device touches, and each device's other net is its drain.
+    """
+    if not devices:
+        return []
+    common = set(devices[0][1])
+    for _, nets in devices[1:]:
+        common &= set(nets)
+    if len(common) != 1:
+        return [f"{name}: no one source net is shared by every device (centroid broken: cannot group by drain)"]
+    source = common.pop()
+    sums = {}
+    for box, nets in devices:
+        drains = [net for net in nets if net != source] or [source]
+        area = box.width() * box.height()
+        total = sums.setdefault(drains[0], [0, 0, 0])
+        total[0] += area
+        total[1] += area * (box.left + box.right)
+        total[2] += area * (box.bottom + box.top)
+    centroids = {net: (sx / (2 * a), sy / (2 * a)) for net, (a, sx, sy) in sums.items()}
+    nets = sorted(centroids)
+    findings = []
+    for axis, label in ((0, "x"), (1, "y")):
+        low = min(nets, key=lambda net: centroids[net][axis])
+        high = max(nets, key=lambda net: centroids[net][axis])
+        spread = centroids[high][axis] - centroids[low][axis]
+        if spread > CENTROID_LIMIT:
+            findings.append(f"{name}: gate centroids of the {low} and {high} groups are {spread * dbu * 1000:.1f} nm "
+                            f"apart in {label}, more than {CENTROID_LIMIT * dbu * 1000:.0f} nm (centroid broken)")
+    return findings
 
 
 def check_layout(path, matched):
@@ -127,6 +173,10 @@ def check_layout(path, matched):
     rings = {"n": (tap & psdm) - nwell, "p": (tap & nsdm) & nwell}
     findings = []
 
+    # A cell without transistors or diffusion is a MIM, with nothing for this check to judge
+    if gates_all.is_empty() and diff.is_empty() and tap.is_empty() and not region(layout, top, "capm").is_empty():
+        return findings
+
     # A cell without devices is a ring cell, whose ring must be closed
     if gates_all.is_empty():
         if tap.is_empty():
@@ -138,6 +188,7 @@ def check_layout(path, matched):
                 findings.append(f"{name}: {RING[polarity]} is not closed (tap ring missing)")
         return findings
     l2n = layers = None
+    devices = []
 
     for strip in diff.each():
         strip_region = db.Region(strip)
@@ -175,6 +226,20 @@ def check_layout(path, matched):
             fault = end_dummy_fault(l2n, layers, pieces, gate, side, dbu)
             if fault:
                 findings.append(f"{label}: {fault}")
+
+        # Active gates of the strip, for the centroid check
+        for gate in ordered:
+            gate_net, nets = gate_nets(l2n, layers, pieces, gate, dbu)
+            if len(nets) != 2 or None in nets or len({gate_net, *nets}) == 1:
+                continue
+            if not gate.is_box():
+                findings.append(f"{label}: a gate at {um(gate.bbox(), dbu)} is not a rectangle, so its centroid is not judged")
+                continue
+            devices.append((gate.bbox(), nets))
+
+    # Judge the centroids once every strip is sound, because a broken strip drops its devices
+    if matched and not findings:
+        findings += centroid_faults(name, devices, dbu)
     return findings
 
 

@@ -5,7 +5,7 @@ from itertools import combinations
 
 from regsyn import tech
 from regsyn.cell import Cell
-from regsyn.devices import SD_WIDTH, Finger, draw_row, polycon_space
+from regsyn.devices import Finger, draw_row, polycon_space, tie_dummy
 from regsyn.guard import TAP_WIDTH, enclose
 
 R = tech.RULES
@@ -155,7 +155,7 @@ def single_row(cell, polarity, rail, w, l, dummy_l, pattern):
     # Dummy gates to the rail, through the met1 of the regions beside them
     for index, (_, _, finger) in enumerate(row.fingers):
         if finger.dummy:
-            dummy_to_rail(cell, row, index)
+            tie_dummy(cell, row, index)
 
     # Ring opening, and rail columns down to the ring
     dx1, _, dx2, _ = row.diff_box
@@ -167,18 +167,6 @@ def single_row(cell, polarity, rail, w, l, dummy_l, pattern):
             cell.box("met1", x1, bottom - TAP_WIDTH, x2, y2)
     pins = {net: (min(bus_x[net]), by1, max(bus_x[net]), by2) for net, (by1, by2) in buses.items()}
     return (dx1 - RING_GAP_X, bottom, dx2 + RING_GAP_X, top), pins, [row]
-
-
-def dummy_to_rail(cell, row, index):
-    """Tie a dummy's gate contact to the met1 of the two regions beside it."""
-    mcon = R["mcon_size"]
-    fx1, fx2, _ = row.fingers[index]
-    cy1, cy2 = row.dummy_contact
-    cx = fx1 + (fx2 - fx1 - mcon) // 2 // tech.GRID * tech.GRID
-    cell.box("mcon", cx, cy1, cx + mcon, cy2)
-    left = row.column_met1[index]
-    right = row.column_met1[index + 1]
-    cell.box("met1", left[0], cy1 - R["met1_enclose_mcon_end"], right[2], cy2 + R["met1_enclose_mcon_end"])
 
 
 def folded_rows(cell, polarity, rail, w, l, dummy_l, pattern):
@@ -261,7 +249,7 @@ def folded_rows(cell, polarity, rail, w, l, dummy_l, pattern):
     for row in rows:
         for index, (_, _, finger) in enumerate(row.fingers):
             if finger.dummy:
-                dummy_to_rail(cell, row, index)
+                tie_dummy(cell, row, index)
     bottom = first.poly_bottom - RING_GAP_Y
     top = last.poly_top + RING_GAP_Y
     left = first.column_met1[1][2]

@@ -1,0 +1,2 @@
+* Capacitor parameters that lack sw_cap_mim_dw, for tests/test_mim.py
+.param sw_cap_mim_ca = {2e-15+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027,1)

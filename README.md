@@ -1,6 +1,6 @@
 # regsyn
 
-regsyn is a Python library that draws matched 3.3 V analog cells on the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5. Each cell comes from one Python description as a GDS layout drawn with klayout.db, a SPICE netlist written from the same parameters, and a LEF abstract written by Magic. The library is being proved on a leaky integrate-and-fire neuron with a 4-bit weighted synapse.
+regsyn is a Python library that draws matched 3.3 V analog cells on the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 and the MIM capacitor cap_mim_m3_1. Each cell comes from one Python description as a GDS layout drawn with klayout.db, a SPICE netlist written from the same parameters, and a LEF abstract written by Magic. The library is being proved on a leaky integrate-and-fire neuron with a 4-bit weighted synapse.
 
 ## Getting started
 
@@ -24,10 +24,14 @@ make check
 | `mirror_ref` | the neuron's reference mirror, NMOS 1:1 for 1 uA, folded into eight rows | in, out, vss |
 | `mos_n_s`, `mos_n_m`, `mos_n_l` | one nfet in a p+ tap ring of 10, 20 and 40 um inner side | d, g, s, vss |
 | `mos_p_s`, `mos_p_m`, `mos_p_l` | one pfet in an n+ ring in n-well of 10, 20 and 40 um inner side | d, g, s, vdd |
+| `diffpair_n_s`, `diffpair_n_m`, `diffpair_n_l` | common-centroid NMOS pair, A B B A over B A A B, in a p+ tap ring | inp, inn, outp, outn, tail, vss |
+| `diffpair_p_s`, `diffpair_p_m`, `diffpair_p_l` | common-centroid PMOS pair in an n+ ring in n-well | inp, inn, outp, outn, tail, vdd |
+| `unit_array_s`, `unit_array_m`, `unit_array_l` | the weight DAC's 15 weighted and ten bias PMOS units, one a row, in an n+ ring | gate, d0, d1, d2, d3, bias, vdd |
+| `mim_s`, `mim_m`, `mim_l` | one cap_mim_m3_1 plate of 0.5, 1 and 2 pF | top, bottom |
 | `tap_ring_s`, `tap_ring_m`, `tap_ring_l` | closed p+ tap ring, 10, 20 and 40 um inner side, for `make check-layout` | vss |
 | `nwell_ring_s`, `nwell_ring_m`, `nwell_ring_l` | closed n+ ring in n-well, 10, 20 and 40 um inner side, for `make check-layout` | vdd |
 
-`signoff run signoff/primitives.toml` signs off the six mirrors and the six single devices. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The cells are described in `doc/primitives.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
+`signoff run signoff/primitives.toml` signs off the mirrors, the single devices, the pairs, the unit arrays and the MIM plates. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The cells are described in `doc/primitives.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
 
 ## Other targets
 
@@ -38,7 +42,7 @@ make check
 | `make benches` | netlists every bench schematic in `benches/` with xschem |
 | `make char BENCH=mirror CORNER=tt` | runs one bench standalone at one corner |
 | `make extract` | writes `build/extracted/mirror_ref.spice` with `signoff extract` |
-| `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, and that every strip of a matched primitive ends in a dummy on one net at both ends |
+| `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, that every strip of a matched primitive ends in a dummy on one net at both ends, and that the groups of a matched primitive share one gate centroid |
 | `make test` | runs pytest |
 
 ## What is open
