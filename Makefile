@@ -11,7 +11,7 @@ INSTALLED := $(BUILD)/.installed
 BENCH ?= mirror
 CORNER ?= tt
 
-.PHONY: all install layout lef benches char extract check-layout test check
+.PHONY: all install layout lef comparator-views benches char extract check-layout test check
 
 all: layout lef benches
 
@@ -30,6 +30,11 @@ layout: $(INSTALLED)
 lef: layout
 	$(PYTHON) -m regsyn.build lef
 
+# Remake the comparator's GDS, schematic netlist and LEF alone, for its faults
+comparator-views: $(INSTALLED)
+	$(PYTHON) -m regsyn.build layout --cell comparator
+	$(PYTHON) -m regsyn.build lef --cell comparator
+
 # Netlist every bench schematic once; the engine renders these for each run.
 benches: $(INSTALLED)
 	$(PYTHON) -m regsyn.char --netlist
@@ -40,7 +45,7 @@ char: layout benches
 
 # Write build/extracted/CELL.spice with signoff's extraction, for standalone runs on it
 extract: layout
-	signoff extract signoff/neuron.toml mirror_ref
+	signoff extract signoff/neuron.toml mirror_ref comparator
 
 check-layout: $(INSTALLED)
 	$(PYTHON) -m regsyn.checks.layout

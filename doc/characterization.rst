@@ -14,7 +14,7 @@ A bench is an xschem schematic ``benches/NAME.sch`` with its figure code in ``be
    * - Token
      - Replaced by
    * - ``${VOLTAGE:name}``
-     - a voltage from the figure code's ``voltages(vdd)``, ``vdd`` among them
+     - a voltage from the figure code's ``voltages(vdd, **parameters)``, ``vdd`` among them
    * - ``${CORNER}``
      - the corner's name
    * - ``${TEMPERATURE}``
@@ -93,11 +93,21 @@ The engine writes its own header from the ``[[corner]]`` entries of ``signoff/ne
      - switch mismatch on and draw sample N
    * - ``--out FOLDER``
      - run folder; by default ``build/char/BENCH/CORNER``
+   * - ``--param NAME=VALUE``
+     - a parameter of the bench; repeat the option for each one
+
+A bench can take parameters besides vdd. Its figure code declares them in ``PARAMETERS``, each name with its default, and the engine passes them to ``voltages(vdd, **parameters)``. The comparator bench declares ``vth``, 1.2 V by default, and you run it at another threshold with::
+
+   python -m regsyn.char comparator --corner ss_cold --param vth=0.6
+
+The engine fails on a name that the bench does not declare, on a value that is not a number, and on nan or inf. A run given ``--param`` gets a folder of its own, such as ``build/char/comparator/ss_cold_vth0.6``. A bench without ``PARAMETERS``, such as the mirror bench, takes no ``--param``.
 
 Sign-off mode
 -------------
 
 ``signoff/neuron.toml`` names ``python3 -m regsyn.char BENCH --signoff`` as a bench command. signoff runs it once per corner and sample. The engine then includes ``$SIGNOFF_HEADER`` as the header and ``$SIGNOFF_NETLIST`` as the DUT, works in ``$SIGNOFF_DIR``, prints the figures, and exits non-zero when anything fails.
+
+signoff sets one variable for each key of a row's ``at``, named ``SIGNOFF_`` and the key in upper case. The engine takes each parameter that the bench declares from its variable, ``vth`` from ``$SIGNOFF_VTH``, and uses the default where the variable is not set. A value that is not a finite number fails the run and names the variable.
 
 Agreement with signoff
 ----------------------
@@ -132,3 +142,55 @@ Mirror bench
      - ``make char``
 
 The error without mismatch comes from the drain voltages: the output sits about 1 V above the diode. ``doc/primitives.rst`` gives the mirror's size and why the design target is not held with margin.
+
+Comparator bench
+----------------
+
+``benches/comparator.sch`` tests the neuron's threshold comparator, the subcircuit ``comparator`` with pins vdd, vss, vbp, vmem, vth and out. The bench makes vbp from ten PMOS unit diodes fed 1 uA, holds vth at the parameter ``vth``, and loads out with 20 fF, the inverter input and wire that the plan gives the comparator inside the neuron. A trip is the vmem at which out crosses vdd/2. out falls when vmem rises through vth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``offset_mv``
+     - the mean of two trips less vth, in mV. The bench sweeps vmem from vth - 150 mV to vth + 150 mV, then back down, and takes one trip from each sweep. Each sweep runs in 1 mV steps over the whole span and then in 0.1 mV steps 2 mV either side of the trip it found, which gives the trip of a 0.1 mV sweep over the span in a tenth of the time on the extracted cell.
+   * - ``delay_ns``
+     - the time from vmem rising through vth to out falling through vdd/2. vmem rests at 0 V for 2 us and then ramps at 1 V/us to vth + 0.3 V.
+   * - ``restore_ns``
+     - the time from vmem stepping back through vth to out rising through vdd/2. vmem holds for 1.5 us and then steps back to 0 V in 1 ns, and out rises through the 0.1 uA load.
+
+The transient stops 2 us after the step back, with a maximum step of 2 ns. The comparator has no hysteresis, so the engine fails the run when the two trips differ by more than 10 mV, because such a gap means a broken bench. It also fails when a sweep never trips or out never crosses vdd/2 in the transient, naming the figure, and when the delay or the restore comes out negative.
+
+``tests/test_comparator_bench.py`` runs the bench on behavioural stand-ins of known offset and delay, and on ``tests/cases/comparator_transistors.spice``, a transistor-level stand-in for trying the bench before the comparator's netlist exists. The stand-in gives these figures without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vth
+     - ``offset_mv``
+     - ``delay_ns``
+     - ``restore_ns``
+   * - tt
+     - 1.2 V
+     - -0.022
+     - 342.6
+     - 443.7
+   * - tt
+     - 0.3, 0.6, 1.2 and 1.5 V
+     - -0.039 to 0.017
+     - 339.1 to 344.3
+     - 425.9 to 449.8
+   * - ss_cold
+     - 0.3, 0.6, 1.2 and 1.5 V
+     - 0.009 to 0.019
+     - 332.9 to 344.6
+     - 387.3 to 415.9
+   * - ff_hot
+     - 0.3, 0.6, 1.2 and 1.5 V
+     - -0.028 to -0.022
+     - 351.0 to 355.7
+     - 468.7 to 501.4
+
+Run one of them with ``python -m regsyn.char comparator --dut tests/cases/comparator_transistors.spice --corner CORNER --param vth=VTH``.

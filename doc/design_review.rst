@@ -45,13 +45,13 @@ This table answers each finding of the design review of the plan, and each case 
    * - 7
      - A one-stage comparator either rests half-on at ff_hot or cannot reach the rail at 5.0 V.
      - likely to fail a row
-     - A two-stage comparator with a lowest usable vth stated in the datasheet.
-     - Not built yet: step 4.
+     - A two-stage comparator: a PMOS pair and an NMOS common-source stage with a 0.1 uA load, and the usable range of vth stated.
+     - ``signoff run signoff/neuron.toml``: the comparator trips at vth 0.3, 0.6, 1.2 and 1.5 V at ss_cold and ff_hot (rows ``comparator_offset_vth`` and ``comparator_delay_vth``) and at 5.0 V on every corner (``comparator_delay_5v0``). ``doc/comparator.rst`` states the usable range, 0.1 to 1.6 V, from standalone runs on the extracted cell.
    * - 8
      - A sweep sized for a healthy comparator never trips on the half-W fault, so the bench errors and signoff counts no catch.
      - risk
      - The offset sweep spans vth plus and minus 150 mV.
-     - Not built yet: step 4. The ``comparator_half_w`` fault is pending.
+     - ``signoff run signoff/neuron.toml`` catches ``comparator_half_w`` by ``comparator_offset_3sigma`` at -17.3 to -4.0 mV. ``tests/test_comparator_bench.py`` reads a stand-in with a 40 mV series offset of either sign within 0.5 mV, and fails one that never trips with the figure's name.
    * - 9
      - Two ``signoff sim`` calls with one output folder erase each other's tables.
      - risk
@@ -66,7 +66,7 @@ This table answers each finding of the design review of the plan, and each case 
      - A comparator pair sized with the nfet's Pelgrom coefficient misses the offset row about one time in six.
      - likely to fail a row
      - Each input device 128 um2.
-     - Not built yet: step 4.
+     - ``signoff run signoff/neuron.toml``: ``comparator_offset_sigma`` 1.88 mV over 40 samples, and 1.85 mV over 200 samples of another draw (``signoff sim signoff/neuron.toml comparator --samples 200 --seed 11``), against a hand value of about 1.6 mV.
    * - 12
      - A square DAC unit of 10 um2 gives a unit sigma of 6.4 % and fails DNL.
      - likely to fail a row
@@ -75,8 +75,8 @@ This table answers each finding of the design review of the plan, and each case 
    * - 13
      - A one-shot fed by 0.1 uA takes 750 ns and pulls the rate slope to 0.78.
      - risk
-     - The one-shot runs on 0.5 to 1 uA gated on only during the pulse.
-     - Not built yet: step 6.
+     - The one-shot runs on 0.5 to 1 uA gated on only during the pulse. The comparator's delay is printed at every corner as the stretch row ``comparator_delay``.
+     - ``signoff run signoff/neuron.toml`` prints ``comparator_delay`` at 467 to 470 ns, past the 200 ns design target, because the offset rows win the trade. ``doc/comparator.rst`` gives what sets it. The one-shot comes in step 6.
    * - 14
      - The reset switch at minimum L leaks about 1 nA per um of width at ff and 125 C.
      - risk
@@ -97,6 +97,16 @@ This table answers each finding of the design review of the plan, and each case 
      - blocks a requirement
      - Each unit sits alone in a row, between a dummy on vdd and a dummy on its own drain, so that no two units share a diffusion and the unit of 1 has dummy sites of its own. Every strip ends in a dummy on the net of the diffusion it shares.
      - ``signoff run signoff/primitives.toml`` passes lvs on ``unit_array_s``, ``_m`` and ``_l``. ``make check-layout`` judges every row's end dummies. ``tests/test_unit_array.py`` checks that every unit row is the same strip and that each drain is its group's net.
+   * - 19
+     - The area lines predate the larger comparator pair, the 5 x 5 array and the folded mirror_ref, and add up to about 6300 um2 against the 6000 um2 limit.
+     - likely to fail a row
+     - The lines are rebudgeted to 5500 um2, the MIM sits over the DAC's array, and each block reports its area against its line.
+     - ``signoff run signoff/neuron.toml``: ``comparator.area_um2`` 1448.7 against 1600 and ``mirror_ref.area_um2`` 489.7 against 500. ``unit_array_m`` is 832.3 um2 of the DAC's 1400 (``doc/primitives.rst``). The neuron's ``cell_area`` row comes in step 6.
+   * - 20
+     - The comparator's tail, its load and the one-shot's source had no bias source, and any extra branch from vdd takes the static figure past its limit.
+     - likely to fail a row
+     - Every PMOS current in the neuron is a unit device on vbp, the gate of the ten bias units.
+     - ``xschem/comparator.sch``: the tail is three units and the second stage load one unit of 0.75 x 13.3 um on vbp, and the comparator bench makes vbp from ten unit diodes fed 1 uA. ``tests/test_comparator.py`` checks the schematic's devices. The one-shot comes in step 6.
    * - 21
      - The centroid check allowed one grid step, which reads as one array site, so an MSB unit swapped with a bias unit could not be caught.
      - risk

@@ -51,7 +51,7 @@ Single device
      - 40 um
      - d, g, s, and vss or vdd
 
-These six cells are signed off by ``signoff run signoff/primitives.toml`` in place of the ring cells, whose LVS signoff cannot judge because a ring holds no device. LVS thus matches the device generator and the rings at all three ring sizes.
+A size may also leave the ring out, ``ring=None``, and take a ring drawn close around the device, as the comparator's second stage does. These six cells are signed off by ``signoff run signoff/primitives.toml`` in place of the ring cells, whose LVS signoff cannot judge because a ring holds no device. LVS thus matches the device generator and the rings at all three ring sizes.
 
 Guard rings
 -----------
@@ -131,7 +131,7 @@ Folded rows
 
 With ``rows`` above one, each row holds one finger pair, so rows is the number of pairs of both devices, pairs x (1 + N). Every row is a strip of its own that ends in a rail dummy at both ends. The rows are ordered so that the row centroids of A and B both fall on the middle row. Of the orders that do, ``row_pattern`` takes the one whose mean square row index differs least between the devices, so that a curved gradient cancels too, and then the one that gives each device its share of the two edge rows. For four pairs a side at 1:1 that order is A B B A B A A B, which gives A the bottom row and B the top row. The edge rows face the ring rather than another row, and no dummy row stands beyond them, so whatever that costs falls on both devices alike.
 
-Rows face each other in twos across one shared li1 gate strap, and the next two face these across shared dummy contacts, so that a row costs its W plus one contact gap. Each A drain reaches its strap in li1. A met2 spine over the first active finger ties the straps together and carries the in port, and a second met2 spine over the drains ties B's drains and carries the out port. The row ends, with the dummies and the sources beside them, join the ring through a met1 plate on each side. The fingers need an L of at least 0.65 um to leave room for the spines, and the generator refuses shorter ones.
+Rows face each other in twos across one shared li1 gate strap, and the next two face these across shared dummy contacts, so that a row costs its W plus one contact gap. Each A drain reaches its strap in li1. A met2 spine over the first active finger ties the straps together and carries the in port, and a second met2 spine over the drains ties B's drains and carries the out port. The row ends, with the dummies and the sources beside them, join the ring through a met1 plate on each side. The fingers need an L of at least 0.75 um to leave room for the spines, and the generator refuses shorter ones.
 
 Reference mirror
 ~~~~~~~~~~~~~~~~
@@ -270,7 +270,7 @@ Differential pair
 
 ``regsyn.primitives.diffpair.diffpair`` draws a common-centroid pair in two rows, A B B A over B A A B, where A is the inp device, B the inn device, and each letter is a pair of fingers that share a drain. Each device has two pairs in each row, and their centroids fall on the cell's centre in x and y. Every row ends on the tail diffusion, in a dummy whose gate and both diffusions are on the tail, because a dummy tied to the rail would short the tail to it (design review, finding 4).
 
-The gates are contacted on the rows' outer sides, inn in the band next to the strip and inp one band further out. The two inp straps meet in a met1 jumper left of the rows, and the two inn straps in one right of them. Between the rows runs a channel of five met2 buses, outp, outn, tail, outp, outn from the lower row up. Each drain reaches the bus of its net nearest its own row, so that the lower and upper row's drains at one column never meet, and a met1 jumper over an outer finger joins the two buses of each drain. The tail columns cross the channel and tie both rows' tails to the tail bus. One ring of the well's type surrounds both rows.
+The gates are contacted on the rows' outer sides, inn in the band next to the strip and inp one band further out. The two inp straps meet in a met1 jumper left of the rows, and the two inn straps in one right of them. Between the rows runs a channel of five met2 buses, outp, outn, tail, outp, outn from the lower row up, each 0.37 um wide so that a via2 lands anywhere along it. Each drain reaches the bus of its net nearest its own row, so that the lower and upper row's drains at one column never meet, and a met1 jumper over an outer finger joins the two buses of each drain. The tail columns cross the channel and tie both rows' tails to the tail bus. One ring of the well's type surrounds both rows.
 
 .. list-table::
    :header-rows: 1
@@ -303,15 +303,15 @@ Each device has eight fingers of W x L. Area is the outline with the ring, from 
    * - ``diffpair_n_s``, ``diffpair_p_s``
      - 1 x 1 um
      - 8 um2
-     - 114.4 and 122.6 um2
+     - 118.4 and 126.6 um2
    * - ``diffpair_n_m``, ``diffpair_p_m``
      - 2 x 2 um
      - 32 um2
-     - 238.6 and 251.2 um2
+     - 245.0 and 257.7 um2
    * - ``diffpair_n_l``, ``diffpair_p_l``
      - 4 x 4 um
      - 128 um2
-     - 607.0 and 628.3 um2
+     - 618.4 and 639.8 um2
 
 ``benches/diffpair_offset.sp`` puts 0.3 uA into each pair's tail, as the comparator does, holds both drains at one voltage, sweeps the differential input 150 mV either way about a common mode of 1.5 V (n) or 1.2 V (p), and prints the input at which both drain currents are equal. Without mismatch the extracted pairs read within 1e-7 mV at every corner, because the layout is symmetric. The sigma rows are stretch rows.
 
@@ -323,28 +323,28 @@ Each device has eight fingers of W x L. Area is the outline with the ring, from 
      - Offset sigma, 200 samples
      - Hand value
    * - ``diffpair_n_s``
-     - 4.94 mV
-     - 4.40 mV
+     - 4.02 mV
+     - 4.33 mV
      - 4.10 mV
    * - ``diffpair_n_m``
-     - 2.20 mV
-     - 2.04 mV
+     - 2.43 mV
+     - 2.10 mV
      - 2.05 mV
    * - ``diffpair_n_l``
-     - 1.22 mV
-     - 1.06 mV
+     - 0.79 mV
+     - 1.00 mV
      - 1.03 mV
    * - ``diffpair_p_s``
-     - 6.85 mV
-     - 6.37 mV
+     - 7.50 mV
+     - 6.38 mV
      - 6.00 mV
    * - ``diffpair_p_m``
-     - 3.59 mV
-     - 3.12 mV
+     - 3.00 mV
+     - 2.76 mV
      - 3.00 mV
    * - ``diffpair_p_l``
-     - 1.26 mV
-     - 1.50 mV
+     - 1.45 mV
+     - 1.49 mV
      - 1.50 mV
 
 The 40-sample column comes from ``signoff run signoff/primitives.toml`` and the 200-sample column from ``signoff sim signoff/primitives.toml diffpair_offset unit_array --corner tt --samples 200``, both on the extracted cells at tt. The kit varies only the threshold, by its coefficient (8.2 mV um for the nfet and 12 mV um for the pfet) over sqrt(W L) of each device, so the hand value of the offset sigma is sqrt(2) times that coefficient over sqrt(WL a side). ``tests/test_pair_and_array_benches.py`` checks the bench's figure on ideal pairs with a known offset of either sign.
@@ -356,7 +356,7 @@ Unit array
 
 The unit of 1 takes the middle row. Every other group takes rows in pairs at equal distance above and below it, so every group's gate centroid lies on the cell's centre in x and y, to the 5 nm grid. Of the ways to share the distances among the groups, the one drawn gives every group the mean square distance closest to that of all rows, so that a curved gradient also cancels as far as it can. From the middle outward the rows hold 1, 8, bias, 4, 8, bias, bias, 2, bias, 8, 4, 8, bias.
 
-Unit gates are contacted above their rows and dummies below, so that across every gap between rows one row's contact faces the other's poly end. The gate, d3, d2, d1, d0 and bias spines run in met2 over the unit fingers, and each row's drain runs in met1 along its row to the spine of its group. vdd reaches the sources and the left dummies through a met1 plate on the left. The cell uses li1, met1 and met2 alone, so the neuron's MIM can lie over it on met3.
+Unit gates are contacted above their rows and dummies below, so that across every gap between rows one row's contact faces the other's poly end. The gate, bias, d3, d2, d1 and d0 spines, each 0.37 um wide for a via2, run in met2 over the unit fingers, and each row's drain runs in met1 along its row to the spine of its group. vdd reaches the sources and the left dummies through a met1 plate on the left. The cell uses li1, met1 and met2 alone, so the neuron's MIM can lie over it on met3.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +393,7 @@ Unit gates are contacted above their rows and dummies below, so that across ever
      - 1 x 20 um
      - 1302.0 um2 (25.40 x 51.26 um)
 
-``unit_array_m`` is the neuron's. The plan's line for the DAC is 1400 um2 with its switches and cascodes, so they have about 570 um2 left beside this array.
+``regsyn.primitives.unit_array.unit_column`` draws the same rows for any list of units and drain nets, and the comparator uses it for its four PMOS sources on vbp. ``unit_array_m`` is the neuron's. The plan's line for the DAC is 1400 um2 with its switches and cascodes, so they have about 570 um2 left beside this array.
 
 ``benches/unit_array.sp`` puts 1 uA into the ten bias units as diodes with their drains on the gate, holds every group's drain at the diode voltage, and prints each group's current against its number of units times 100 nA. Without mismatch every group reads within 1e-4 % at every corner. The row ``unit_array_m_d0_sigma``, one unit against the ten bias units, is binding at 3 %, the unit sigma that the plan's DNL budget takes (design review, finding 12). The other sigma rows are stretch rows.
 

@@ -119,6 +119,11 @@ RULES = {
     "met2_enclose_via_end": 85,      # m2.5, on two adjacent edges
     "met2_area": 67600,              # m2.6, in nm2 / 1000
     # via 2, metal 3, via 3, metal 4
+    "via2_size": 200,                # via2.1a_a
+    "via2_space": 200,               # via2.2
+    "met2_enclose_via2": 40,         # via2.4
+    "met2_enclose_via2_end": 85,     # via2.5, on two adjacent edges
+    "met3_enclose_via2": 65,         # m3.4
     "met3_width": 300,               # m3.1
     "met3_space": 300,               # m3.2
     "via3_size": 200,                # via3.1_a

@@ -180,3 +180,9 @@ def test_signoff_mode_without_signoffs_variables_fails(tmp_path):
     result = run_signoff_mode(env)
     assert result.returncode == 1
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+@pytest.mark.parametrize("text", ["1.2.3", ".", "-", "2x"])
+def test_garbled_spice_numbers_fail_as_engine_errors(text):
+    with pytest.raises(EngineError, match="not a SPICE number"):
+        number(text)

@@ -179,9 +179,9 @@ def test_rows_other_than_one_pair_a_row_are_refused(rows):
 
 
 def test_fingers_too_short_for_the_spines_are_refused():
-    mirror.mirror("n", mirror.MirrorSize(w=1.0, l=0.65, pairs=2), rows=4)
+    mirror.mirror("n", mirror.MirrorSize(w=1.0, l=0.75, pairs=2), rows=4)
     with pytest.raises(ValueError, match="no room for the spines"):
-        mirror.mirror("n", mirror.MirrorSize(w=1.0, l=0.6, pairs=2), rows=4)
+        mirror.mirror("n", mirror.MirrorSize(w=1.0, l=0.7, pairs=2), rows=4)
 
 
 def first_moment(pattern, net):

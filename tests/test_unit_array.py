@@ -110,9 +110,9 @@ def test_an_msb_unit_swapped_with_its_neighbouring_bias_unit_breaks_the_centroid
 
 
 def test_units_too_short_for_the_spines_are_refused():
-    unit_array.unit_array(unit_array.UnitSize(w=0.5, l=2.9))
+    unit_array.unit_array(unit_array.UnitSize(w=0.5, l=3.15))
     with pytest.raises(ValueError, match="no room for the 6 spines"):
-        unit_array.unit_array(unit_array.UnitSize(w=0.5, l=2.85))
+        unit_array.unit_array(unit_array.UnitSize(w=0.5, l=3.1))
 
 
 def test_an_order_missing_a_unit_and_an_unknown_size_are_refused():

@@ -2,6 +2,7 @@
 
 import argparse
 import importlib.util
+import math
 import os
 import sys
 from pathlib import Path
@@ -54,14 +55,52 @@ def characterize(name, bench, conditions, header_text, dut_path, folder, standal
     return bench.figures(raw, dut_text, str(dut_path))
 
 
-def conditions_for(bench, corner_name, vdd, temp):
-    conditions = {f"VOLTAGE:{name}": value for name, value in bench.voltages(vdd).items()}
+def parameter_value(name, key, text, source):
+    """Read one parameter's text as a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise EngineError(f"{source}: parameter {key} of bench {name} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise EngineError(f"{source}: parameter {key} of bench {name} is {text!r}, not a finite number")
+    return value
+
+
+def bench_parameters(name, bench, given, source):
+    """Each parameter the bench declares in PARAMETERS: its given text as a number, else its default."""
+    declared = getattr(bench, "PARAMETERS", {})
+    for key in given:
+        if key not in declared:
+            known = ", ".join(declared) or "none"
+            raise EngineError(f"{source}: bench {name} has no parameter {key} (it takes {known})")
+    return {key: parameter_value(name, key, given[key], source) if key in given else default
+            for key, default in declared.items()}
+
+
+def option_parameters(options):
+    """Read the name=value texts of repeated --param options."""
+    given = {}
+    for option in options or []:
+        key, equals, text = option.partition("=")
+        key = key.strip()
+        if not equals or not key:
+            raise EngineError(f"--param {option!r}: give name=value, such as vth=0.6")
+        if key in given:
+            raise EngineError(f"--param: parameter {key} is given twice")
+        given[key] = text.strip()
+    return given
+
+
+def conditions_for(bench, corner_name, vdd, temp, parameters):
+    conditions = {f"VOLTAGE:{name}": value for name, value in bench.voltages(vdd, **parameters).items()}
     conditions.update({"CORNER": corner_name, "TEMPERATURE": temp})
     return conditions
 
 
 def standalone(args):
     bench = load_bench(args.bench)
+    given = option_parameters(args.param)
+    parameters = bench_parameters(args.bench, bench, given, "--param")
     corner = headers.corners(args.limits).get(args.corner)
     if corner is None:
         raise EngineError(f"no corner {args.corner} in {args.limits}")
@@ -69,9 +108,13 @@ def standalone(args):
     mismatch = args.seed is not None
     text = headers.header(corner, mismatch=mismatch, seed=args.seed if mismatch else 1)
     run = f"{args.corner}_seed{args.seed}" if mismatch else args.corner
+
+    # Give each run with parameters of its own a folder of its own
+    run += "".join(f"_{key}{parameters[key]:g}" for key in given)
     folder = Path(args.out or BUILD / "char" / args.bench / run)
-    print(f"char: {args.bench} at {args.corner} on {dut} in {folder}", file=sys.stderr, flush=True)
-    conditions = conditions_for(bench, args.corner, corner["vdd"], corner["temp"])
+    told = "".join(f", {key} {value:g}" for key, value in parameters.items())
+    print(f"char: {args.bench} at {args.corner}{told} on {dut} in {folder}", file=sys.stderr, flush=True)
+    conditions = conditions_for(bench, args.corner, corner["vdd"], corner["temp"], parameters)
     return characterize(args.bench, bench, conditions, text, dut, folder)
 
 
@@ -84,8 +127,15 @@ def signoff_mode(args):
     header_path = Path(os.environ["SIGNOFF_HEADER"])
     if not header_path.is_file():
         raise EngineError(f"{header_path}: signoff's header is missing")
+
+    # Take each parameter from the variable signoff sets for a row's at, as SIGNOFF_VTH for vth
+    parameters = dict(getattr(bench, "PARAMETERS", {}))
+    for key in parameters:
+        variable = f"SIGNOFF_{key.upper()}"
+        if variable in os.environ:
+            parameters[key] = parameter_value(args.bench, key, os.environ[variable], variable)
     conditions = conditions_for(bench, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                                float(os.environ["SIGNOFF_TEMP"]))
+                                float(os.environ["SIGNOFF_TEMP"]), parameters)
     return characterize(args.bench, bench, conditions, f".include {header_path}", os.environ["SIGNOFF_NETLIST"],
                         os.environ["SIGNOFF_DIR"], standalone=False)
 
@@ -101,6 +151,8 @@ def main(argv=None):
     parser.add_argument("--extracted", action="store_true", help="use build/extracted/DUT.spice")
     parser.add_argument("--seed", type=int, help="switch mismatch on with this seed")
     parser.add_argument("--out", help="run folder")
+    parser.add_argument("--param", action="append", metavar="NAME=VALUE",
+                        help="a parameter of the bench, such as vth=0.6; repeat for more")
     args = parser.parse_args(argv)
     try:
         if args.netlist:

@@ -14,7 +14,10 @@ def number(text):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
     if not match:
         raise EngineError(f"{text!r} is not a SPICE number")
-    value = float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise EngineError(f"{text!r} is not a SPICE number") from None
     return value * SCALE.get(match.group(2), 1.0)
 
 

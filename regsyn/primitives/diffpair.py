@@ -6,7 +6,7 @@ from regsyn import tech
 from regsyn.cell import Cell
 from regsyn.devices import Finger, draw_row, tie_dummy
 from regsyn.guard import enclose
-from regsyn.primitives.mirror import VIA_PAD, via_pad
+from regsyn.primitives.mirror import BUS_WIDTH, VIA_PAD, via_pad
 
 R = tech.RULES
 
@@ -81,7 +81,7 @@ def diffpair(polarity, size, name=None):
 
     # Channel of the buses and the rows on either side, gates outward
     half = VIA_PAD // 2 // tech.GRID * tech.GRID
-    bus_pitch = VIA_PAD + R["met2_space"]
+    bus_pitch = BUS_WIDTH + R["met2_space"]
     channel = len(CHANNEL) * bus_pitch - R["met2_space"]
     rows = []
     for index, pattern in enumerate(PATTERN):
@@ -95,7 +95,7 @@ def diffpair(polarity, size, name=None):
 
     # Buses in the channel
     base = low.diff_box[3]
-    buses = [(net, base + index * bus_pitch, base + index * bus_pitch + VIA_PAD) for index, net in enumerate(CHANNEL)]
+    buses = [(net, base + index * bus_pitch, base + index * bus_pitch + BUS_WIDTH) for index, net in enumerate(CHANNEL)]
     first_bus = {}
     last_bus = {}
     for net, y1, y2 in buses:

@@ -17,6 +17,9 @@ BUS_HEIGHT = 360
 BUS_GAP = 200
 VIA_PAD = R["via_size"] + 2 * R["met1_enclose_via_end"]
 
+# Width of a met2 bus or spine, so that a via2 lands anywhere along it with its enclosure
+BUS_WIDTH = R["via2_size"] + 2 * R["met2_enclose_via2_end"]
+
 # Rows beyond this would make the search for a row order slow
 MAX_ROWS = 20
 
@@ -225,7 +228,7 @@ def folded_rows(cell, polarity, rail, w, l, dummy_l, pattern):
     drain = first.column_met1[2]
     spine_out = (drain[0] + drain[2]) // 2
     if (spine_in - half - first.column_met1[1][2] < R["met1_space"]
-            or spine_out - spine_in - VIA_PAD < R["met2_space"]):
+            or spine_out - spine_in - BUS_WIDTH < R["met2_space"]):
         raise ValueError(f"fingers of L {l / 1000:g} um leave no room for the spines between rail and drain")
 
     # Straps to the in spine
@@ -240,8 +243,9 @@ def folded_rows(cell, polarity, rail, w, l, dummy_l, pattern):
     for row in outs:
         column = row.column_met1[2]
         via_pad(cell, spine_out, (column[1] + column[3]) // 2 // tech.GRID * tech.GRID)
-    pins = {"in": (spine_in - half, straps[0][0] - half, spine_in - half + VIA_PAD, straps[-1][1] + half),
-            "out": (spine_out - half, outs[0].y0, spine_out - half + VIA_PAD, outs[-1].diff_box[3])}
+    bus = BUS_WIDTH // 2
+    pins = {"in": (spine_in - bus, straps[0][0] - half, spine_in + bus, straps[-1][1] + half),
+            "out": (spine_out - bus, outs[0].y0, spine_out + bus, outs[-1].diff_box[3])}
     for box in pins.values():
         cell.box("met2", *box)
 

@@ -17,12 +17,13 @@ RING_GAP = 500
 
 @dataclass(frozen=True)
 class MosSize:
-    """Finger width and length in um, finger count, and the ring size that holds the device."""
+    """Finger width and length in um, finger count, and the ring size that holds the device, or None
+    for a ring drawn close around it."""
 
     w: float
     l: float
     nf: int
-    ring: str
+    ring: str = None
 
 
 # Sizes s, m and l: the smallest device, a switch and a wide load, in rings of 10, 20 and 40 um
@@ -92,10 +93,13 @@ def mos(polarity, size, name=None):
 
     # Ring of the well's type around the strip, centred in x. Keep the strip low in the ring, so
     # that all its diffusion stays within the latch-up reach of the ring's bottom side.
-    side = tech.snap(RING_SIZES[size.ring])
-    x1 = (dx1 + dx2) // 2 // tech.GRID * tech.GRID - side // 2 // tech.GRID * tech.GRID
-    y1 = buses["s"][0] - RING_GAP
-    inner = (x1, y1, x1 + side, y1 + side)
+    if size.ring is None:
+        inner = (gate_pad[0] - RING_GAP, buses["s"][0] - RING_GAP, dx2 + RING_GAP, buses["d"][1] + RING_GAP)
+    else:
+        side = tech.snap(RING_SIZES[size.ring])
+        x1 = (dx1 + dx2) // 2 // tech.GRID * tech.GRID - side // 2 // tech.GRID * tech.GRID
+        y1 = buses["s"][0] - RING_GAP
+        inner = (x1, y1, x1 + side, y1 + side)
     if gate_pad[0] - inner[0] < RING_GAP or inner[2] - dx2 < RING_GAP or inner[3] - buses["d"][1] < RING_GAP:
         raise ValueError(f"{name}: the device does not fit its {RING_SIZES[size.ring]:g} um ring")
     if dy2 - inner[1] >= R["tap_reach"]:

@@ -1,0 +1,86 @@
+"""Block placement and routing."""
+
+import klayout.db as db
+
+from regsyn import tech
+from regsyn.primitives.mirror import VIA_PAD, via_pad
+
+R = tech.RULES
+
+# Width of a met3 wire between blocks, wide enough to hold a via2 with its enclosure
+MET3_WIRE = 400
+
+# Layers that stay with a block when it is placed: its ports become the assembly's to label
+KEPT = [name for name in tech.LAYERS if not name.endswith(("_pin", "_label")) and name != "boundary"]
+
+
+def snap_down(value):
+    return value // tech.GRID * tech.GRID
+
+
+def pins_of(cell):
+    """The pin box and metal of each labelled port of a cell, by net."""
+    pins = {}
+    for metal, pin_layer in tech.PIN_LAYER.items():
+        shapes = cell.top.shapes(cell.layer(pin_layer))
+        boxes = [shape.box for shape in shapes.each() if shape.is_box()]
+        for shape in shapes.each():
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp
+            for box in boxes:
+                if box.contains(db.Point(point.x, point.y)):
+                    pins[shape.text.string] = (metal, (box.left, box.bottom, box.right, box.top))
+    return pins
+
+
+def place(target, block, x, y):
+    """Copy a block's shapes into target with its boundary's lower-left corner at (x, y).
+
+    Return the block's outline and its port pins, moved, by net.
+    """
+    edge = block.region("boundary").bbox()
+    dx, dy = x - edge.left, y - edge.bottom
+    move = db.Trans(db.Vector(dx, dy))
+    for name in KEPT:
+        shapes = block.top.shapes(block.layer(name))
+        if not shapes.is_empty():
+            target.top.shapes(target.layer(name)).insert(shapes, move)
+    pins = {net: (metal, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)) for net, (metal, (x1, y1, x2, y2)) in pins_of(block).items()}
+    return (x, y, x + edge.width(), y + edge.height()), pins
+
+
+def via2_stack(cell, x, y):
+    """Draw a met2 pad, a via2 and a met3 pad centred on a point."""
+    size = R["via2_size"]
+    pad = size + 2 * R["met2_enclose_via2_end"]
+    x1 = snap_down(x - size // 2)
+    y1 = snap_down(y - size // 2)
+    cell.box("via2", x1, y1, x1 + size, y1 + size)
+    grow = R["met2_enclose_via2_end"]
+    cell.box("met2", x1 - grow, y1 - grow, x1 - grow + pad, y1 - grow + pad)
+    half = MET3_WIRE // 2
+    cell.box("met3", snap_down(x - half), snap_down(y - half), snap_down(x - half) + MET3_WIRE,
+             snap_down(y - half) + MET3_WIRE)
+
+
+def via1_stack(cell, x, y):
+    """Draw a met1 pad, a via, a met2 pad, a via2 and a met3 pad centred on a point."""
+    via_pad(cell, x, y)
+    half = VIA_PAD // 2 // tech.GRID * tech.GRID
+    cell.box("met2", snap_down(x) - half, snap_down(y) - half, snap_down(x) - half + VIA_PAD, snap_down(y) - half + VIA_PAD)
+    via2_stack(cell, x, y)
+
+
+def met3(cell, x1, y1, x2, y2):
+    """Draw a met3 wire of MET3_WIRE width from one point to another, along x or along y."""
+    if x1 != x2 and y1 != y2:
+        raise ValueError(f"met3 wire from ({x1}, {y1}) to ({x2}, {y2}) is neither along x nor along y")
+    half = MET3_WIRE // 2
+    cell.box("met3", snap_down(min(x1, x2) - half), snap_down(min(y1, y2) - half),
+             snap_down(max(x1, x2) - half) + MET3_WIRE, snap_down(max(y1, y2) - half) + MET3_WIRE)
+
+
+def centre(box):
+    x1, y1, x2, y2 = box
+    return snap_down((x1 + x2) // 2), snap_down((y1 + y2) // 2)
