@@ -3,7 +3,7 @@
 from regsyn import tech
 from regsyn.cell import Cell
 from regsyn.primitives import diffpair, mirror, mos, unit_array
-from regsyn.route import centre, met3, place, via1_stack, via2_stack
+from regsyn.route import MET3_WIRE, centre, met3, place, via1_stack, via2_stack
 
 R = tech.RULES
 
@@ -67,10 +67,13 @@ def comparator(name="comparator"):
     met3(cell, x_spine, y_spine, x_spine, y_gate)
 
     # Tail from the sources up to the pair's tail bus
-    x_tail, y_tail_spine = centre(sources_pins["tail"][1])
+    x_tail, _ = centre(sources_pins["tail"][1])
     _, y_bus = centre(pair_pins["tail"][1])
     x_drop = pair_pins["tail"][1][2] - 2000
     y_wire = tech.snap(TAIL_WIRE_Y)
+    spine = sources_pins["tail"][1]
+    if not spine[1] + MET3_WIRE // 2 <= y_wire <= spine[3] - MET3_WIRE // 2:
+        raise ValueError(f"{name}: the tail wire at {TAIL_WIRE_Y} um misses the sources' tail spine")
     via2_stack(cell, x_drop, y_bus)
     via2_stack(cell, x_tail, y_wire)
     met3(cell, x_drop, y_bus, x_drop, y_wire)

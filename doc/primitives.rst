@@ -463,7 +463,7 @@ Met4 covers only the via array and the tab, not the plate. Magic counts met4 ove
      - 2.0003 pF
      - 1151.9 um2
 
-``benches/mim.sp`` charges each top plate at 1 uA with its bottom plate on ground and takes the capacitance from the time between 0.2 and 0.8 V. It compares that with the hand value that the deck computes from the drawn side and the kit's own sw_cap_mim_ca and sw_cap_mim_dw at the corner being run, which are high at ss_cold and low at ff_hot. The binding rows ``mim_s_capacitance`` to ``mim_l_capacitance`` hold the difference within 1 %. ``tests/test_mim.py`` computes the ss_cold value of ``mim_m`` by hand from the kit's numbers and checks the bench on ideal capacitors 1 % high and low.
+``benches/mim.sp`` charges each top plate at 1 uA with its bottom plate on ground and takes the capacitance from the time between 0.2 and 0.8 V. It compares that with the hand value that the deck computes from the drawn side and the kit's own sw_cap_mim_ca and sw_cap_mim_dw at the corner being run, which are high at ss_cold and low at ff_hot. The binding rows ``mim_s_capacitance`` to ``mim_l_capacitance`` hold the difference within 1 %. ``tests/test_mim.py`` checks the ss_cold value of ``mim_m`` against a hand calculation from the kit's numbers, and the bench on ideal capacitors 1 % high and low.
 
 .. list-table::
    :header-rows: 1
