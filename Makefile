@@ -11,7 +11,7 @@ INSTALLED := $(BUILD)/.installed
 BENCH ?= mirror
 CORNER ?= tt
 
-.PHONY: all install layout lef comparator-views benches char extract check-layout test check
+.PHONY: all install layout lef comparator-views synapse-views benches char extract check-layout test check
 
 all: layout lef benches
 
@@ -35,6 +35,11 @@ comparator-views: $(INSTALLED)
 	$(PYTHON) -m regsyn.build layout --cell comparator
 	$(PYTHON) -m regsyn.build lef --cell comparator
 
+# Remake the synapse's GDS, schematic netlist and LEF alone, for its faults
+synapse-views: $(INSTALLED)
+	$(PYTHON) -m regsyn.build layout --cell synapse
+	$(PYTHON) -m regsyn.build lef --cell synapse
+
 # Netlist every bench schematic once; the engine renders these for each run.
 benches: $(INSTALLED)
 	$(PYTHON) -m regsyn.char --netlist
@@ -45,7 +50,7 @@ char: layout benches
 
 # Write build/extracted/CELL.spice with signoff's extraction, for standalone runs on it
 extract: layout
-	signoff extract signoff/neuron.toml mirror_ref comparator
+	signoff extract signoff/neuron.toml mirror_ref comparator synapse
 
 check-layout: $(INSTALLED)
 	$(PYTHON) -m regsyn.checks.layout

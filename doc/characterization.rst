@@ -194,3 +194,60 @@ The transient stops 2 us after the step back, with a maximum step of 2 ns. The c
      - 468.7 to 501.4
 
 Run one of them with ``python -m regsyn.char comparator --dut tests/cases/comparator_transistors.spice --corner CORNER --param vth=VTH``.
+
+Weight DAC bench
+----------------
+
+``benches/dac.sch`` measures the weight DAC of the synapse, the subcircuit ``synapse`` with pins vdd, vss, ibias, w3, w2, w1, w0, pre, out and vbp. The bench feeds 1 uA into ibias from a supply of its own, holds pre at vdd and out at 0.6 V, and leaves vbp unloaded. Give ``--param vout=V`` to hold out at another voltage. In one ngspice run it steps the weights through the 16 codes with ``alter`` and an ``op`` for each code, and prints the current that each code delivers into the source on out as ``i00`` to ``i15``. The figures use an endpoint fit, LSB = (I15 - I0) / 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``lsb_na``
+     - the LSB in nA
+   * - ``dnl_c01`` to ``dnl_c15``
+     - the step into code N in LSB less 1, (I_N - I_N-1) / LSB - 1
+   * - ``inl_c01`` to ``inl_c14``
+     - how far code N lies from the fit line in LSB, (I_N - I_0) / LSB - N. Codes 0 and 15 lie on the line by the fit.
+   * - ``dnl_abs_max``
+     - the largest \|DNL\| over the 15 steps
+   * - ``inl_abs_max``
+     - the largest \|INL\| over codes 1 to 14
+
+The engine fails the run when a code's current is missing or not a finite number, when a code from 1 on draws current from out, and when the LSB is not positive. Code 0 turns on no unit, so its current is only the leakage of out. The synapse draws 2.4 pA from out at code 0, almost all of it ngspice's gmin across the four drains on out, and the engine accepts that current.
+
+Pulse charge bench
+------------------
+
+``benches/pulse.sch`` gives the synapse one pulse on pre with the weights at a code and measures the charge that reaches out. The pulse rises at 1 us with 2 ns edges, and its 50 % points lie 1 us apart. The bench integrates the current into the source on out from 0.5 us to 3.5 us, which covers the pulse and 1.5 us after it. One ngspice run holds out at 0.1 V and then at 1.1 V, and at each voltage runs codes 1, 8 and 15. Each case is one transient of 3.5 us with a maximum step of 2 ns. The bench sets ``reltol=1e-5``, because at ngspice's default of 1e-3 a case's charge moves by up to 0.04 LSB with the time step.
+
+Each case's error is (Q - code x 100 nA x 1 us) / (100 nA x 1 us) in LSB. The reference is that fixed nominal charge, so an LSB current off its 100 nA counts in the error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``charge_error_lsb``
+     - the error of the largest magnitude over the six cases, with its sign
+   * - ``charge_error_lsb_v01_c01``, ``_v01_c08``, ``_v01_c15``
+     - the error at codes 1, 8 and 15 with out at 0.1 V
+   * - ``charge_error_lsb_v11_c01``, ``_v11_c08``, ``_v11_c15``
+     - the error at codes 1, 8 and 15 with out at 1.1 V
+
+The engine fails the run when a case's charge is missing or not a finite number, and names the code and the voltage.
+
+Synapse static bench
+--------------------
+
+``benches/synapse_static.sch`` holds the weights and pre at 0 V and out at 0.6 V, and feeds 1 uA into ibias from a supply of its own. Its figure ``ivdd_ua`` is the current into the vdd pin alone in uA, which is the bias branch's 1 uA and leakage. Feed ibias from another node than vdd in any bench of your own, or the bias current counts twice. The engine fails the run when the current is missing or flows out of the vdd pin.
+
+Synapse bench tests
+-------------------
+
+``tests/test_synapse_benches.py`` runs the three benches on behavioural stand-ins in ``tests/cases/``. ``synapse_ideal.spice`` has one unit of w3 at 1.5 times the others and draws 1.25 uA from vdd, and ``synapse_charge.spice`` adds a known charge at each rising edge of pre. The figures must read what the stand-ins hold. The same tests run the synapse's schematic at tt. The synapse guide gives the figures of the extracted cell. Run one bench on the schematic's netlist, ``build/netlist/synapse.spice`` by default, with::
+
+   python -m regsyn.char pulse --corner CORNER
+   python -m regsyn.char dac --seed N

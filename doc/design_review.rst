@@ -35,8 +35,8 @@ This table answers each finding of the design review of the plan, and each case 
    * - 5
      - Steering idle unit current to vss loses about 0.44 LSB of charge per pulse at code 15, and no DC bench sees it.
      - risk
-     - A PMOS cascode per bit, and the project's binding ``pulse_charge_error`` row of at most 0.1 LSB.
-     - Not built yet: the DAC and the pulse bench come in step 5. The row is written in ``signoff/neuron.toml`` and pending.
+     - A PMOS cascode per bit, its gate on vbp with a cascode diode stacked in the bias branch, and the project's binding ``pulse_charge_error`` row of at most 0.1 LSB.
+     - Not met. ``signoff run signoff/neuron.toml`` on the extracted synapse reads +0.164, -0.201 and +0.191 LSB at tt, ss_cold and ff_hot, and the row stands in ``signoff/pending``. The cascodes hold the loss at 1.1 V to -0.12 to -0.20 LSB, but the units' gain of about +1 % gives +0.13 to +0.19 LSB at 0.1 V, and no gain alone fits both ends. The synapse guide gives the analysis and three attempts, ``studies/pulse_charge_attempts.py``.
    * - 6
      - An input current present at the operating point drives vmem past vth before the one-shot can act, and spike never has an edge.
      - likely to fail a row
@@ -71,7 +71,7 @@ This table answers each finding of the design review of the plan, and each case 
      - A square DAC unit of 10 um2 gives a unit sigma of 6.4 % and fails DNL.
      - likely to fail a row
      - Long narrow PMOS units of 0.75 x 13.3 um.
-     - ``unit_array_m`` in ``signoff run signoff/primitives.toml``: the binding row ``unit_array_m_d0_sigma``, one unit against the ten bias units, reads 2.37 % over 40 samples (at most 3 %), and 2.32 % over 200. The unit's gm/Id at 100 nA is 5.7 (``studies/unit_gm_over_id.sp``), not the 7 that the plan assumed, so its sigma is about 2.2 %.
+     - ``unit_array_m`` in ``signoff run signoff/primitives.toml``: the binding row ``unit_array_m_d0_sigma``, one unit against the ten bias units, reads 2.37 % over 40 samples (at most 3 %), and 2.32 % over 200. The unit's gm/Id at 100 nA is 5.7 (``studies/unit_gm_over_id.sp``), not the 7 that the plan assumed, so its sigma is about 2.2 %. In the synapse, ``signoff sim signoff/neuron.toml dac --samples 200 --seed 23`` reads a unit sigma of 2.1 % and a 3 sigma DNL at code 8 of -0.226 to +0.248 LSB, and all 15 DNL rows are met over 40 samples.
    * - 13
      - A one-shot fed by 0.1 uA takes 750 ns and pulls the rate slope to 0.78.
      - risk
@@ -91,7 +91,12 @@ This table answers each finding of the design review of the plan, and each case 
      - The PMOS bias branch of the DAC is a single 100 nA unit diode, whose mismatch scales every code alike. At code 15 that is about 0.4 LSB sigma between neurons, and the DNL and INL rows cannot see it because each sample is divided by its own LSB.
      - likely to fail a row
      - Feed the bias branch 1 uA from the 1:1 reference mirror into ten unit diodes matched with the array, which raises the static current to about 1.6 uA. The project's binding ``dac_lsb_spread`` row holds the spread of ``dac.lsb_na`` to a sigma/mean of 0.022, so that 3 sigma at code 15 stays within 1 LSB.
-     - Not built yet: the DAC comes in step 5. The row is written in ``signoff/neuron.toml`` and pending. ``studies/dac_bias_spread.sh``, 40 samples at tt with 0.75 x 13.3 um units and no cascode, gives a gain error at code 15 of 2.66 % sigma with one diode and 0.83 % with ten.
+     - ``signoff run signoff/neuron.toml``: ``dac_lsb_spread`` reads 1.17 % over 40 samples of the extracted synapse, and the 200-sample draw with seed 23 reads 1.10 %, against the hand value of 1.10 % from the unit sigma and the reference mirror's 0.70 %. ``studies/dac_bias_spread.sh``, 40 samples at tt with 0.75 x 13.3 um units and no cascode, gives a gain error at code 15 of 2.66 % sigma with one diode and 0.83 % with ten.
+   * - 17
+     - With every unselected bit steered to vss, weights at 0 and pre low draw all 15 units, 1.5 uA, and the static figure reaches about 3.1 uA at ff_hot.
+     - blocks a requirement
+     - A low bit opens both of its switches, WO to out and WV to vss in series with A and B, so its units carry nothing. A selected bit goes to out while pre is high and to vss while pre is low.
+     - ``signoff run signoff/neuron.toml``: the stretch row ``synapse_static_current`` reads 1.0015 to 1.0054 uA over the nine points of supply and temperature at every corner, the bias branch alone. The neuron's static row comes in step 6.
    * - 18
      - A unit of W 0.5 or 0.75 um is one finger, so a 5 x 5 grid with the unit of 1 at its centre shares that unit's drain with another group, which shorts d0 to it and fails LVS, and a strip of five units cannot end on vdd at both ends.
      - blocks a requirement
@@ -101,7 +106,7 @@ This table answers each finding of the design review of the plan, and each case 
      - The area lines predate the larger comparator pair, the 5 x 5 array and the folded mirror_ref, and add up to about 6300 um2 against the 6000 um2 limit.
      - likely to fail a row
      - The lines are rebudgeted to 5500 um2, the MIM sits over the DAC's array, and each block reports its area against its line.
-     - ``signoff run signoff/neuron.toml``: ``comparator.area_um2`` 1448.7 against 1600 and ``mirror_ref.area_um2`` 489.7 against 500. ``unit_array_m`` is 832.3 um2 of the DAC's 1400 (``doc/primitives.rst``). The neuron's ``cell_area`` row comes in step 6.
+     - ``signoff run signoff/neuron.toml``: ``comparator.area_um2`` 1448.7 against 1600 and ``mirror_ref.area_um2`` 489.7 against 500. ``unit_array_m`` is 832.3 um2 of the DAC's 1400 (``doc/primitives.rst``), and the synapse's DAC, without its reference mirror, takes 2153.6 um2 of ``synapse.area_um2`` 2709.1, 754 um2 over its line. The neuron's ``cell_area`` row comes in step 6.
    * - 20
      - The comparator's tail, its load and the one-shot's source had no bias source, and any extra branch from vdd takes the static figure past its limit.
      - likely to fail a row

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from cells import comparator
+from cells import comparator, synapse
 from regsyn import guard, views
 from regsyn.char import EngineError
 from regsyn.char.netlist import check_dut, xschem_netlist
@@ -21,6 +21,7 @@ GENERATORS = [
     ("regsyn/primitives/unit_array.py", unit_array.cells),
     ("regsyn/primitives/mim.py", mim.cells),
     ("cells/comparator.py", comparator.cells),
+    ("cells/synapse.py", synapse.cells),
 ]
 
 

@@ -21,7 +21,8 @@ BAND_PITCH = R["licon_size"] + R["li_space"]
 @dataclass
 class Finger:
     """One poly finger: the device it belongs to, its gate and drain nets, its own L when not the row's,
-    and the band of its gate contact, counted outward from the strip."""
+    the band of its gate contact, counted outward from the strip, and whether an active finger is
+    contacted on the dummies' side."""
 
     device: str
     gate: str
@@ -29,6 +30,7 @@ class Finger:
     dummy: bool = False
     length: int = None
     band: int = 0
+    opposite: bool = False
 
 
 @dataclass
@@ -156,13 +158,15 @@ def draw_row(cell, polarity, w, l, fingers, regions, x0=0, y0=0, flip=False):
     npc_grow = R["npc_enclose_polycon"]
     gate_heads = []
     for index, (finger, finger_l) in enumerate(zip(fingers, lengths)):
-        if finger.band < 0 or (finger.dummy and finger.band):
-            raise ValueError(f"finger {index} has band {finger.band}; dummies take band 0, actives 0 or more")
+        if finger.band < 0 or ((finger.dummy or finger.opposite) and finger.band):
+            raise ValueError(f"finger {index} has band {finger.band}; dummies and fingers contacted on their side "
+                             f"take band 0, the others 0 or more")
         fx = starts[index] + SD_WIDTH
         row.fingers.append((fx, fx + finger_l, finger))
         cx = fx + (finger_l - licon) // 2 // tech.GRID * tech.GRID
-        upward = finger.dummy == flip
-        if finger.dummy:
+        below = finger.dummy or finger.opposite
+        upward = below == flip
+        if below:
             cy1, cy2 = row.dummy_contact
         else:
             cy1, cy2 = row.gate_band(finger.band)
@@ -170,7 +174,7 @@ def draw_row(cell, polarity, w, l, fingers, regions, x0=0, y0=0, flip=False):
             cell.box("poly", fx, y0 - extend, fx + finger_l, cy2 + R["licon_poly_enclose_end"])
         else:
             cell.box("poly", fx, cy1 - R["licon_poly_enclose_end"], fx + finger_l, y0 + w + extend)
-        if finger.dummy:
+        if below:
             cell.box("npc", cx - npc_grow, cy1 - npc_grow, cx + licon + npc_grow, cy2 + npc_grow)
         else:
             gate_heads.append(cx)

@@ -84,3 +84,37 @@ def met3(cell, x1, y1, x2, y2):
 def centre(box):
     x1, y1, x2, y2 = box
     return snap_down((x1 + x2) // 2), snap_down((y1 + y2) // 2)
+
+
+def channel(cell, terminals, base, order):
+    """Join terminals of a block row by net in a channel of met2 tracks above base, one track a net.
+
+    Each terminal is (net, x1, x2, top): a met1 column from x1 to x2 whose top edge is at top.
+    The column runs up in met1 to its net's track and takes a via there. Tracks follow order from
+    the bottom, so that two blocks with one order can join their tracks straight across.
+    Return each net's track box.
+    """
+    from regsyn.primitives.mirror import BUS_WIDTH
+
+    half = VIA_PAD // 2 // tech.GRID * tech.GRID
+    pitch = BUS_WIDTH + R["met2_space"]
+    spans = {}
+    for net, x1, x2, _ in terminals:
+        if net not in order:
+            raise ValueError(f"channel: net {net} has no track in the order {order}")
+        centre = snap_down((x1 + x2) // 2)
+        low, high = spans.get(net, (centre, centre))
+        spans[net] = (min(low, centre), max(high, centre))
+
+    # Tracks and the columns up to them
+    boxes = {}
+    for net, (low, high) in spans.items():
+        y1 = base + order.index(net) * pitch
+        boxes[net] = (low - half, y1, high - half + VIA_PAD, y1 + BUS_WIDTH)
+        cell.box("met2", *boxes[net])
+    for net, x1, x2, top in terminals:
+        track = boxes[net]
+        centre = snap_down((track[1] + track[3]) // 2)
+        cell.box("met1", x1, top - R["met1_width"], x2, centre + half)
+        via_pad(cell, snap_down((x1 + x2) // 2), centre)
+    return boxes

@@ -1,5 +1,7 @@
 """Shared test helpers."""
 
+import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -46,6 +48,57 @@ def gate_centroids(cell):
 def cell_centre(cell):
     edge = cell.region("boundary").bbox()
     return (edge.left + edge.right) / 2, (edge.bottom + edge.top) / 2
+
+
+def load_bench(name):
+    """Import benches/NAME.py, the figure code of one bench."""
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def netlist_devices(text):
+    """Each XM device of a netlist by name: its four nets, W, L and nf."""
+    devices = {}
+    for line in text.splitlines():
+        if line.startswith("XM"):
+            fields = line.split()
+            sizes = dict(re.findall(r"(\w+)=([0-9.]+)", line))
+            devices[fields[0]] = (fields[1:5], float(sizes["W"]), float(sizes["L"]), int(sizes.get("nf", 1)))
+    return devices
+
+
+def schematic_devices(schematic, folder, subcircuit_line):
+    """Netlist a cell's schematic as a subcircuit, check it as a DUT, and return its devices."""
+    from regsyn.char.netlist import check_dut, xschem_netlist
+
+    path = xschem_netlist(schematic, folder, subcircuit=True)
+    text = path.read_text()
+    check_dut(text, str(path))
+    assert subcircuit_line in text
+    return netlist_devices(text)
+
+
+def port_labels(cell):
+    """The metal of each port label of a cell, by net."""
+    labels = {}
+    for metal in ("met1", "met2", "met3"):
+        for shape in cell.top.shapes(cell.layer(f"{metal}_pin")).each():
+            if shape.is_text():
+                labels[shape.text.string] = metal
+    return labels
+
+
+def printed_figures(result):
+    """The figures that a finished engine run printed, after checking that it passed."""
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    print(figures)
+    return figures
 
 
 @pytest.fixture

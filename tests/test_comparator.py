@@ -1,13 +1,11 @@
 """Comparator layout and schematic tests."""
 
-import re
-
 import pytest
 
 from cells import comparator
+from conftest import port_labels, schematic_devices
 from regsyn import route, views
 from regsyn.cell import Cell
-from regsyn.char.netlist import check_dut, xschem_netlist
 from regsyn.checks import layout
 
 
@@ -17,11 +15,7 @@ def cell():
 
 
 def test_every_port_is_labelled_on_metal(cell):
-    labels = {}
-    for metal in ("met1", "met2", "met3"):
-        for shape in cell.top.shapes(cell.layer(f"{metal}_pin")).each():
-            if shape.is_text():
-                labels[shape.text.string] = metal
+    labels = port_labels(cell)
     assert labels == {"vdd": "met1", "vss": "met1", "vmem": "met1", "vth": "met1", "vbp": "met2", "out": "met3"}
 
 
@@ -41,16 +35,8 @@ def test_layout_passes_the_ring_check(cell, tmp_path):
 
 
 def test_schematic_holds_the_planned_devices(tmp_path):
-    path = xschem_netlist(comparator.SCHEMATIC, tmp_path, subcircuit=True)
-    text = path.read_text()
-    check_dut(text, str(path))
-    assert ".subckt comparator vdd vss vbp vmem vth out" in text
-    devices = {}
-    for line in text.splitlines():
-        if line.startswith("XM"):
-            fields = line.split()
-            sizes = dict(re.findall(r"(\w+)=([0-9.]+)", line))
-            devices[fields[0]] = (fields[1:5], float(sizes["W"]), float(sizes["L"]))
+    devices = schematic_devices(comparator.SCHEMATIC, tmp_path, ".subckt comparator vdd vss vbp vmem vth out")
+    devices = {name: device[:3] for name, device in devices.items()}
     assert devices["XMA"] == (["xd", "vmem", "tail", "vdd"], 32.0, 4.0)
     assert devices["XMB"] == (["x", "vth", "tail", "vdd"], 32.0, 4.0)
     assert devices["XML1"] == (["xd", "xd", "vss", "vss"], 4.0, 16.0)

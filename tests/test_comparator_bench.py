@@ -1,28 +1,20 @@
 """Comparator bench figures, parameters and runs."""
 
-import importlib.util
 import os
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_bench, printed_figures
 from regsyn.char import EngineError
 from regsyn.char import header as headers
 from regsyn.char.__main__ import bench_parameters, conditions_for, main
 from regsyn.char.netlist import check_netlist, xschem_netlist
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-comparator = load("comparator")
-mirror = load("mirror")
+comparator = load_bench("comparator")
+mirror = load_bench("mirror")
 
 
 def raw(**changes):
@@ -204,26 +196,16 @@ def run_engine(tmp_path, dut, *extra, env=None):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600, env=env)
 
 
-def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    print(figures)
-    return figures
-
-
 @pytest.mark.parametrize("offset, expected", [("0.04", 40.0), ("-0.04", -40.0)])
 def test_a_series_offset_reads_as_its_value(netlisted, tmp_path, offset, expected):
-    figures = figures_of(run_engine(tmp_path, stand_in(tmp_path, offset, "100n"), "--corner", "tt"))
+    figures = printed_figures(run_engine(tmp_path, stand_in(tmp_path, offset, "100n"), "--corner", "tt"))
     assert figures["offset_mv"] == pytest.approx(expected, abs=0.5)
 
 
 @pytest.mark.parametrize("vth", [None, "0.6"])
 def test_a_known_delay_reads_as_its_value(netlisted, tmp_path, vth):
     extra = ["--param", f"vth={vth}"] if vth else []
-    figures = figures_of(run_engine(tmp_path, stand_in(tmp_path, "0", "300n"), "--corner", "tt", *extra))
+    figures = printed_figures(run_engine(tmp_path, stand_in(tmp_path, "0", "300n"), "--corner", "tt", *extra))
     assert figures["offset_mv"] == pytest.approx(0.0, abs=0.5)
     assert figures["delay_ns"] == pytest.approx(300.0, rel=0.02)
     assert figures["restore_ns"] == pytest.approx(300.0, rel=0.02)
@@ -241,7 +223,7 @@ def test_a_comparator_that_never_trips_fails_naming_the_figure(netlisted, tmp_pa
 
 def test_signoff_mode_takes_the_threshold_from_signoff(netlisted, tmp_path):
     dut = stand_in(tmp_path, "0.04", "100n")
-    figures = figures_of(run_engine(tmp_path, dut, "--signoff", env=signoff_env(tmp_path, dut, SIGNOFF_VTH="0.6")))
+    figures = printed_figures(run_engine(tmp_path, dut, "--signoff", env=signoff_env(tmp_path, dut, SIGNOFF_VTH="0.6")))
     assert figures["offset_mv"] == pytest.approx(40.0, abs=0.5)
     assert "Vth vth 0 DC 0.6\n" in (tmp_path / "run" / "run.sp").read_text()
 
@@ -249,12 +231,12 @@ def test_signoff_mode_takes_the_threshold_from_signoff(netlisted, tmp_path):
 def test_signoff_mode_without_the_variable_takes_the_default(netlisted, tmp_path):
     dut = stand_in(tmp_path, "0", "100n")
     env = {name: value for name, value in signoff_env(tmp_path, dut).items() if name != "SIGNOFF_VTH"}
-    figures_of(run_engine(tmp_path, dut, "--signoff", env=env))
+    printed_figures(run_engine(tmp_path, dut, "--signoff", env=env))
     assert "Vth vth 0 DC 1.2\n" in (tmp_path / "run" / "run.sp").read_text()
 
 
 def test_the_transistor_stand_in_at_tt(netlisted, tmp_path, cases):
-    figures = figures_of(run_engine(tmp_path, cases / "comparator_transistors.spice", "--corner", "tt",
+    figures = printed_figures(run_engine(tmp_path, cases / "comparator_transistors.spice", "--corner", "tt",
                                     "--param", "vth=1.2"))
     assert figures["offset_mv"] == pytest.approx(0.0, abs=1.0)
     assert 200 <= figures["delay_ns"] <= 600

@@ -1,0 +1,314 @@
+"""Synapse benches: DAC linearity, pulse charge and static current."""
+
+import math
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, load_bench, printed_figures
+from regsyn.char import EngineError
+from regsyn.char.netlist import check_netlist, logical_lines, xschem_netlist
+
+BENCHES = ("dac", "pulse", "synapse_static")
+
+
+dac = load_bench("dac")
+pulse = load_bench("pulse")
+synapse_static = load_bench("synapse_static")
+
+
+def staircase(steps_na, start_na=0.0):
+    """Raw DAC currents, in A, from code 0's current and the 15 steps after it, in nA."""
+    assert len(steps_na) == 15
+    currents = [start_na]
+    for step in steps_na:
+        currents.append(currents[-1] + step)
+    return {f"i{code:02d}": current * 1e-9 for code, current in enumerate(currents)}
+
+
+def steps_with(changes):
+    steps = [100.0] * 15
+    for code, step in changes.items():
+        steps[code - 1] = step
+    return steps
+
+
+# DAC figure code on hand staircases
+
+
+def test_an_ideal_staircase_is_linear():
+    figures = dac.figures(staircase([100.0] * 15, start_na=0.5), "", "run")
+    print(figures)
+    assert figures["lsb_na"] == pytest.approx(100.0, abs=1e-9)
+    for name, value in figures.items():
+        if name != "lsb_na":
+            assert value == pytest.approx(0.0, abs=1e-9), name
+
+
+def test_a_step_of_one_and_a_half_lsb_paid_back_at_the_top():
+    # The step into code 8 is 150 nA and the step into code 15 is 50 nA, so I15 - I0 stays 1500 nA and the LSB 100 nA.
+    # DNL is +0.5 at code 8 and -0.5 at code 15. Codes 8 to 14 sit 50 nA, half an LSB, above the fit line.
+    figures = dac.figures(staircase(steps_with({8: 150.0, 15: 50.0})), "", "run")
+    print(figures)
+    assert figures["lsb_na"] == pytest.approx(100.0, abs=1e-9)
+    assert figures["dnl_c08"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["dnl_c15"] == pytest.approx(-0.5, abs=1e-9)
+    for code in range(1, 8):
+        assert figures[f"inl_c{code:02d}"] == pytest.approx(0.0, abs=1e-9)
+    for code in range(8, 15):
+        assert figures[f"inl_c{code:02d}"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["dnl_abs_max"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["inl_abs_max"] == pytest.approx(0.5, abs=1e-9)
+
+
+def expect_one_heavy_unit(figures, tolerance):
+    # One unit of w3 carries 150 nA, so I15 - I0 = 1550 nA and the LSB is 1550 / 15 = 103.33 nA.
+    # Each 100 nA step reads 100 / 103.33 - 1 = -1/31, and the step into code 8, 150 nA, reads 150 / 103.33 - 1 = 14/31.
+    # INL falls by 1/31 a code up to -7/31 at code 7, jumps to +7/31 at code 8 and falls back to +1/31 at code 14.
+    assert figures["lsb_na"] == pytest.approx(1550 / 15, abs=tolerance * 100)
+    for code in range(1, 16):
+        expected = 14 / 31 if code == 8 else -1 / 31
+        assert figures[f"dnl_c{code:02d}"] == pytest.approx(expected, abs=tolerance), code
+    for code in range(1, 15):
+        expected = -code / 31 if code < 8 else (15 - code) / 31
+        assert figures[f"inl_c{code:02d}"] == pytest.approx(expected, abs=tolerance), code
+    assert figures["dnl_abs_max"] == pytest.approx(14 / 31, abs=tolerance)
+    assert figures["inl_abs_max"] == pytest.approx(7 / 31, abs=tolerance)
+
+
+def test_a_heavy_unit_without_payback_moves_the_fit():
+    figures = dac.figures(staircase(steps_with({8: 150.0})), "", "run")
+    print(figures)
+    expect_one_heavy_unit(figures, 1e-9)
+
+
+@pytest.mark.parametrize("code, inl_code, inl", [
+    # A 200 nA step into code 2 makes I15 - I0 = 1600 nA and the LSB 106.67 nA, so that step reads
+    # 200 / 106.67 - 1 = +0.875 and the others -0.0625. Code 2 sits 300 nA up, 2.8125 LSB, which is INL +0.8125.
+    (2, 2, 0.8125),
+    # The same step into code 13 also reads DNL +0.875, but codes 1 to 12 now fall 0.0625 LSB a code
+    # below the fit, down to -0.75 at code 12 just before the big step.
+    (13, 12, -0.75),
+])
+def test_a_big_step_early_or_late(code, inl_code, inl):
+    figures = dac.figures(staircase(steps_with({code: 200.0})), "", "run")
+    print(f"200 nA step into code {code}: {figures}")
+    assert figures["lsb_na"] == pytest.approx(1600 / 15, abs=1e-9)
+    assert figures[f"dnl_c{code:02d}"] == pytest.approx(0.875, abs=1e-9)
+    assert figures["dnl_abs_max"] == pytest.approx(0.875, abs=1e-9)
+    assert figures[f"inl_c{inl_code:02d}"] == pytest.approx(inl, abs=1e-9)
+    assert figures["inl_abs_max"] == pytest.approx(abs(inl), abs=1e-9)
+
+
+def test_a_missing_code_fails():
+    raw = staircase([100.0] * 15)
+    del raw["i07"]
+    with pytest.raises(EngineError, match="the bench printed no current for code 7"):
+        dac.figures(raw, "", "run")
+
+
+def test_a_current_that_is_not_finite_fails():
+    raw = staircase([100.0] * 15)
+    raw["i03"] = math.nan
+    with pytest.raises(EngineError, match="the current of code 3 is nan"):
+        dac.figures(raw, "", "run")
+
+
+def test_a_falling_staircase_fails_on_its_negative_lsb():
+    raw = staircase([-100.0] * 15, start_na=1600.0)
+    with pytest.raises(EngineError, match="the LSB is .*, not positive"):
+        dac.figures(raw, "", "run")
+
+
+def test_a_code_that_draws_current_from_out_fails():
+    raw = staircase([100.0] * 15)
+    raw["i05"] = -1e-9
+    with pytest.raises(EngineError, match="code 5 draws 1e-09 A from out"):
+        dac.figures(raw, "", "run")
+
+
+def test_the_leakage_of_code_0_reads():
+    # Code 0 turns on no unit. The real synapse draws 2.44 pA from out there, ngspice's gmin on four drains.
+    figures = dac.figures(staircase([100.0] * 15, start_na=-0.00244), "", "run")
+    assert figures["lsb_na"] == pytest.approx(100.0, rel=1e-6)
+    assert figures["dnl_abs_max"] < 1e-4
+
+
+# Pulse figure code on hand charges
+
+
+def charges(errors):
+    """Raw charges, in C, for errors in LSB given by case."""
+    return {f"q_{case}": (int(case[-2:]) + error) * 1e-13 for case, error in errors.items()}
+
+
+HAND_ERRORS = {"v01_c01": 0.03, "v01_c08": -0.05, "v01_c15": 0.08, "v11_c01": -0.01, "v11_c08": 0.06, "v11_c15": -0.09}
+
+
+def test_each_case_reads_its_error_with_its_sign():
+    figures = pulse.figures(charges(HAND_ERRORS), "", "run")
+    print(figures)
+    for case, error in HAND_ERRORS.items():
+        assert figures[f"charge_error_lsb_{case}"] == pytest.approx(error, abs=1e-9)
+    assert figures["charge_error_lsb"] == pytest.approx(-0.09, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("largest", ["v01_c01", "v11_c15"])
+def test_the_largest_error_keeps_its_sign(sign, largest):
+    # Put 0.2 LSB in the first or the last case and 0.15 LSB of the other sign in the case across from it.
+    errors = {case: 0.0 for case in pulse.CASES}
+    errors[largest] = sign * 0.2
+    errors["v11_c15" if largest == "v01_c01" else "v01_c01"] = -sign * 0.15
+    figures = pulse.figures(charges(errors), "", "run")
+    print(f"{sign * 0.2:+} LSB at {largest}: {figures['charge_error_lsb']}")
+    assert figures["charge_error_lsb"] == pytest.approx(sign * 0.2, abs=1e-9)
+
+
+def test_a_missing_case_fails():
+    raw = charges(HAND_ERRORS)
+    del raw["q_v11_c08"]
+    with pytest.raises(EngineError, match=r"no charge for code 8 with out at 1.1 V \(q_v11_c08\)"):
+        pulse.figures(raw, "", "run")
+
+
+def test_a_charge_that_is_not_finite_fails():
+    raw = charges(HAND_ERRORS)
+    raw["q_v01_c15"] = math.inf
+    with pytest.raises(EngineError, match="the charge for code 15 with out at 0.1 V is inf"):
+        pulse.figures(raw, "", "run")
+
+
+# Static figure code
+
+
+def test_the_static_current_reads_in_microamps():
+    assert synapse_static.figures({"ivdd": 1.25e-6}, "", "run")["ivdd_ua"] == pytest.approx(1.25, abs=1e-12)
+
+
+def test_a_static_current_out_of_vdd_fails():
+    with pytest.raises(EngineError, match="flows out of the vdd pin"):
+        synapse_static.figures({"ivdd": -1e-6}, "", "run")
+
+
+def test_a_missing_static_current_fails():
+    with pytest.raises(EngineError, match="printed no vdd current"):
+        synapse_static.figures({}, "", "run")
+
+
+# Whole benches, run by the engine
+
+
+@pytest.fixture(scope="module")
+def netlisted():
+    """Netlist the three benches as make benches does, and check what xschem wrote."""
+    texts = {}
+    for name in BENCHES:
+        print(f"netlisting benches/{name}.sch", flush=True)
+        path = xschem_netlist(ROOT / "benches" / f"{name}.sch", ROOT / "build" / "benches",
+                              rcfile=ROOT / "xschem" / "xschemrc")
+        texts[name] = path.read_text()
+        check_netlist(texts[name], str(path))
+    return texts
+
+
+def test_each_bench_feeds_ibias_from_its_own_supply(netlisted):
+    for name, text in netlisted.items():
+        print(f"checking the sources of {name}")
+        assert "Vdd vdd 0 DC ${VOLTAGE:vdd}" in text
+        assert "Vfeed feed 0 DC ${VOLTAGE:vdd}" in text
+        assert "Ibias feed ibias DC 1u" in text
+        duts = [line for _, line in logical_lines(text) if line.startswith("XDUT")]
+        assert len(duts) == 1 and duts[0].startswith("XDUT ${PIN|vdd|vdd} ${PIN|0|vss} ${PIN|ibias|ibias}")
+        assert duts[0].endswith("${PIN|out|out} ${PIN|vbp|vbp} synapse")
+        assert not any(line.startswith(".subckt") for line in text.splitlines())
+
+
+def test_each_bench_holds_out_and_drives_pre(netlisted):
+    assert "Vhold out 0 DC ${VOLTAGE:vout}" in netlisted["dac"]
+    assert "Vpre pre 0 DC ${VOLTAGE:vdd}" in netlisted["dac"]
+    assert "Vpre pre 0 DC 0 PULSE(0 ${VOLTAGE:vdd} 1u 2n 2n 998n 10u)" in netlisted["pulse"]
+    assert "tran 1n 3.5u 0 2n" in netlisted["pulse"]
+    assert "${PIN|0|w3} ${PIN|0|w2} ${PIN|0|w1} ${PIN|0|w0} ${PIN|0|pre}" in netlisted["synapse_static"]
+
+
+def run_engine(tmp_path, bench, dut, *extra):
+    command = [sys.executable, "-m", "regsyn.char", bench, "--dut", str(dut), "--out", str(tmp_path / bench), *extra]
+    print("running", " ".join(command[1:]), flush=True)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+
+
+def test_the_dac_bench_reads_the_heavy_unit(netlisted, tmp_path, cases):
+    figures = printed_figures(run_engine(tmp_path, "dac", cases / "synapse_ideal.spice"))
+    expect_one_heavy_unit(figures, 1e-4)
+    assert len(figures) == 15 + 14 + 3
+
+
+def test_the_dac_bench_holds_out_where_a_run_asks(netlisted, tmp_path, cases):
+    printed_figures(run_engine(tmp_path, "dac", cases / "synapse_ideal.spice", "--param", "vout=1.1"))
+    deck = (tmp_path / "dac" / "run.sp").read_text()
+    assert "Vhold out 0 DC 1.1" in deck
+
+
+def test_the_dac_bench_refuses_a_garbled_hold(netlisted, tmp_path, cases):
+    result = run_engine(tmp_path, "dac", cases / "synapse_ideal.spice", "--param", "vout=high")
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "parameter vout of bench dac is 'high', not a number" in result.stderr
+
+
+def test_the_pulse_bench_reads_the_heavy_unit(netlisted, tmp_path, cases):
+    # The heavy unit adds 50 nA for 1 us, 0.5 LSB, to codes 8 and 15 and nothing to code 1.
+    figures = printed_figures(run_engine(tmp_path, "pulse", cases / "synapse_ideal.spice"))
+    for case in pulse.CASES:
+        expected = 0.0 if case.endswith("c01") else 0.5
+        assert figures[f"charge_error_lsb_{case}"] == pytest.approx(expected, abs=0.002), case
+    assert figures["charge_error_lsb"] == pytest.approx(0.5, abs=0.002)
+
+
+def test_the_pulse_bench_reads_an_extra_charge_with_its_sign(netlisted, tmp_path, cases):
+    # The stand-in adds 4 fC + 20 fC/V x (vout - 0.6 V) at each rising edge of pre,
+    # -6 fC or -0.06 LSB at 0.1 V and +14 fC or +0.14 LSB at 1.1 V, whatever the code.
+    figures = printed_figures(run_engine(tmp_path, "pulse", cases / "synapse_charge.spice"))
+    for case in pulse.CASES:
+        expected = -0.06 if case.startswith("v01") else 0.14
+        assert figures[f"charge_error_lsb_{case}"] == pytest.approx(expected, abs=0.002), case
+    assert figures["charge_error_lsb"] == pytest.approx(0.14, abs=0.002)
+
+
+def test_the_static_bench_reads_the_vdd_pin_alone(netlisted, tmp_path, cases):
+    # The stand-in draws 1.25 times the ibias current from vdd. Were ibias fed from vdd, this would read 2.25 uA.
+    figures = printed_figures(run_engine(tmp_path, "synapse_static", cases / "synapse_ideal.spice"))
+    assert figures["ivdd_ua"] == pytest.approx(1.25, abs=1e-4)
+
+
+# The synapse schematic at tt
+
+
+@pytest.fixture(scope="module")
+def synapse(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("synapse")
+    print("netlisting xschem/synapse.sch", flush=True)
+    return xschem_netlist(ROOT / "xschem" / "synapse.sch", folder, rcfile=ROOT / "xschem" / "xschemrc",
+                          subcircuit=True)
+
+
+def test_the_synapse_dac_is_linear(netlisted, synapse, tmp_path):
+    figures = printed_figures(run_engine(tmp_path, "dac", synapse, "--corner", "tt"))
+    assert figures["lsb_na"] == pytest.approx(100.0, rel=0.03)
+    assert figures["dnl_abs_max"] < 0.1
+    assert figures["inl_abs_max"] < 0.1
+
+
+def test_the_synapse_pulse_prints_every_error(netlisted, synapse, tmp_path):
+    figures = printed_figures(run_engine(tmp_path, "pulse", synapse, "--corner", "tt"))
+    for case in pulse.CASES:
+        print(f"{case}: {figures[f'charge_error_lsb_{case}']:+.4f} LSB")
+        assert math.isfinite(figures[f"charge_error_lsb_{case}"])
+    assert figures["charge_error_lsb"] in [figures[f"charge_error_lsb_{case}"] for case in pulse.CASES]
+
+
+def test_the_synapse_draws_its_bias_branch(netlisted, synapse, tmp_path):
+    figures = printed_figures(run_engine(tmp_path, "synapse_static", synapse, "--corner", "tt"))
+    assert 0.9 <= figures["ivdd_ua"] <= 1.2

@@ -29,10 +29,11 @@ make check
 | `unit_array_s`, `unit_array_m`, `unit_array_l` | the weight DAC's 15 weighted and ten bias PMOS units, one a row, in an n+ ring | gate, d0, d1, d2, d3, bias, vdd |
 | `mim_s`, `mim_m`, `mim_l` | one cap_mim_m3_1 plate of 0.5, 1 and 2 pF | top, bottom |
 | `comparator` | the neuron's threshold comparator: PMOS pair, NMOS mirror load, NMOS second stage, sources on vbp | vdd, vss, vbp, vmem, vth, out |
+| `synapse` | the neuron's 4-bit weight DAC: reference mirror, unit array, a cascode and four switches a bit, phase logic | vdd, vss, ibias, w3, w2, w1, w0, pre, out, vbp |
 | `tap_ring_s`, `tap_ring_m`, `tap_ring_l` | closed p+ tap ring, 10, 20 and 40 um inner side, for `make check-layout` | vss |
 | `nwell_ring_s`, `nwell_ring_m`, `nwell_ring_l` | closed n+ ring in n-well, 10, 20 and 40 um inner side, for `make check-layout` | vdd |
 
-`signoff run signoff/primitives.toml` signs off the mirrors, the single devices, the pairs, the unit arrays and the MIM plates. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The primitives are described in `doc/primitives.rst`, the comparator in `doc/comparator.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
+`signoff run signoff/primitives.toml` signs off the mirrors, the single devices, the pairs, the unit arrays and the MIM plates. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The primitives are described in `doc/primitives.rst`, the comparator in `doc/comparator.rst`, the synapse in `doc/synapse.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
 
 ## Other targets
 
@@ -42,8 +43,9 @@ make check
 | `make lef` | writes the LEF of every cell with Magic |
 | `make benches` | netlists every bench schematic in `benches/` with xschem |
 | `make char BENCH=mirror CORNER=tt` | runs one bench standalone at one corner; `python -m regsyn.char BENCH --param vth=0.6` sets a parameter |
-| `make extract` | writes `build/extracted/mirror_ref.spice` and `build/extracted/comparator.spice` with `signoff extract` |
+| `make extract` | writes `build/extracted/mirror_ref.spice`, `build/extracted/comparator.spice` and `build/extracted/synapse.spice` with `signoff extract` |
 | `make comparator-views` | remakes the comparator's GDS, schematic netlist and LEF alone |
+| `make synapse-views` | remakes the synapse's GDS, schematic netlist and LEF alone |
 | `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, that every strip of a matched primitive ends in a dummy on one net at both ends, and that the groups of a matched primitive share one gate centroid |
 | `make test` | runs pytest |
 
