@@ -112,6 +112,8 @@ All figures come from ``signoff run signoff/neuron.toml`` on the cell extracted 
      - 1.0015 to 1.0054 uA
      -
 
+Without mismatch, ``python -m regsyn.char dac --corner CORNER`` on the schematic reads a largest DNL of about 0.039 LSB at ss_cold and 0.035 LSB at ff_hot, at code 8, where the extracted cell reads 0.0006 and 0.0022 LSB. The schematic draws each group as one device with a finger for each unit, and the extracted cell has every unit as a device of its own. Judge linearity at the corners on the extracted cell.
+
 DNL and INL by code
 ~~~~~~~~~~~~~~~~~~~
 

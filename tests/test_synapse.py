@@ -7,6 +7,7 @@ from cells import synapse
 from conftest import port_labels, schematic_devices
 from regsyn import route, views
 from regsyn.cell import Cell
+from regsyn.devices import Finger, draw_row
 from regsyn.checks import layout
 
 
@@ -101,3 +102,16 @@ def test_channel_refuses_a_net_without_a_track():
     block = Cell(name="channel", ports=[])
     with pytest.raises(ValueError, match="net c has no track"):
         route.channel(block, [("a", 0, 230, 500), ("c", 1000, 1230, 500)], 1000, ["a", "b"])
+
+
+def test_a_finger_contacted_on_the_dummies_side_takes_band_0():
+    block = Cell(name="row", ports=[], params={"body": "vss"})
+    fingers = [Finger(device="A", gate="g", drain="d", opposite=True, band=1)]
+    with pytest.raises(ValueError, match="finger 0 has band 1"):
+        draw_row(block, "n", 420, 600, fingers, ["s", "d"])
+    fingers = [Finger(device="A", gate="g", drain="d", opposite=True)]
+    row = draw_row(block, "n", 420, 600, fingers, ["s", "d"])
+    contact = block.region("licon") & db.Region(db.Box(row.fingers[0][0], row.dummy_contact[0], row.fingers[0][1],
+                                                         row.dummy_contact[1]))
+    print(f"gate contact on the dummies' side: {contact.count()} licon")
+    assert contact.count() == 1
