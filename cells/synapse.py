@@ -2,11 +2,12 @@
 
 from regsyn import tech
 from regsyn.cell import Cell
-from regsyn.devices import Finger, draw_row
+from regsyn.devices import Finger, draw_row, fill_implants
 from regsyn.guard import enclose
 from regsyn.primitives import mirror, unit_array
-from regsyn.primitives.mirror import VIA_PAD, via_pad
-from regsyn.route import MET3_WIRE, centre, channel, met3, place, snap_down, via1_stack, via2_stack
+from regsyn.primitives.mirror import VIA_HALF, VIA_PAD, via_pad
+from regsyn.route import MET3_WIRE, centre, channel, met3, place, via1_stack, via2_stack
+from regsyn.tech import snap_down
 
 R = tech.RULES
 
@@ -32,7 +33,6 @@ CASCODE_PITCH = CASCODE[0] + 2 * R["polycon_pdiff_space"] + CASCODE_GAP
 
 # Keep blocks of different wells this far apart, past diff/tap.20 (Magic), and blocks of one well at 0
 WELL_GAP = 400
-HALF = VIA_PAD // 2 // tech.GRID * tech.GRID
 MCON = R["mcon_size"]
 
 
@@ -42,19 +42,6 @@ def ringed(cell, kind, net, drawn):
     inner = (snap_down(x1 - RING_GAP), snap_down(y1 - RING_GAP),
              snap_down(x2 + RING_GAP) + tech.GRID, snap_down(y2 + RING_GAP) + tech.GRID)
     return enclose(cell, kind, net, inner)
-
-
-def fill_implants(cell, polarity, rows):
-    """Draw one implant box over all rows, across gaps narrower than the implants' spacing rules."""
-    x1 = min(row.diff_box[0] for row in rows)
-    y1 = min(row.diff_box[1] for row in rows)
-    x2 = max(row.diff_box[2] for row in rows)
-    y2 = max(row.diff_box[3] for row in rows)
-    grow = R["sdm_enclose_diff"]
-    cell.box("psdm" if polarity == "p" else "nsdm", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
-    if polarity == "n":
-        grow = R["hvntm_enclose_diff"]
-        cell.box("hvntm", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
 
 
 def gate_pad(cell, x, y1, y2):
@@ -106,8 +93,8 @@ def switch_block(name):
         line = (snap_down(x - MCON // 2) - R["met1_enclose_mcon"], first.gate_contact[0] - R["met1_enclose_mcon_end"],
                 snap_down(x - MCON // 2) + MCON + R["met1_enclose_mcon"], last.gate_contact[1] + LINE_REACH)
         cell.box("met1", *line)
-        via_pad(cell, x, line[3] - HALF)
-        top = (x - HALF, line[3] - VIA_PAD, x - HALF + VIA_PAD, line[3])
+        via_pad(cell, x, line[3] - VIA_HALF)
+        top = (x - VIA_HALF, line[3] - VIA_PAD, x - VIA_HALF + VIA_PAD, line[3])
         cell.box("met2", *top)
         pins[net] = ("met2", top)
 
@@ -121,16 +108,16 @@ def switch_block(name):
         for index in (1, 3):
             column = row.column_met1[index]
             x, y = centre(column)
-            cell.box("met1", x - HALF, y - HALF, x - HALF + VIA_PAD, y - HALF + VIA_PAD)
+            cell.box("met1", x - VIA_HALF, y - VIA_HALF, x - VIA_HALF + VIA_PAD, y - VIA_HALF + VIA_PAD)
         column = row.column_met1[2]
         x, y = centre(column)
         via_pad(cell, x, y)
-        stub = (x - HALF, y - HALF, x - HALF + VIA_PAD, y - HALF + VIA_PAD)
+        stub = (x - VIA_HALF, y - VIA_HALF, x - VIA_HALF + VIA_PAD, y - VIA_HALF + VIA_PAD)
         cell.box("met2", *stub)
         pins[f"c{bit}"] = ("met2", stub)
 
     # Ring, with the vss line run down to it
-    drawn = (dx1 - GATE_REACH - HALF, first.poly_bottom, dx2, last.gate_contact[1] + LINE_REACH)
+    drawn = (dx1 - GATE_REACH - VIA_HALF, first.poly_bottom, dx2, last.gate_contact[1] + LINE_REACH)
     ring = ringed(cell, "p", "vss", drawn)
     line = pins["vss"][1]
     cell.box("met1", line[0], ring.outer[1], line[2], line[3])
@@ -173,14 +160,14 @@ def cascode_block(name):
         for net, (y1, y2) in ((source, below), (drain, above)):
             strap = (span[0], y1, span[1], y2)
             if net == "vbp":
-                strap = (reach + MCON // 2 - HALF, y1, strap[2], y2)
+                strap = (reach + MCON // 2 - VIA_HALF, y1, strap[2], y2)
             cell.box("met1", *strap)
             pins[net] = ("met1", strap)
 
     # The vbp line through every gate pad and the bias cascode's drain strap
     first, last = rows[0], rows[-1]
     x = first.diff_box[0] - GATE_REACH + MCON // 2
-    line = (x - HALF, first.gate_contact[0] - R["met1_enclose_mcon_end"], x - HALF + VIA_PAD,
+    line = (x - VIA_HALF, first.gate_contact[0] - R["met1_enclose_mcon_end"], x - VIA_HALF + VIA_PAD,
             last.gate_contact[1] + R["met1_enclose_mcon_end"])
     cell.box("met1", *line)
     pins["vbp_line"] = ("met1", line)
@@ -224,7 +211,7 @@ def logic_block(polarity, name):
         for (_, _, net), column in zip(row.regions, row.column_met1):
             if net in LOGIC_INTERNAL:
                 x, y = centre(column)
-                cell.box("met1", x - HALF, y - HALF, x - HALF + VIA_PAD, y - HALF + VIA_PAD)
+                cell.box("met1", x - VIA_HALF, y - VIA_HALF, x - VIA_HALF + VIA_PAD, y - VIA_HALF + VIA_PAD)
             else:
                 terminals.append((net, column[0], column[2], column[3]))
         x0 = row.diff_box[2] + R["diff_space_mv"] + R["poly_space"]
@@ -237,9 +224,9 @@ def logic_block(polarity, name):
     left = min(min(box[0] for box in tracks.values()), rows[0].diff_box[0])
     ring = ringed(cell, "n" if polarity == "p" else "p", rail, (left, rows[0].poly_bottom, right, top))
     track = tracks.pop(rail)
-    x = track[0] + HALF
+    x = track[0] + VIA_HALF
     via_pad(cell, x, snap_down((track[1] + track[3]) // 2))
-    cell.box("met1", x - HALF, ring.outer[1], x - HALF + VIA_PAD, track[3])
+    cell.box("met1", x - VIA_HALF, ring.outer[1], x - VIA_HALF + VIA_PAD, track[3])
     cell.params.update(pins={net: ("met2", box) for net, box in tracks.items()}, ring=ring)
     return cell
 
@@ -350,8 +337,8 @@ def synapse(name="synapse"):
     for bit in range(BITS):
         x1, y1, x2, y2 = cascode_pins[f"c{bit}"][1]
         x, y = centre(switch_pins[f"c{bit}"][1])
-        via_pad(cell, x2 - HALF, y)
-        cell.box("met2", x2 - VIA_PAD, y - HALF, x + HALF, y - HALF + VIA_PAD)
+        via_pad(cell, x2 - VIA_HALF, y)
+        cell.box("met2", x2 - VIA_PAD, y - VIA_HALF, x + VIA_HALF, y - VIA_HALF + VIA_PAD)
 
     # Phase tracks joined across both logic rows, and run on to the switches' a and b lines
     reach = {net: [] for net in LOGIC_TRACKS}

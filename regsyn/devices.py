@@ -191,6 +191,19 @@ def draw_row(cell, polarity, w, l, fingers, regions, x0=0, y0=0, flip=False):
     return row
 
 
+def fill_implants(cell, polarity, rows):
+    """Draw one implant box over all rows, across gaps narrower than the implants' spacing rules."""
+    x1 = min(row.diff_box[0] for row in rows)
+    y1 = min(row.diff_box[1] for row in rows)
+    x2 = max(row.diff_box[2] for row in rows)
+    y2 = max(row.diff_box[3] for row in rows)
+    grow = R["sdm_enclose_diff"]
+    cell.box("psdm" if polarity == "p" else "nsdm", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    if polarity == "n":
+        grow = R["hvntm_enclose_diff"]
+        cell.box("hvntm", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+
 def tie_dummy(cell, row, index):
     """Tie a dummy's gate contact in met1 to the columns of the two regions beside it, and carry them to it."""
     mcon = R["mcon_size"]

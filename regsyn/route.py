@@ -3,7 +3,8 @@
 import klayout.db as db
 
 from regsyn import tech
-from regsyn.primitives.mirror import VIA_PAD, via_pad
+from regsyn.primitives.mirror import BUS_WIDTH, VIA_HALF, VIA_PAD, via_pad
+from regsyn.tech import snap_down
 
 R = tech.RULES
 
@@ -12,10 +13,6 @@ MET3_WIRE = 400
 
 # Layers that stay with a block when it is placed: its ports become the assembly's to label
 KEPT = [name for name in tech.LAYERS if not name.endswith(("_pin", "_label")) and name != "boundary"]
-
-
-def snap_down(value):
-    return value // tech.GRID * tech.GRID
 
 
 def pins_of(cell):
@@ -67,7 +64,7 @@ def via2_stack(cell, x, y):
 def via1_stack(cell, x, y):
     """Draw a met1 pad, a via, a met2 pad, a via2 and a met3 pad centred on a point."""
     via_pad(cell, x, y)
-    half = VIA_PAD // 2 // tech.GRID * tech.GRID
+    half = VIA_HALF
     cell.box("met2", snap_down(x) - half, snap_down(y) - half, snap_down(x) - half + VIA_PAD, snap_down(y) - half + VIA_PAD)
     via2_stack(cell, x, y)
 
@@ -94,9 +91,7 @@ def channel(cell, terminals, base, order):
     the bottom, so that two blocks with one order can join their tracks straight across.
     Return each net's track box.
     """
-    from regsyn.primitives.mirror import BUS_WIDTH
-
-    half = VIA_PAD // 2 // tech.GRID * tech.GRID
+    half = VIA_HALF
     pitch = BUS_WIDTH + R["met2_space"]
     spans = {}
     for net, x1, x2, _ in terminals:

@@ -13,6 +13,11 @@ def snap(value_um):
     return int(nm)
 
 
+def snap_down(value_nm):
+    """Round a length in nm down to the grid point at or below it."""
+    return int(value_nm // GRID) * GRID
+
+
 def snap_up(value_nm):
     """Round a length in nm up to the next grid point."""
     return -(-int(value_nm) // GRID) * GRID

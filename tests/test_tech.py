@@ -21,6 +21,13 @@ def test_snap_refuses_a_number_that_is_not_finite():
         tech.snap(math.inf)
 
 
+def test_snap_down_and_up_take_the_grid_point_on_their_side():
+    for value, down, up in ((290, 290, 290), (291, 290, 295), (294, 290, 295), (-1, -5, 0), (-5.5, -10, -5)):
+        print(f"{value} nm: down {tech.snap_down(value)}, up {tech.snap_up(value)}")
+        assert tech.snap_down(value) == down
+        assert tech.snap_up(value) == up
+
+
 def test_on_grid_just_past_a_grid_point():
     assert tech.on_grid(290)
     assert not tech.on_grid(291)

@@ -6,7 +6,7 @@ from regsyn import tech
 from regsyn.cell import Cell
 from regsyn.devices import Finger, draw_row, tie_dummy
 from regsyn.guard import enclose
-from regsyn.primitives.mirror import BUS_WIDTH, VIA_PAD, via_pad
+from regsyn.primitives.mirror import BUS_WIDTH, VIA_HALF, VIA_PAD, via_pad
 
 R = tech.RULES
 
@@ -80,7 +80,7 @@ def diffpair(polarity, size, name=None):
     l = tech.snap(size.l)
 
     # Channel of the buses and the rows on either side, gates outward
-    half = VIA_PAD // 2 // tech.GRID * tech.GRID
+    half = VIA_HALF
     bus_pitch = BUS_WIDTH + R["met2_space"]
     channel = len(CHANNEL) * bus_pitch - R["met2_space"]
     rows = []

@@ -5,7 +5,7 @@ from itertools import combinations
 
 from regsyn import tech
 from regsyn.cell import Cell
-from regsyn.devices import Finger, draw_row, polycon_space, tie_dummy
+from regsyn.devices import Finger, draw_row, fill_implants, polycon_space, tie_dummy
 from regsyn.guard import TAP_WIDTH, enclose
 
 R = tech.RULES
@@ -16,6 +16,7 @@ RING_GAP_Y = 300      # poly end or met2 bus to ring tap
 BUS_HEIGHT = 360
 BUS_GAP = 200
 VIA_PAD = R["via_size"] + 2 * R["met1_enclose_via_end"]
+VIA_HALF = tech.snap_down(VIA_PAD // 2)
 
 # Width of a met2 bus or spine, so that a via2 lands anywhere along it with its enclosure
 BUS_WIDTH = R["via2_size"] + 2 * R["met2_enclose_via2_end"]
@@ -100,8 +101,8 @@ def row_pattern(pairs, ratio):
 
 def via_pad(cell, x_centre, y_centre):
     """Draw a met1 pad with a via to met2, centred on a point; return the pad's x edges."""
-    pad_x1 = x_centre - VIA_PAD // 2 // tech.GRID * tech.GRID
-    pad_y1 = y_centre - VIA_PAD // 2 // tech.GRID * tech.GRID
+    pad_x1 = x_centre - VIA_HALF
+    pad_y1 = y_centre - VIA_HALF
     cell.box("met1", pad_x1, pad_y1, pad_x1 + VIA_PAD, pad_y1 + VIA_PAD)
     via_x1 = pad_x1 + R["met1_enclose_via_end"]
     via_y1 = pad_y1 + R["met1_enclose_via_end"]
@@ -138,7 +139,7 @@ def single_row(cell, polarity, rail, w, l, dummy_l, pattern):
 
     # Drain columns: up or down to their bus, and the input drain to the gate strap
     mcon = R["mcon_size"]
-    half = VIA_PAD // 2 // tech.GRID * tech.GRID
+    half = VIA_HALF
     for (_, _, net), column in zip(row.regions, row.column_met1):
         x1, y1, x2, y2 = column
         if net == rail:
@@ -194,11 +195,7 @@ def folded_rows(cell, polarity, rail, w, l, dummy_l, pattern):
     dx1, _, dx2, _ = first.diff_box
 
     # Fill the implants across the gaps between rows, which are narrower than their spacing rules
-    grow = R["sdm_enclose_diff"]
-    cell.box("psdm" if polarity == "p" else "nsdm", dx1 - grow, -grow, dx2 + grow, last.diff_box[3] + grow)
-    if polarity == "n":
-        grow = R["hvntm_enclose_diff"]
-        cell.box("hvntm", dx1 - grow, -grow, dx2 + grow, last.diff_box[3] + grow)
+    fill_implants(cell, polarity, rows)
 
     # Gate straps: between the rows of each facing two, and above a last row left alone
     active = [(x1, x2) for x1, x2, finger in first.fingers if not finger.dummy]
@@ -209,7 +206,7 @@ def folded_rows(cell, polarity, rail, w, l, dummy_l, pattern):
     # In drains up or down to their strap in li. Widen their met1, which nothing else reaches, to
     # the pad of an out drain so that it keeps the minimum met1 area on a narrow row.
     licon = R["licon_size"]
-    half = VIA_PAD // 2 // tech.GRID * tech.GRID
+    half = VIA_HALF
     for row in rows:
         rx1, _, net = row.regions[2]
         if net != "in":

@@ -6,7 +6,7 @@ from regsyn import tech
 from regsyn.cell import Cell
 from regsyn.devices import Finger, draw_row
 from regsyn.guard import RING_SIZES, enclose
-from regsyn.primitives.mirror import BUS_GAP, BUS_HEIGHT, VIA_PAD, via_pad
+from regsyn.primitives.mirror import BUS_GAP, BUS_HEIGHT, VIA_HALF, VIA_PAD, via_pad
 
 R = tech.RULES
 
@@ -69,7 +69,7 @@ def mos(polarity, size, name=None):
     cell.box("li", strap_x1, gy1, row.fingers[-1][1], gy2)
     mcon = R["mcon_size"]
     cell.box("mcon", strap_x1, gy1, strap_x1 + mcon, gy2)
-    pad_y1 = (gy1 + gy2) // 2 // tech.GRID * tech.GRID - VIA_PAD // 2 // tech.GRID * tech.GRID
+    pad_y1 = tech.snap_down((gy1 + gy2) // 2) - VIA_HALF
     gate_pad = (strap_x1 - (VIA_PAD - mcon) // 2 // tech.GRID * tech.GRID, pad_y1)
     gate_pad += (gate_pad[0] + VIA_PAD, pad_y1 + VIA_PAD)
     cell.box("met1", *gate_pad)
@@ -78,7 +78,7 @@ def mos(polarity, size, name=None):
     low = row.dummy_contact[0]
     buses = {"d": (gy2 + BUS_GAP, gy2 + BUS_GAP + BUS_HEIGHT), "s": (low - BUS_GAP - BUS_HEIGHT, low - BUS_GAP)}
     bus_x = {"d": [], "s": []}
-    half = VIA_PAD // 2 // tech.GRID * tech.GRID
+    half = VIA_HALF
     for (_, _, net), column in zip(row.regions, row.column_met1):
         x1, y1, x2, y2 = column
         by1, by2 = buses[net]

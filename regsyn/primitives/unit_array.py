@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 from regsyn import tech
 from regsyn.cell import Cell
-from regsyn.devices import Finger, draw_row, polycon_space, tie_dummy
+from regsyn.devices import Finger, draw_row, fill_implants, polycon_space, tie_dummy
 from regsyn.guard import enclose
-from regsyn.primitives.mirror import BUS_WIDTH, RING_GAP_X, RING_GAP_Y, VIA_PAD, via_pad
+from regsyn.primitives.mirror import BUS_WIDTH, RING_GAP_X, RING_GAP_Y, VIA_HALF, VIA_PAD, via_pad
 
 R = tech.RULES
 
@@ -113,8 +113,7 @@ def unit_column(name, size, units, gate, drains, ports):
     dx1, _, dx2, _ = first.diff_box
 
     # Fill the implant across the gaps between rows, which are narrower than its spacing rule
-    grow = R["sdm_enclose_diff"]
-    cell.box("psdm", dx1 - grow, -grow, dx2 + grow, last.diff_box[3] + grow)
+    fill_implants(cell, "p", rows)
 
     # Dummy gates to the regions beside them
     for row in rows:
@@ -123,7 +122,7 @@ def unit_column(name, size, units, gate, drains, ports):
                 tie_dummy(cell, row, index)
 
     # Spines over the unit fingers
-    half = VIA_PAD // 2 // tech.GRID * tech.GRID
+    half = VIA_HALF
     spine_pitch = BUS_WIDTH + R["met2_space"]
     ux1 = strips[0].fingers[1][0]
     source_edge = strips[0].column_met1[1][2]
