@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Pulse charge: 1 uA into ibias from its own supply, one 1 us pulse on pre, out held at 0.1 V and 1.1 V, codes 1, 8 and 15} 0 -140 0 0 0.3 0.3 {}
+T {Pulse charge: 1 uA into ibias from its own supply, two 1 us pulses on pre 10 us apart, out held at 0.1 V and 1.1 V, codes 1, 8 and 15, each against a run with pre held low} 0 -140 0 0 0.3 0.3 {}
 C {vsource.sym} 0 0 0 0 {name=Vdd value="DC $\{VOLTAGE:vdd\}" savecurrent=false}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 30 0 0 {name=l2 lab=0}
@@ -45,12 +45,14 @@ C {lab_pin.sym} 1160 70 0 0 {name=l27 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1160 90 0 0 {name=l28 sig_type=std_logic lab=vbp}
 C {code_shown.sym} 0 160 0 0 {name=control only_toplevel=false value="
 .include $\{DUT_PATH\}
-* pre rises at 1 us and its 50 % points lie 1 us apart, 998 ns flat plus half of each 2 ns edge.
-* Tighten reltol to 1e-5, because at the default 1e-3 a case's charge moves by up to 0.04 LSB with the time step.
-.option reltol=1e-5
+* pre rises at 1 us and at 11 us, and its 50 % points lie 1 us apart, 998 ns flat plus half of each 2 ns edge.
+* Tighten reltol to 1e-5 and integrate by gear. On the extracted cell the trapezoidal rule gives charges that
+* move by up to 0.021 LSB between maximum steps of 5 and 20 ns, and by gear steps of 10 and 20 ns agree within 0.0011 LSB.
+.option reltol=1e-5 method=gear
 .control
-* Join each name through sep, because ngspice reads $level_c as a variable of that name.
+* Join each name through these, because ngspice reads $level_c as a variable of that name.
 set sep = _c
+set lead = _v
 
 * Hold out at a tenth of level in V
 foreach level 01 11
@@ -66,11 +68,32 @@ foreach level 01 11
     alter vw2 dc = bit2 * $\{VOLTAGE:vdd\}
     alter vw1 dc = bit1 * $\{VOLTAGE:vdd\}
     alter vw0 dc = bit0 * $\{VOLTAGE:vdd\}
-    tran 1n 3.5u 0 2n
 
-    * Integrate the out current from 0.5 us before the pulse to 1.5 us after it
-    meas tran charge integ i(vhold) from=0.5u to=3.5u
-    echo q_v$level$sep$code = $&charge
+    * Run with pre held low, then with the two pulses
+    * Control strings do not compare in ngspice, so a number picks the run.
+    foreach high 0 1
+      * Let the run with pre low take long steps, since nothing in it moves.
+      if $high = 0
+        set run = low
+        set step = 1u
+      else
+        set run = pulse
+        set step = 20n
+      end
+      let amplitude = $high * $\{VOLTAGE:vdd\}
+      alter @vpre[pulse] = [ 0 $&amplitude 1u 2n 2n 998n 10u ]
+      tran 1n 20.5u 0 $step
+
+      * Integrate the out current over the first pulse from idle and over the second pulse's own 10 us
+      meas tran first integ i(vhold) from=0.5u to=3.5u
+      meas tran second integ i(vhold) from=10.5u to=20.5u
+      echo first_$run$lead$level$sep$code = $&first
+      echo second_$run$lead$level$sep$code = $&second
+
+      * Print where the transient stopped, because a window past its end integrates to 0 with no error.
+      let last = time[length(time) - 1]
+      echo stop_$run$lead$level$sep$code = $&last
+    end
   end
 end
 .endc

@@ -221,9 +221,26 @@ The engine fails the run when a code's current is missing or not a finite number
 Pulse charge bench
 ------------------
 
-``benches/pulse.sch`` gives the synapse one pulse on pre with the weights at a code and measures the charge that reaches out. The pulse rises at 1 us with 2 ns edges, and its 50 % points lie 1 us apart. The bench integrates the current into the source on out from 0.5 us to 3.5 us, which covers the pulse and 1.5 us after it. One ngspice run holds out at 0.1 V and then at 1.1 V, and at each voltage runs codes 1, 8 and 15. Each case is one transient of 3.5 us with a maximum step of 2 ns. The bench sets ``reltol=1e-5``, because at ngspice's default of 1e-3 a case's charge moves by up to 0.04 LSB with the time step.
+``benches/pulse.sch`` measures the charge that the synapse delivers into out for one pulse on pre, with the weights at a code. It feeds 1 uA into ibias from a supply of its own, and holds out at 0.1 V and then at 1.1 V. At each voltage it runs codes 1, 8 and 15, so one ngspice run holds six cases.
 
-Each case's error is (Q - code x 100 nA x 1 us) / (100 nA x 1 us) in LSB. The reference is that fixed nominal charge, so an LSB current off its 100 nA counts in the error.
+Each case takes two transients of 20.5 us. In the first, pre carries two 1 us pulses 10 us apart. They rise at 1 us and at 11 us with 2 ns edges, and the 50 % points of each pulse lie 1 us apart. In the second, pre stays low. In both transients the bench integrates the current into the source on out over two windows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Span
+     - What it holds
+   * - first
+     - 0.5 us to 3.5 us
+     - the first pulse from idle and 1.5 us after it
+   * - second
+     - 10.5 us to 20.5 us
+     - the second pulse over its own 10 us period, from 0.5 us before it rises
+
+A case's error in a window is (Q_pulses - Q_low - code x 100 nA x 1 us) / (100 nA x 1 us) in LSB, where Q_pulses is the window's charge in the run with the pulses and Q_low the same window's charge with pre low. The subtraction removes every current that flows into out whether pre pulses or not. On the neuron, the leak mirror's 1 nA alone would move the second window's error by 1 nA x 10 us = 10 fC, 0.1 LSB (design review, finding 26). The reference is the fixed nominal charge, so an LSB current off its 100 nA counts in the error.
+
+The second window gives the binding figure. A node that floats between pulses, such as the output cascode's source while its path is open, drains the charge it holds into out for microseconds after a pulse. In steady operation each pulse starts from where the one before left that node, so the second window holds the charge of a pulse in use. The first pulse starts from idle, and part of its charge arrives after the window ends (design review, finding 23). Its figure is printed by a stretch row and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -231,13 +248,21 @@ Each case's error is (Q - code x 100 nA x 1 us) / (100 nA x 1 us) in LSB. The re
    * - Figure
      - What it is
    * - ``charge_error_lsb``
-     - the error of the largest magnitude over the six cases, with its sign
+     - the second window's error of the largest magnitude over the six cases, with its sign, held by the project's row ``pulse_charge_error``
+   * - ``first_charge_error_lsb``
+     - the first window's error of the largest magnitude over the six cases, with its sign, printed by the stretch row ``pulse_first_charge_error``
    * - ``charge_error_lsb_v01_c01``, ``_v01_c08``, ``_v01_c15``
-     - the error at codes 1, 8 and 15 with out at 0.1 V
+     - the second window's error at codes 1, 8 and 15 with out at 0.1 V
    * - ``charge_error_lsb_v11_c01``, ``_v11_c08``, ``_v11_c15``
-     - the error at codes 1, 8 and 15 with out at 1.1 V
+     - the second window's error at codes 1, 8 and 15 with out at 1.1 V
+   * - ``first_charge_error_lsb_v01_c01`` to ``first_charge_error_lsb_v11_c15``
+     - the first window's error of each case, named in the same way
 
-The engine fails the run when a case's charge is missing or not a finite number, and names the code and the voltage.
+The bench sets ``reltol=1e-5`` and ``method=gear``, with a maximum step of 20 ns in the run with the pulses and 1 us in the run with pre low, where nothing moves. ``studies/pulse_time_step.py`` compares the methods and steps. On the extracted synapse at tt, with the trapezoidal rule, a case's charge moved by up to 0.021 LSB between maximum steps of 5 and 20 ns, and with gear the 10 ns and 20 ns runs agree within 0.0011 LSB and lie within 0.0034 LSB of the trapezoidal rule at 5 ns (``studies/pulse_time_step_extracted.rst``). The 1 us step with pre low changes no figure. On the synapse's schematic the whole bench takes about 20 s at tt, and on the extracted cell with RC parasitics about 5 minutes a corner, in ``python -m regsyn.char pulse --corner tt`` with and without ``--extracted``.
+
+The engine fails the run when a charge is missing or not a finite number, and names the window, the code, the voltage and the run. The bench also prints where each transient stopped, and the engine fails a run that stopped before 20.5 us, because ngspice integrates a window that runs past the end of a transient to a short charge, or to 0 when the window starts past it, and reports no error.
+
+A study that also holds out at 0.6 V passes a ``cases`` list to ``figures()`` and ``errors()`` in ``benches/pulse.py``, with ``v06_c01``, ``v06_c08`` and ``v06_c15`` added to ``CASES``. ``raw_names(cases)`` gives the names that the study's run must print. The bench itself runs only the six cases above, and the figure code asks for 0.6 V only when a study gives those cases.
 
 Synapse static bench
 --------------------
@@ -247,7 +272,7 @@ Synapse static bench
 Synapse bench tests
 -------------------
 
-``tests/test_synapse_benches.py`` runs the three benches on behavioural stand-ins in ``tests/cases/``. ``synapse_ideal.spice`` has one unit of w3 at 1.5 times the others and draws 1.25 uA from vdd, and ``synapse_charge.spice`` adds a known charge at each rising edge of pre. The figures must read what the stand-ins hold. The same tests run the synapse's schematic at tt. The synapse guide gives the figures of the extracted cell. Run one bench on the schematic's netlist, ``build/netlist/synapse.spice`` by default, with::
+``tests/test_synapse_benches.py`` runs the three benches on behavioural stand-ins in ``tests/cases/``. ``synapse_ideal.spice`` has one unit of w3 at 1.5 times the others and draws 1.25 uA from vdd, ``synapse_charge.spice`` adds a known charge at each rising edge of pre, and ``synapse_leak.spice`` adds a steady 1 nA into out, which the pulse bench must take out. The figures must read what the stand-ins hold. The same tests run the synapse's schematic at tt. The synapse guide gives the figures of the extracted cell. Run one bench on the schematic's netlist, ``build/netlist/synapse.spice`` by default, with::
 
    python -m regsyn.char pulse --corner CORNER
    python -m regsyn.char dac --seed N

@@ -36,7 +36,7 @@ This table answers each finding of the design review of the plan, and each case 
      - Steering idle unit current to vss loses about 0.44 LSB of charge per pulse at code 15, and no DC bench sees it.
      - risk
      - A PMOS cascode per bit, its gate on vbp with a cascode diode stacked in the bias branch, and the project's binding ``pulse_charge_error`` row of at most 0.1 LSB.
-     - Not met. ``signoff run signoff/neuron.toml`` on the extracted synapse reads +0.164, -0.201 and +0.191 LSB at tt, ss_cold and ff_hot, and the row stands in ``signoff/pending``. The cascodes hold the loss at 1.1 V to -0.12 to -0.20 LSB, but the units' gain of about +1 % gives +0.13 to +0.19 LSB at 0.1 V, and no gain alone fits both ends. The synapse guide gives the analysis and three attempts, ``studies/pulse_charge_attempts.py``.
+     - Met in the second drawing, which steers at the units' drains (row 22). ``signoff run signoff/neuron.toml`` on the extracted synapse reads ``pulse_charge_error`` +0.037, -0.055 and +0.050 LSB at tt, ss_cold and ff_hot. The first drawing read +0.164, -0.201 and +0.191 LSB, and the synapse guide keeps its three attempts as history.
    * - 6
      - An input current present at the operating point drives vmem past vth before the one-shot can act, and spike never has an edge.
      - likely to fail a row
@@ -91,12 +91,12 @@ This table answers each finding of the design review of the plan, and each case 
      - The PMOS bias branch of the DAC is a single 100 nA unit diode, whose mismatch scales every code alike. At code 15 that is about 0.4 LSB sigma between neurons, and the DNL and INL rows cannot see it because each sample is divided by its own LSB.
      - likely to fail a row
      - Feed the bias branch 1 uA from the 1:1 reference mirror into ten unit diodes matched with the array, which raises the static current to about 1.6 uA. The project's binding ``dac_lsb_spread`` row holds the spread of ``dac.lsb_na`` to a sigma/mean of 0.022, so that 3 sigma at code 15 stays within 1 LSB.
-     - ``signoff run signoff/neuron.toml``: ``dac_lsb_spread`` reads 1.17 % over 40 samples of the extracted synapse, and the 200-sample draw with seed 23 reads 1.10 %, against the hand value of 1.10 % from the unit sigma and the reference mirror's 0.70 %. ``studies/dac_bias_spread.sh``, 40 samples at tt with 0.75 x 13.3 um units and no cascode, gives a gain error at code 15 of 2.66 % sigma with one diode and 0.83 % with ten.
+     - ``signoff run signoff/neuron.toml``: ``dac_lsb_spread`` reads 1.18 % over 40 samples of the extracted synapse, against the hand value of 1.07 % from that run's unit sigma of 2.3 % and the reference mirror's 0.62 %. The first drawing's 200-sample draw with seed 23 read 1.10 %. ``studies/dac_bias_spread.sh``, 40 samples at tt with 0.75 x 13.3 um units and no cascode, gives a gain error at code 15 of 2.66 % sigma with one diode and 0.83 % with ten.
    * - 17
      - With every unselected bit steered to vss, weights at 0 and pre low draw all 15 units, 1.5 uA, and the static figure reaches about 3.1 uA at ff_hot.
      - blocks a requirement
-     - A low bit opens both of its switches, WO to out and WV to vss in series with A and B, so its units carry nothing. A selected bit goes to out while pre is high and to vss while pre is low.
-     - ``signoff run signoff/neuron.toml``: the stretch row ``synapse_static_current`` reads 1.0015 to 1.0054 uA over the nine points of supply and temperature at every corner, the bias branch alone. The neuron's static row comes in step 6.
+     - A low bit opens both of its paths, whose weight switches take the bit's complement, so its units carry nothing. A selected bit goes to out while pre is high and to vss while pre is low.
+     - ``signoff run signoff/neuron.toml``: the stretch row ``synapse_static_current`` reads 1.0016 to 1.0059 uA over the nine points of supply and temperature at every corner, the bias branch alone. The neuron's static row comes in step 6.
    * - 18
      - A unit of W 0.5 or 0.75 um is one finger, so a 5 x 5 grid with the unit of 1 at its centre shares that unit's drain with another group, which shorts d0 to it and fails LVS, and a strip of five units cannot end on vdd at both ends.
      - blocks a requirement
@@ -106,7 +106,7 @@ This table answers each finding of the design review of the plan, and each case 
      - The area lines predate the larger comparator pair, the 5 x 5 array and the folded mirror_ref, and add up to about 6300 um2 against the 6000 um2 limit.
      - likely to fail a row
      - The lines are rebudgeted to 5500 um2, the MIM sits over the DAC's array, and each block reports its area against its line.
-     - ``signoff run signoff/neuron.toml``: ``comparator.area_um2`` 1448.7 against 1600 and ``mirror_ref.area_um2`` 489.7 against 500. ``unit_array_m`` is 832.3 um2 of the DAC's 1400 (``doc/primitives.rst``), and the synapse's DAC, without its reference mirror, takes 2153.6 um2 of ``synapse.area_um2`` 2709.1, 754 um2 over its line. The neuron's ``cell_area`` row comes in step 6.
+     - ``signoff run signoff/neuron.toml``: ``comparator.area_um2`` 1448.7 against 1600 and ``mirror_ref.area_um2`` 489.7 against 500. ``unit_array_m`` is 832.3 um2 of the DAC's 1400 (``doc/primitives.rst``), and ``synapse.area_um2`` is 2603.9 with the reference mirror, against the synapse's line of 2900 (row 25). The neuron's ``cell_area`` row comes in step 6.
    * - 20
      - The comparator's tail, its load and the one-shot's source had no bias source, and any extra branch from vdd takes the static figure past its limit.
      - likely to fail a row
@@ -119,3 +119,39 @@ This table answers each finding of the design review of the plan, and each case 
      - The ``centroid_broken`` fault in ``signoff/primitives.toml``, caught by ``make check-layout``: the swap moves the MSB and bias groups 298, 354 and 411 nm apart in y at sizes s, m and l. ``tests/test_layout_check.py`` holds groups 5 nm apart as a pass and 6 nm apart as a failure, in both orders.
 
 Rows 15 and 16 are cases of the second review. Both held: the arithmetic on the plan's own figures and the two studies named above agree. Both studies use plain kit devices in place of blocks that do not exist yet.
+
+Fourth review
+-------------
+
+The fourth review read the plan's change to steer at the units' drains and the reset path. This table answers the findings that the synapse covers. Findings 24 and 26 belong to the cell ``refractory`` and to the whole neuron, and come with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 22
+     - The first synapse steered at the cascode drain, which sits near vss between pulses and must rise to vmem when a pulse starts, so the ends of vmem's range lay 0.31 to 0.33 LSB apart at code 15 after extraction, wider than the row's window.
+     - blocks a requirement
+     - Each bit's units feed an output path and a dump path, each a weight switch and a phase switch in series into a cascode of its own, with the same series switches in the bias branch as a replica.
+     - ``signoff run signoff/neuron.toml``: ``pulse_charge_error`` +0.037, -0.055 and +0.050 LSB at tt, ss_cold and ff_hot, with the ends of vmem's range 0.06 to 0.07 LSB apart at code 15. ``studies/synapse_sizing.rst`` compares the topology's variants on the schematic.
+   * - 23
+     - The output cascode's source floats while its path is open and drains into vmem for microseconds after a pulse, and the units ran at a source-drain voltage below their vdsat, so millivolts on their drains moved the current.
+     - blocks a requirement
+     - The binding figure is the charge of a pulse in steady operation, less the same window with pre low, and the first pulse from idle is a stretch row. Each cascode sits in an n-well of its own on its source, at L of 0.5 or 0.55 um, which keeps every unit saturated.
+     - ``signoff run signoff/neuron.toml``: ``pulse_first_charge_error`` -0.248, -0.268 and -0.316 LSB, printed. ``studies/synapse_headroom_extracted.rst``: the least margin of source-drain voltage over vdsat is +0.073 V, at ss_cold. ``tests/test_synapse_benches.py``: a steady 1 nA into out reads zero error in both figures.
+   * - 25
+     - The new cascodes take about 700 um2 packed in one ring, and the total reaches 5800 to 6200 um2 against the 6000 um2 limit.
+     - likely to fail a row
+     - The synapse's line is 2900 um2 from a floor plan. Its cascodes are short, 2 x 0.55 um a unit, in nine small wells that stand in rows level with their switches.
+     - ``signoff run signoff/neuron.toml``: ``synapse.area_um2`` 2603.9. ``tests/test_synapse.py`` holds the area to the line and the largest empty rectangle between blocks to a tenth of the cell. The neuron's ``cell_area`` row comes in step 6.
+   * - 27
+     - A square 1 pF plate overhangs the unit array, where the capm.11 spacing blocks met3 routes beside it.
+     - risk
+     - No met3 runs over the synapse's array, so the plate can sit there as a rectangle of about 18.4 x 26.8 um.
+     - ``tests/test_synapse.py`` checks that the synapse has no met3 over its array. The plate itself comes with the neuron in step 6.
+

@@ -58,6 +58,14 @@ def load_bench(name):
     return module
 
 
+def load_study(name):
+    """Import studies/NAME.py, a study script."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "studies" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def netlist_devices(text):
     """Each XM device of a netlist by name: its four nets, W, L and nf."""
     devices = {}

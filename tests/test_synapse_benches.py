@@ -1,14 +1,16 @@
 """Synapse benches: DAC linearity, pulse charge and static current."""
 
 import math
+import re
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, load_bench, printed_figures
+from conftest import CASES, ROOT, load_bench, printed_figures
 from regsyn.char import EngineError
 from regsyn.char.netlist import check_netlist, logical_lines, xschem_netlist
+from regsyn.char.run import parse_values
 
 BENCHES = ("dac", "pulse", "synapse_static")
 
@@ -137,46 +139,171 @@ def test_the_leakage_of_code_0_reads():
 
 # Pulse figure code on hand charges
 
+# One LSB of charge, 100 nA x 1 us, and the length of each window, in C and s
+LSB = 1e-13
+WINDOW_LENGTHS = {"first": 3e-6, "second": 10e-6}
 
-def charges(errors):
-    """Raw charges, in C, for errors in LSB given by case."""
-    return {f"q_{case}": (int(case[-2:]) + error) * 1e-13 for case, error in errors.items()}
+HAND_STEADY = {"v01_c01": 0.03, "v01_c08": -0.05, "v01_c15": 0.08, "v11_c01": -0.01, "v11_c08": 0.06, "v11_c15": -0.09}
+HAND_FIRST = {"v01_c01": -0.02, "v01_c08": -0.13, "v01_c15": -0.37, "v11_c01": 0.01, "v11_c08": -0.04, "v11_c15": -0.15}
+V06 = ["v06_c01", "v06_c08", "v06_c15"]
 
 
-HAND_ERRORS = {"v01_c01": 0.03, "v01_c08": -0.05, "v01_c15": 0.08, "v11_c01": -0.01, "v11_c08": 0.06, "v11_c15": -0.09}
+def charges(steady, first, current=0.0):
+    """Raw charges, in C, for each case's error in LSB in the second and the first window.
+
+    current is a steady current into out, in A, that flows in both runs.
+    """
+    raw = {}
+    for window, found in (("second", steady), ("first", first)):
+        background = current * WINDOW_LENGTHS[window]
+        for case, error in found.items():
+            raw[f"{window}_pulse_{case}"] = (int(case[-2:]) + error) * LSB + background
+            raw[f"{window}_low_{case}"] = background
+            raw[f"stop_pulse_{case}"] = raw[f"stop_low_{case}"] = pulse.STOP
+    return raw
+
+
+def zeros():
+    return {case: 0.0 for case in pulse.CASES}
 
 
 def test_each_case_reads_its_error_with_its_sign():
-    figures = pulse.figures(charges(HAND_ERRORS), "", "run")
+    figures = pulse.figures(charges(HAND_STEADY, HAND_FIRST), "", "run")
     print(figures)
-    for case, error in HAND_ERRORS.items():
-        assert figures[f"charge_error_lsb_{case}"] == pytest.approx(error, abs=1e-9)
+    for case in pulse.CASES:
+        assert figures[f"charge_error_lsb_{case}"] == pytest.approx(HAND_STEADY[case], abs=1e-9), case
+        assert figures[f"first_charge_error_lsb_{case}"] == pytest.approx(HAND_FIRST[case], abs=1e-9), case
     assert figures["charge_error_lsb"] == pytest.approx(-0.09, abs=1e-9)
+    assert figures["first_charge_error_lsb"] == pytest.approx(-0.37, abs=1e-9)
+    assert len(figures) == 2 + 2 * len(pulse.CASES)
 
 
+@pytest.mark.parametrize("figure, window", [("charge_error_lsb", "second"), ("first_charge_error_lsb", "first")])
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("largest", ["v01_c01", "v11_c15"])
-def test_the_largest_error_keeps_its_sign(sign, largest):
+def test_the_largest_error_keeps_its_sign(figure, window, sign, largest):
     # Put 0.2 LSB in the first or the last case and 0.15 LSB of the other sign in the case across from it.
-    errors = {case: 0.0 for case in pulse.CASES}
+    # The other window holds 0.3 LSB of the other sign, so a figure read from the wrong window shows.
+    errors = zeros()
     errors[largest] = sign * 0.2
     errors["v11_c15" if largest == "v01_c01" else "v01_c01"] = -sign * 0.15
-    figures = pulse.figures(charges(errors), "", "run")
-    print(f"{sign * 0.2:+} LSB at {largest}: {figures['charge_error_lsb']}")
-    assert figures["charge_error_lsb"] == pytest.approx(sign * 0.2, abs=1e-9)
+    other = zeros()
+    other["v01_c08"] = -sign * 0.3
+    raw = charges(errors, other) if window == "second" else charges(other, errors)
+    figures = pulse.figures(raw, "", "run")
+    print(f"{sign * 0.2:+} LSB at {largest} in the {window} window: {figure} = {figures[figure]}")
+    assert figures[figure] == pytest.approx(sign * 0.2, abs=1e-9)
 
 
-def test_a_missing_case_fails():
-    raw = charges(HAND_ERRORS)
-    del raw["q_v11_c08"]
-    with pytest.raises(EngineError, match=r"no charge for code 8 with out at 1.1 V \(q_v11_c08\)"):
+def test_a_steady_current_in_both_runs_reads_no_error():
+    # 1 nA flows into out in both runs: 3 fC in the first window and 10 fC in the second, 0.03 and 0.1 LSB.
+    # Less the run with pre held low, every error is zero.
+    raw = charges(zeros(), zeros(), current=1e-9)
+    assert raw["second_low_v01_c01"] == pytest.approx(1e-14, rel=1e-12)
+    figures = pulse.figures(raw, "", "run")
+    print(figures)
+    for name, value in figures.items():
+        assert value == pytest.approx(0.0, abs=1e-9), name
+
+
+@pytest.mark.parametrize("window, figure", [("second", "charge_error_lsb"), ("first", "first_charge_error_lsb")])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_an_error_just_past_the_limit_reads_as_such(window, figure, sign):
+    errors = zeros()
+    errors["v11_c08"] = sign * 0.1001
+    raw = charges(errors, zeros(), current=1e-9) if window == "second" else charges(zeros(), errors, current=1e-9)
+    figures = pulse.figures(raw, "", "run")
+    print(f"{figure} = {figures[figure]}")
+    assert figures[figure] == pytest.approx(sign * 0.1001, abs=1e-9)
+    assert abs(figures[figure]) > 0.1
+
+
+@pytest.mark.parametrize("name, where", [
+    ("first_pulse_v11_c08", "the first pulse, code 8 with out at 1.1 V with the pulses"),
+    ("first_low_v01_c01", "the first pulse, code 1 with out at 0.1 V with pre held low"),
+    ("second_pulse_v01_c15", "the second pulse, code 15 with out at 0.1 V with the pulses"),
+    ("second_low_v11_c01", "the second pulse, code 1 with out at 1.1 V with pre held low"),
+])
+def test_a_missing_charge_fails(name, where):
+    raw = charges(HAND_STEADY, HAND_FIRST)
+    del raw[name]
+    with pytest.raises(EngineError, match=re.escape(f"no charge for {where} ({name})")):
         pulse.figures(raw, "", "run")
 
 
-def test_a_charge_that_is_not_finite_fails():
-    raw = charges(HAND_ERRORS)
-    raw["q_v01_c15"] = math.inf
-    with pytest.raises(EngineError, match="the charge for code 15 with out at 0.1 V is inf"):
+@pytest.mark.parametrize("name, value, where", [
+    ("second_low_v01_c15", math.nan, "the second pulse, code 15 with out at 0.1 V with pre held low is nan"),
+    ("first_pulse_v11_c08", math.inf, "the first pulse, code 8 with out at 1.1 V with the pulses is inf"),
+])
+def test_a_charge_that_is_not_finite_fails(name, value, where):
+    raw = charges(HAND_STEADY, HAND_FIRST)
+    raw[name] = value
+    with pytest.raises(EngineError, match=re.escape(f"the charge for {where}")):
+        pulse.figures(raw, "", "run")
+
+
+def test_a_study_reads_out_at_0_6_v():
+    cases = pulse.CASES + V06
+    steady = {**HAND_STEADY, "v06_c01": 0.02, "v06_c08": 0.07, "v06_c15": -0.25}
+    first = {**HAND_FIRST, "v06_c01": 0.41, "v06_c08": -0.11, "v06_c15": -0.2}
+    raw = charges(steady, first)
+    assert sorted(pulse.raw_names(cases)) == sorted(raw)
+    figures = pulse.figures(raw, "", "run", cases)
+    print(figures)
+    for case in V06:
+        assert figures[f"charge_error_lsb_{case}"] == pytest.approx(steady[case], abs=1e-9), case
+        assert figures[f"first_charge_error_lsb_{case}"] == pytest.approx(first[case], abs=1e-9), case
+    assert figures["charge_error_lsb"] == pytest.approx(-0.25, abs=1e-9)
+    assert figures["first_charge_error_lsb"] == pytest.approx(0.41, abs=1e-9)
+
+
+def test_out_at_0_6_v_is_not_required_unless_asked_for():
+    assert not any("v06" in name for name in pulse.RAW)
+    assert len(pulse.RAW) == 6 * len(pulse.CASES)
+
+    # Leave the study's cases out of the figures even when their charges are there
+    raw = charges({**HAND_STEADY, "v06_c15": 0.5}, {**HAND_FIRST, "v06_c15": 0.5})
+    figures = pulse.figures(raw, "", "run")
+    assert not any("v06" in name for name in figures)
+    assert figures["charge_error_lsb"] == pytest.approx(-0.09, abs=1e-9)
+    assert figures["first_charge_error_lsb"] == pytest.approx(-0.37, abs=1e-9)
+
+
+def test_a_study_case_without_its_charge_fails():
+    raw = charges(HAND_STEADY, HAND_FIRST)
+    raw.update({f"stop_{run}_{case}": pulse.STOP for run in pulse.RUNS for case in V06})
+    with pytest.raises(EngineError, match=re.escape("code 1 with out at 0.6 V with the pulses (second_pulse_v06_c01)")):
+        pulse.figures(raw, "", "run", pulse.CASES + V06)
+
+
+def test_a_case_that_is_not_the_bench_s_fails():
+    raw = charges(HAND_STEADY, HAND_FIRST)
+    for case, reason in (("v07_c15", "level"), ("v01_c02", "code"), ("v01_15", "form")):
+        print(f"refusing {case} ({reason})")
+        with pytest.raises(EngineError, match=f"'{case}' is no case of the bench"):
+            pulse.figures(raw, "", "run", cases=[case])
+
+
+def test_no_case_at_all_fails():
+    with pytest.raises(EngineError, match="no case to judge"):
+        pulse.figures(charges(HAND_STEADY, HAND_FIRST), "", "run", cases=[])
+
+
+@pytest.mark.parametrize("run", ["pulse", "low"])
+def test_a_transient_that_stops_short_fails(run):
+    # Just short of 20.5 us fails, and 20.5 us itself passes.
+    raw = charges(HAND_STEADY, HAND_FIRST)
+    raw[f"stop_{run}_v11_c08"] = 20.4999e-6
+    with pytest.raises(EngineError, match=r"code 8 with out at 1.1 V .* stopped at 2.05e-05 s, before"):
+        pulse.figures(raw, "", "run")
+    raw[f"stop_{run}_v11_c08"] = 20.5e-6
+    assert pulse.figures(raw, "", "run")["charge_error_lsb_v11_c08"] == pytest.approx(HAND_STEADY["v11_c08"])
+
+
+def test_a_missing_end_time_fails():
+    raw = charges(HAND_STEADY, HAND_FIRST)
+    del raw["stop_low_v01_c01"]
+    with pytest.raises(EngineError, match=r"no end time for code 1 with out at 0.1 V with pre held low"):
         pulse.figures(raw, "", "run")
 
 
@@ -229,7 +356,15 @@ def test_each_bench_holds_out_and_drives_pre(netlisted):
     assert "Vhold out 0 DC ${VOLTAGE:vout}" in netlisted["dac"]
     assert "Vpre pre 0 DC ${VOLTAGE:vdd}" in netlisted["dac"]
     assert "Vpre pre 0 DC 0 PULSE(0 ${VOLTAGE:vdd} 1u 2n 2n 998n 10u)" in netlisted["pulse"]
-    assert "tran 1n 3.5u 0 2n" in netlisted["pulse"]
+    assert "foreach high 0 1" in netlisted["pulse"]
+    assert "alter @vpre[pulse] = [ 0 $&amplitude 1u 2n 2n 998n 10u ]" in netlisted["pulse"]
+    assert "tran 1n 20.5u 0 $step" in netlisted["pulse"]
+    assert "set step = 1u" in netlisted["pulse"] and "set step = 20n" in netlisted["pulse"]
+    assert ".option reltol=1e-5 method=gear" in netlisted["pulse"]
+    assert "meas tran first integ i(vhold) from=0.5u to=3.5u" in netlisted["pulse"]
+    assert "meas tran second integ i(vhold) from=10.5u to=20.5u" in netlisted["pulse"]
+    assert "echo first_$run$lead$level$sep$code = $&first" in netlisted["pulse"]
+    assert "echo second_$run$lead$level$sep$code = $&second" in netlisted["pulse"]
     assert "${PIN|0|w3} ${PIN|0|w2} ${PIN|0|w1} ${PIN|0|w0} ${PIN|0|pre}" in netlisted["synapse_static"]
 
 
@@ -258,23 +393,60 @@ def test_the_dac_bench_refuses_a_garbled_hold(netlisted, tmp_path, cases):
     assert "parameter vout of bench dac is 'high', not a number" in result.stderr
 
 
-def test_the_pulse_bench_reads_the_heavy_unit(netlisted, tmp_path, cases):
-    # The heavy unit adds 50 nA for 1 us, 0.5 LSB, to codes 8 and 15 and nothing to code 1.
-    figures = printed_figures(run_engine(tmp_path, "pulse", cases / "synapse_ideal.spice"))
-    for case in pulse.CASES:
-        expected = 0.0 if case.endswith("c01") else 0.5
-        assert figures[f"charge_error_lsb_{case}"] == pytest.approx(expected, abs=0.002), case
-    assert figures["charge_error_lsb"] == pytest.approx(0.5, abs=0.002)
+@pytest.fixture(scope="module")
+def pulse_runs(netlisted, tmp_path_factory):
+    """Run the pulse bench once on each stand-in that a test asks for; keep its figures and raw charges."""
+    folder = tmp_path_factory.mktemp("pulse")
+    runs = {}
+
+    def run(stand_in):
+        if stand_in not in runs:
+            figures = printed_figures(run_engine(folder / stand_in, "pulse", CASES / f"{stand_in}.spice"))
+            output = folder / stand_in / "pulse" / "run.out"
+            runs[stand_in] = figures, parse_values(output.read_text(), pulse.RAW, str(output))
+        return runs[stand_in]
+
+    return run
 
 
-def test_the_pulse_bench_reads_an_extra_charge_with_its_sign(netlisted, tmp_path, cases):
+def test_the_pulse_bench_reads_the_heavy_unit(pulse_runs):
+    # The heavy unit adds 50 nA for 1 us, 0.5 LSB, to codes 8 and 15 and nothing to code 1, in each window.
+    figures, _ = pulse_runs("synapse_ideal")
+    for prefix in ("", "first_"):
+        for case in pulse.CASES:
+            expected = 0.0 if case.endswith("c01") else 0.5
+            assert figures[f"{prefix}charge_error_lsb_{case}"] == pytest.approx(expected, abs=0.002), prefix + case
+        assert figures[f"{prefix}charge_error_lsb"] == pytest.approx(0.5, abs=0.002)
+    assert len(figures) == 2 + 2 * len(pulse.CASES)
+
+
+def test_the_pulse_bench_reads_an_extra_charge_with_its_sign(pulse_runs):
     # The stand-in adds 4 fC + 20 fC/V x (vout - 0.6 V) at each rising edge of pre,
     # -6 fC or -0.06 LSB at 0.1 V and +14 fC or +0.14 LSB at 1.1 V, whatever the code.
-    figures = printed_figures(run_engine(tmp_path, "pulse", cases / "synapse_charge.spice"))
+    # Each window holds one rising edge, so both figures read the same.
+    figures, _ = pulse_runs("synapse_charge")
+    for prefix in ("", "first_"):
+        for case in pulse.CASES:
+            expected = -0.06 if case.startswith("v01") else 0.14
+            assert figures[f"{prefix}charge_error_lsb_{case}"] == pytest.approx(expected, abs=0.002), prefix + case
+        assert figures[f"{prefix}charge_error_lsb"] == pytest.approx(0.14, abs=0.002)
+
+
+def test_the_pulse_bench_takes_out_a_steady_current(pulse_runs):
+    # The stand-in's units are ideal, and 1 nA flows into out in both runs.
+    # That is 1 nA x 3 us = 3 fC, 0.03 LSB, in the first window and 1 nA x 10 us = 10 fC, 0.1 LSB, in the second.
+    figures, raw = pulse_runs("synapse_leak")
+    for name, value in figures.items():
+        assert value == pytest.approx(0.0, abs=0.002), name
+
+    # Check that the current is there, and that the pulse run alone would read it
     for case in pulse.CASES:
-        expected = -0.06 if case.startswith("v01") else 0.14
-        assert figures[f"charge_error_lsb_{case}"] == pytest.approx(expected, abs=0.002), case
-    assert figures["charge_error_lsb"] == pytest.approx(0.14, abs=0.002)
+        code = int(case[-2:])
+        print(f"{case}: {raw[f'first_low_{case}']:.4g} C and {raw[f'second_low_{case}']:.4g} C with pre low")
+        assert raw[f"first_low_{case}"] == pytest.approx(3e-15, abs=0.002 * LSB), case
+        assert raw[f"second_low_{case}"] == pytest.approx(1e-14, abs=0.002 * LSB), case
+        assert (raw[f"first_pulse_{case}"] - code * LSB) / LSB == pytest.approx(0.03, abs=0.002), case
+        assert (raw[f"second_pulse_{case}"] - code * LSB) / LSB == pytest.approx(0.1, abs=0.002), case
 
 
 def test_the_static_bench_reads_the_vdd_pin_alone(netlisted, tmp_path, cases):
@@ -303,10 +475,13 @@ def test_the_synapse_dac_is_linear(netlisted, synapse, tmp_path):
 
 def test_the_synapse_pulse_prints_every_error(netlisted, synapse, tmp_path):
     figures = printed_figures(run_engine(tmp_path, "pulse", synapse, "--corner", "tt"))
-    for case in pulse.CASES:
-        print(f"{case}: {figures[f'charge_error_lsb_{case}']:+.4f} LSB")
-        assert math.isfinite(figures[f"charge_error_lsb_{case}"])
-    assert figures["charge_error_lsb"] in [figures[f"charge_error_lsb_{case}"] for case in pulse.CASES]
+    assert len(figures) == 2 + 2 * len(pulse.CASES)
+    for prefix in ("", "first_"):
+        errors = [figures[f"{prefix}charge_error_lsb_{case}"] for case in pulse.CASES]
+        for case, error in zip(pulse.CASES, errors):
+            print(f"{prefix}charge_error_lsb_{case}: {error:+.4f} LSB")
+            assert math.isfinite(error)
+        assert figures[f"{prefix}charge_error_lsb"] == max(errors, key=abs)
 
 
 def test_the_synapse_draws_its_bias_branch(netlisted, synapse, tmp_path):

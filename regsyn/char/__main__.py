@@ -16,9 +16,9 @@ BENCHES = Path("benches")
 BUILD = Path("build")
 
 
-def load_bench(name):
-    """Import the figure code of benches/NAME.py."""
-    path = BENCHES / f"{name}.py"
+def load_bench(name, folder=BENCHES):
+    """Import the figure code of benches/NAME.py, or of NAME.py in another folder."""
+    path = Path(folder) / f"{name}.py"
     if not path.is_file():
         raise EngineError(f"{path}: no figure code for bench {name}")
     spec = importlib.util.spec_from_file_location(f"bench_{name}", path)

@@ -14,10 +14,9 @@ Bsink1 vdd vss I = 0.2 * i(Vsense) * u(v(w1, vss) - v(vdd, vss) / 2) * (1 - min(
 Bout0 vdd out I = 0.1 * i(Vsense) * u(v(w0, vss) - v(vdd, vss) / 2) * min(max(v(pre, vss) / v(vdd, vss), 0), 1)
 Bsink0 vdd vss I = 0.1 * i(Vsense) * u(v(w0, vss) - v(vdd, vss) / 2) * (1 - min(max(v(pre, vss) / v(vdd, vss), 0), 1))
 
-* Latch the rise of pre on 1 pF and copy its charging current, scaled to the extra charge, into out.
-* The latch keeps its charge when pre falls, so only the rising edge injects.
+* Follow pre on 1 pF and copy the charging current, scaled to the extra charge, into out.
+* The latch follows pre down as well, so that every rising edge injects and not only the first.
 Clatch latch vss 1p
-Rlatch latch vss 1T
-Blatch vdd latch I = 1m * max(v(pre, vss) - v(latch, vss), 0)
+Blatch vdd latch I = 1m * (v(pre, vss) - v(latch, vss))
 Binject vdd out I = (4f + 20f * (v(out, vss) - 0.6)) / (1p * v(vdd, vss)) * 1m * max(v(pre, vss) - v(latch, vss), 0)
 .ends synapse

@@ -29,7 +29,7 @@ make check
 | `unit_array_s`, `unit_array_m`, `unit_array_l` | the weight DAC's 15 weighted and ten bias PMOS units, one a row, in an n+ ring | gate, d0, d1, d2, d3, bias, vdd |
 | `mim_s`, `mim_m`, `mim_l` | one cap_mim_m3_1 plate of 0.5, 1 and 2 pF | top, bottom |
 | `comparator` | the neuron's threshold comparator: PMOS pair, NMOS mirror load, NMOS second stage, sources on vbp | vdd, vss, vbp, vmem, vth, out |
-| `synapse` | the neuron's 4-bit weight DAC: reference mirror, unit array, a cascode and four switches a bit, phase logic | vdd, vss, ibias, w3, w2, w1, w0, pre, out, vbp |
+| `synapse` | the neuron's 4-bit weight DAC: reference mirror, unit array, an output and a dump path a bit steered at the units' drains, each cascode in its own n-well, phase logic and weight inverters | vdd, vss, ibias, w3, w2, w1, w0, pre, out, vbp |
 | `tap_ring_s`, `tap_ring_m`, `tap_ring_l` | closed p+ tap ring, 10, 20 and 40 um inner side, for `make check-layout` | vss |
 | `nwell_ring_s`, `nwell_ring_m`, `nwell_ring_l` | closed n+ ring in n-well, 10, 20 and 40 um inner side, for `make check-layout` | vdd |
 
