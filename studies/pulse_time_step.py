@@ -15,8 +15,6 @@ from regsyn import tables
 from regsyn.char import EngineError
 from regsyn.char import __main__ as engine
 from regsyn.char import header as headers
-from regsyn.char.netlist import render
-from regsyn.char.run import parse_values, run_ngspice, spice_init
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = Path("build/netlist/synapse.spice")
@@ -102,12 +100,6 @@ def variant_bench(text, variant, source):
 # Figures
 
 
-def run_figures(output, dut_text, source):
-    """The pulse bench's figures from what ngspice printed."""
-    raw = parse_values(output, pulse.RAW, source)
-    return pulse.figures(raw, dut_text, source)
-
-
 def figure(figures, name, source):
     """One figure, checked."""
     value = figures.get(name)
@@ -152,17 +144,12 @@ def case_heading(case):
 
 
 def run_variant(bench_text, variant, dut, corner, folder):
-    """Run one variant as the engine's characterize does; return its figures and the seconds ngspice took."""
+    """Run one variant through the engine; return its figures and the seconds the run took."""
     conditions = engine.conditions_for(pulse, corner["name"], corner["vdd"], corner["temp"], {})
-    conditions["DUT_PATH"] = str(dut.resolve())
-    dut_text = dut.read_text()
-    source = f"{PULSE_BENCH} as {variant.name}"
-    deck = render(bench_text, dut_text, conditions, headers.header(corner), source, str(dut))
-    init = spice_init(folder, headers.kit_models())
     start = time.monotonic()
-    output = run_ngspice(deck, folder, init)
-    seconds = time.monotonic() - start
-    return run_figures(output, dut_text, str(folder / "run.out")), seconds
+    figures = engine.characterize("pulse", pulse, conditions, headers.header(corner), dut, folder,
+                                  bench_text=bench_text, bench_source=f"{PULSE_BENCH} as {variant.name}")
+    return figures, time.monotonic() - start
 
 
 # Table

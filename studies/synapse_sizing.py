@@ -13,8 +13,6 @@ from regsyn import tables
 from regsyn.char import EngineError
 from regsyn.char import __main__ as engine
 from regsyn.char import header as headers
-from regsyn.char.netlist import render
-from regsyn.char.run import parse_values, run_ngspice, spice_init
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = Path("build/netlist/synapse.spice")
@@ -173,22 +171,21 @@ def levels_bench(text, source):
 # Runs
 
 
-def pulse_figures(output, dut_text, source):
-    """The pulse figures of the study's nine cases from what ngspice printed."""
-    raw = parse_values(output, pulse.raw_names(CASES), source)
-    return pulse.figures(raw, dut_text, source, cases=CASES)
+class LevelBench:
+    """The pulse bench's figure code over the study's nine cases, in the form the engine runs."""
+
+    RAW = pulse.raw_names(CASES)
+
+    @staticmethod
+    def figures(raw, dut_text, source):
+        return pulse.figures(raw, dut_text, source, cases=CASES)
 
 
 def run_pulse(bench_text, bench_source, dut, corner, folder):
-    """Run the pulse bench with the study's levels, as the engine's characterize does for a bench of build/benches."""
-    header_text = headers.header(corner)
+    """Run the pulse bench with the study's levels through the engine."""
     conditions = engine.conditions_for(pulse, corner["name"], corner["vdd"], corner["temp"], {})
-    conditions["DUT_PATH"] = str(dut.resolve())
-    dut_text = dut.read_text()
-    deck = render(bench_text, dut_text, conditions, header_text, bench_source, str(dut))
-    init = spice_init(folder, headers.kit_models())
-    output = run_ngspice(deck, folder, init)
-    return pulse_figures(output, dut_text, str(folder / "run.out"))
+    return engine.characterize("pulse", LevelBench, conditions, headers.header(corner), dut, folder,
+                               bench_text=bench_text, bench_source=bench_source)
 
 
 def run_dac(dut, corner, folder):

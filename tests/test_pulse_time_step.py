@@ -7,6 +7,7 @@ import pytest
 from conftest import ROOT, load_study
 from regsyn.char import EngineError
 from regsyn.char import header as headers
+from regsyn.char.run import parse_values
 
 
 study = load_study("pulse_time_step")
@@ -17,6 +18,11 @@ PULSE_STEP = "        set step = 20n"
 LOW_STEP = "        set step = 1u"
 TRANSIENT = "      tran 1n 20.5u 0 $step"
 
+
+
+def printed_pulse_figures(output, dut_text, source):
+    """The pulse figures from printed output, read as the engine reads a run."""
+    return pulse.figures(parse_values(output, pulse.RAW, source), dut_text, source)
 
 def changed_lines(before, after):
     """The pairs of old and new lines that differ, after checking that no line was added or dropped."""
@@ -229,7 +235,7 @@ def output(cases):
 
 def test_a_run_reads_its_steady_errors(output):
     # The output holds the schematic's run at tt, gear at 20 ns; check two cases against their charges.
-    figures = study.run_figures(output, "", "case")
+    figures = printed_pulse_figures(output, "", "case")
     steady = study.steady_errors(figures, "case")
     print(steady)
     assert list(steady) == pulse.CASES
@@ -243,7 +249,7 @@ def test_a_missing_charge_fails(output):
     without = output.replace("second_pulse_v11_c08 = 8.00848E-13\n", "")
     assert without != output
     with pytest.raises(EngineError, match="ngspice printed no second_pulse_v11_c08"):
-        study.run_figures(without, "", "case")
+        printed_pulse_figures(without, "", "case")
 
 
 @pytest.mark.parametrize("text, message", [("8.00848E-1x", "not a number"), ("nan", "is nan")])
@@ -251,11 +257,11 @@ def test_a_garbled_charge_fails(output, text, message):
     garbled = output.replace("second_pulse_v11_c08 = 8.00848E-13", f"second_pulse_v11_c08 = {text}")
     assert garbled != output
     with pytest.raises(EngineError, match=message):
-        study.run_figures(garbled, "", "case")
+        printed_pulse_figures(garbled, "", "case")
 
 
 def test_a_missing_figure_fails(output):
-    figures = study.run_figures(output, "", "case")
+    figures = printed_pulse_figures(output, "", "case")
     del figures["charge_error_lsb_v11_c08"]
     with pytest.raises(study.StudyError, match="no figure charge_error_lsb_v11_c08"):
         study.steady_errors(figures, "case")
@@ -263,7 +269,7 @@ def test_a_missing_figure_fails(output):
 
 @pytest.mark.parametrize("value", [math.nan, -math.inf, "0.01", None])
 def test_a_garbled_figure_fails(output, value):
-    figures = study.run_figures(output, "", "case")
+    figures = printed_pulse_figures(output, "", "case")
     figures["first_charge_error_lsb_v01_c15"] = value
     message = "no figure" if value is None else "not a finite number"
     with pytest.raises(study.StudyError, match=message):

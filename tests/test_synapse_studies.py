@@ -9,12 +9,17 @@ import pytest
 from conftest import ROOT, load_study
 from regsyn.char import EngineError
 from regsyn.char import header as headers
-from regsyn.char.run import run_ngspice, spice_init
+from regsyn.char.run import parse_values, run_ngspice, spice_init
 
 
 sizing = load_study("synapse_sizing")
 headroom = load_study("synapse_headroom")
 
+
+
+def printed_level_figures(output, dut_text, source):
+    """The study's nine-case pulse figures from printed output, read as the engine reads a run."""
+    return sizing.LevelBench.figures(parse_values(output, sizing.LevelBench.RAW, source), dut_text, source)
 
 def changed_lines(before, after):
     """The names of the device lines that differ, after checking that no line was added or dropped."""
@@ -273,7 +278,7 @@ def pulse_output(errors, low=2e-15):
 def test_the_printed_charges_read_each_case():
     errors = {case: 0.0 for case in sizing.CASES}
     errors.update({"v06_c15": 0.05, "v11_c08": -0.07})
-    figures = sizing.pulse_figures(pulse_output(errors), "", "run")
+    figures = printed_level_figures(pulse_output(errors), "", "run")
     print(figures)
     assert figures["charge_error_lsb_v06_c15"] == pytest.approx(0.05, abs=1e-6)
     assert figures["first_charge_error_lsb_v11_c08"] == pytest.approx(-0.07, abs=1e-6)
@@ -286,14 +291,14 @@ def test_a_missing_printed_charge_fails():
     output = pulse_output({case: 0.0 for case in sizing.CASES})
     output = "\n".join(line for line in output.splitlines() if not line.startswith("second_low_v06_c08"))
     with pytest.raises(EngineError, match="printed no second_low_v06_c08"):
-        sizing.pulse_figures(output, "", "run")
+        printed_level_figures(output, "", "run")
 
 
 def test_a_garbled_printed_charge_fails():
     output = pulse_output({case: 0.0 for case in sizing.CASES})
     output = re.sub(r"^first_pulse_v11_c15 = .*$", "first_pulse_v11_c15 = 1.5e-12x", output, flags=re.M)
     with pytest.raises(EngineError, match="first_pulse_v11_c15 is printed as '1.5e-12x'"):
-        sizing.pulse_figures(output, "", "run")
+        printed_level_figures(output, "", "run")
 
 
 def test_the_table_names_its_generator_and_netlist():

@@ -38,17 +38,23 @@ def netlist_benches(folder):
         print(f"char: netlisted {BENCHES / name}.sch to {path}", file=sys.stderr, flush=True)
 
 
-def characterize(name, bench, conditions, header_text, dut_path, folder, standalone=True):
-    """Render one bench against one DUT netlist, run it, and return its figures."""
-    bench_netlist = BUILD / "benches" / f"{name}.spice"
-    if not bench_netlist.is_file():
-        raise EngineError(f"{bench_netlist}: bench is not netlisted; run make benches")
+def characterize(name, bench, conditions, header_text, dut_path, folder, standalone=True, bench_text=None,
+                 bench_source=None):
+    """Render one bench against one DUT netlist, run it, and return its figures.
+
+    The bench is build/benches/NAME.spice, or bench_text, a study's variant of it, read from bench_source.
+    """
+    if bench_text is None:
+        bench_netlist = BUILD / "benches" / f"{name}.spice"
+        if not bench_netlist.is_file():
+            raise EngineError(f"{bench_netlist}: bench is not netlisted; run make benches")
+        bench_text, bench_source = bench_netlist.read_text(), str(bench_netlist)
     dut_path = Path(dut_path)
     if not dut_path.is_file():
         raise EngineError(f"{dut_path}: DUT netlist is missing")
     dut_text = dut_path.read_text()
     conditions = {**conditions, "DUT_PATH": str(dut_path.resolve())}
-    deck = render(bench_netlist.read_text(), dut_text, conditions, header_text, str(bench_netlist), str(dut_path))
+    deck = render(bench_text, dut_text, conditions, header_text, bench_source or name, str(dut_path))
     init = spice_init(folder, headers.kit_models()) if standalone else None
     output = run_ngspice(deck, folder, init)
     raw = parse_values(output, bench.RAW, str(Path(folder) / "run.out"))
