@@ -50,7 +50,7 @@ char: layout benches
 
 # Write build/extracted/CELL.spice with signoff's extraction, for standalone runs on it
 extract: layout
-	signoff extract signoff/neuron.toml mirror_ref comparator synapse
+	signoff extract signoff/neuron.toml mirror_ref comparator synapse refractory
 
 check-layout: $(INSTALLED)
 	$(PYTHON) -m regsyn.checks.layout

@@ -1,12 +1,12 @@
 """Synapse layout."""
 
+from cells.logic import RING_GAP_Y, logic_block, ringed
 from regsyn import tech
 from regsyn.cell import Cell
 from regsyn.devices import SD_WIDTH, Finger, draw_row, fill_implants, polycon_space
-from regsyn.guard import enclose
 from regsyn.primitives import mirror, unit_array
-from regsyn.primitives.mirror import BUS_GAP, BUS_HEIGHT, BUS_WIDTH, VIA_HALF, VIA_PAD, via_pad
-from regsyn.route import MET3_WIRE, centre, channel, met3, place, via1_stack, via2_stack
+from regsyn.primitives.mirror import BUS_GAP, BUS_HEIGHT, VIA_HALF, VIA_PAD, via_pad
+from regsyn.route import MET3_WIRE, centre, met2_pad, met3, place, via1_stack, via2_stack, via_on_metal1
 from regsyn.tech import snap_down
 
 R = tech.RULES
@@ -33,8 +33,6 @@ LOGIC = {"p": (840, 650), "n": (420, 650)}
 # Clearances. A cascode's ring sits close, past diff/tap.3's 0.27 um to the tap and the met1 and
 # li spacings to its gate pad. Blocks of one well abut, blocks of a well and the substrate sit
 # WELL_GAP apart, past diff/tap.20, and n-wells on different nets sit NWELL_GAP apart (nwell.8).
-RING_GAP_X = 500
-RING_GAP_Y = 300
 CASCODE_GAP = 350
 CASCODE_REACH = 360
 GATE_PAD_GAP = 350
@@ -46,30 +44,6 @@ NWELL_GAP = 2000
 # Pitch of met3 lines
 LINE_PITCH = MET3_WIRE + R["met3_space"]
 
-
-def ringed(cell, kind, net, drawn, gap_x=RING_GAP_X, gap_y=RING_GAP_Y):
-    """Close a block: its ring around what is drawn."""
-    x1, y1, x2, y2 = drawn
-    inner = (snap_down(x1 - gap_x), snap_down(y1 - gap_y), snap_down(x2 + gap_x) + tech.GRID,
-             snap_down(y2 + gap_y) + tech.GRID)
-    return enclose(cell, kind, net, inner)
-
-
-def met2_pad(cell, x, y):
-    """Draw a met2 pad over the via of a via pad centred on a point; return the pad."""
-    pad = (x - VIA_HALF, y - VIA_HALF, x - VIA_HALF + VIA_PAD, y - VIA_HALF + VIA_PAD)
-    cell.box("met2", *pad)
-    return pad
-
-
-def gate_pad(cell, x, y1, y2):
-    """Draw an mcon on a gate strap's li with a met1 pad over it; return the pad."""
-    cx = snap_down(x - MCON // 2)
-    cell.box("mcon", cx, y1, cx + MCON, y2)
-    pad = (cx - R["met1_enclose_mcon_end"], y1 - R["met1_enclose_mcon_end"],
-           cx + MCON + R["met1_enclose_mcon_end"], y2 + R["met1_enclose_mcon_end"])
-    cell.box("met1", *pad)
-    return pad
 
 
 # Cascodes
@@ -294,63 +268,6 @@ WEIGHT_TRACKS = [net for bit in range(BITS) for net in (f"w{bit}", f"wb{bit}")]
 LOGIC_INTERNAL = {"dump_series", "out_series"}
 
 
-def logic_block(polarity, name, rows):
-    """Logic devices of one type in rows, gates contacted above, each row joined in a channel above it.
-
-    rows lists (strips, track order) from the bottom. The rows sit at heights that do not depend on
-    the polarity, so that the tracks of a PMOS and an NMOS block placed side by side meet.
-    """
-    rail = "vdd" if polarity == "p" else "vss"
-    ports = [net for _, order in rows for net in order]
-    cell = Cell(name=name, ports=ports + [rail], kind="block", params={"body": rail})
-    w, l = LOGIC[polarity]
-    head = polycon_space("p") + R["licon_size"] + R["licon_poly_enclose_end"]
-    pitch = BUS_WIDTH + R["met2_space"]
-    drawn = []
-    tracks = {}
-    rails = []
-    y0 = 0
-    for strips, order in rows:
-        x0 = 0
-        terminals = []
-        for regions, gates in strips:
-            fingers = [Finger(device=f"L{gate}", gate=gate, drain=regions[index + 1])
-                       for index, gate in enumerate(gates)]
-            row = draw_row(cell, polarity, w, l, fingers, regions, x0=x0, y0=y0)
-            drawn.append(row)
-            gy1, gy2 = row.gate_contact
-            for (fx1, fx2, finger) in row.fingers:
-                pad = gate_pad(cell, snap_down((fx1 + fx2) // 2), gy1, gy2)
-                terminals.append((finger.gate, pad[0], pad[2], pad[3]))
-            for (_, _, net), column in zip(row.regions, row.column_met1):
-                if net in LOGIC_INTERNAL:
-                    x, y = centre(column)
-                    cell.box("met1", x - VIA_HALF, y - VIA_HALF, x - VIA_HALF + VIA_PAD, y - VIA_HALF + VIA_PAD)
-                else:
-                    terminals.append((net, column[0], column[2], column[3]))
-            x0 = row.diff_box[2] + R["diff_space_mv"] + R["poly_space"]
-        base = y0 + LOGIC["p"][0] + head + R["met1_space"]
-        found = channel(cell, terminals, base, order + [rail])
-        rails.append(found.pop(rail))
-        tracks.update(found)
-        y0 = base + len(order + [rail]) * pitch + head + R["poly_space"]
-    fill_implants(cell, polarity, drawn)
-
-    # Ring, with each rail track run left onto its side
-    boxes = list(tracks.values()) + rails
-    top = max(box[3] for box in boxes)
-    right = max(max(box[2] for box in boxes), max(row.diff_box[2] for row in drawn))
-    left = min(min(box[0] for box in boxes), min(row.diff_box[0] for row in drawn))
-    ring = ringed(cell, "n" if polarity == "p" else "p", rail, (left, drawn[0].poly_bottom, right, top))
-    side = ring.outer[0] + (ring.inner[0] - ring.outer[0]) // 2
-    for x1, y1, x2, y2 in rails:
-        y = snap_down((y1 + y2) // 2)
-        cell.box("met2", side - VIA_HALF, y1, x2, y2)
-        via_pad(cell, side, y)
-    cell.params.update(pins={net: ("met2", box) for net, box in tracks.items()}, ring=ring)
-    return cell
-
-
 # Assembly
 
 
@@ -439,15 +356,6 @@ def vwire(cell, layer, x, y1, y2, width=VIA_PAD):
              snap_down(x - width // 2) + width, snap_down(high - width // 2) + width)
 
 
-def via_on_metal1(cell, x, y):
-    """Draw a via from a met1 wide enough to enclose it, a ring's side, to a met2 pad."""
-    size = R["via_size"]
-    x1 = snap_down(x - size // 2)
-    y1 = snap_down(y - size // 2)
-    cell.box("via", x1, y1, x1 + size, y1 + size)
-    met2_pad(cell, x1 + size // 2, y1 + size // 2)
-
-
 def pad_to_line(cell, pad, x_line):
     """Join a met2 pad to a met3 line at x_line: a met2 stub along the pad's middle and a via2 stack on the line."""
     x, y = centre(pad)
@@ -469,7 +377,8 @@ def synapse(name="synapse"):
     array = unit_array.unit_array(unit_array.SIZES["m"], f"{name}_array")
     wells = cascodes(name)
     logic = {polarity: logic_block(polarity, f"{name}_logic_{polarity}",
-                                   [(PHASE_STRIPS[polarity], PHASE_TRACKS), (WEIGHT_STRIPS[polarity], WEIGHT_TRACKS)])
+                                   [(PHASE_STRIPS[polarity], PHASE_TRACKS), (WEIGHT_STRIPS[polarity], WEIGHT_TRACKS)],
+                                   LOGIC[polarity], height=LOGIC["p"][0], internal=LOGIC_INTERNAL)
              for polarity in ("p", "n")}
     boxes = {}
     pins = {}

@@ -276,3 +276,37 @@ Synapse bench tests
 
    python -m regsyn.char pulse --corner CORNER
    python -m regsyn.char dac --seed N
+
+Refractory bench
+----------------
+
+``benches/refractory.sch`` tests the neuron's reset path, the subcircuit ``refractory`` with pins vdd, vss, vbp, cout, vmem, ileak and spike. The bench makes vbp from ten PMOS unit diodes fed 1 uA on a supply of their own, so that the vdd pin carries the cell's current alone. A bench NMOS pulls cout low for 300 ns from 1 us. Otherwise only a 0.1 uA PMOS unit, on a gate and supply of its own as a stand-in for the comparator's load, and the cell's boost hold cout up, with 20 fF on it. vmem sits on a 22.2 um square of the kit's MIM, which follows the corner's capacitance, precharged by ``.ic`` to vth + 0.5 V = 1.7 V. 1 nA flows into ileak, and spike drives 200 fF. The cell's internal nets are not read, because their names change in extraction, so the bench reads the reset at spike, its buffered image.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``refractory_ns``
+     - spike falling through vdd/2 less cout rising through vdd/2: the time the one-shot holds the reset after the comparator recovers
+   * - ``reset_residue_mv``
+     - vmem 20 ns after spike falls through vdd/2, signed, in mV
+   * - ``spike_rise_ns``, ``spike_fall_ns``
+     - spike's first rise from 10 to 90 % of vdd and first fall from 90 to 10 %, into 200 fF
+   * - ``boost_restore_ns``
+     - the pull-down's gate falling through vdd/2 to cout rising through vdd/2
+   * - ``boost_ua``, ``load_ua``
+     - the current into cout from the cell and from the bench's load, averaged over the last 100 ns that the pull-down holds cout low
+   * - ``vbp_kick_mv``
+     - the larger of vbp's highest rise and deepest fall from its value at 1 us, over the rest of the transient
+   * - ``leak_ratio``
+     - the current out of vmem into the cell over the current into ileak, at an operating point with vmem held at 0.6 V
+   * - ``ivdd_idle_na``
+     - the current into the vdd pin at that operating point, with cout high, in nA
+
+The transient runs 3 us from the operating point with a maximum step of 0.1 ns. After it, ``alter`` takes the hold resistor from vmem to a 0.6 V source from 1e15 ohm, where it carries under 2 fA during the transient, to 1 ohm, and an operating point reads the leak and the idle current. An operating point ignores ``.ic``, so the precharge does not reach it. The bench fails the run, naming the figures, when vmem did not start at the precharge, which catches an operating point that failed to converge, when vmem at the hold point is more than 1 mV from 0.6 V, and when the transient stopped early. The engine fails it when an edge never comes or a time comes out negative.
+
+``tests/test_refractory_bench.py`` runs the bench on ``tests/cases/refractory_bench_ideal.spice``, a behavioural stand-in whose figures are known, on ``refractory_bench_stuck.spice``, whose spike never rises and which must fail naming ``spike_rise_ns``, and on the cell's schematic at tt, where it compares ``refractory_ns``, ``leak_ratio`` and ``boost_restore_ns`` with hand values (``doc/refractory.rst``). Run the bench on the schematic, or on the extracted cell after ``make extract``, with::
+
+   python -m regsyn.char refractory --corner CORNER
+   python -m regsyn.char refractory --corner CORNER --extracted

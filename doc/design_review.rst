@@ -41,7 +41,7 @@ This table answers each finding of the design review of the plan, and each case 
      - An input current present at the operating point drives vmem past vth before the one-shot can act, and spike never has an edge.
      - likely to fail a row
      - The reset is driven by spike OR the one-shot, and benches step the input on after the operating point.
-     - Not built yet: the neuron comes in step 6 and the crossings in step 9.
+     - Built in the cell ``refractory`` as reset = NOT(cout) OR one-shot, level-sensitive, with the one-shot's timer held at vss while cout is low. ``tests/test_refractory_power_up.py`` joins the comparator's and the refractory's schematics, ramps vdd from 0 V in 10 us with 1 uA into vmem from 1.7 V, and finds reset high wherever cout is low once vdd passes 2.0 V, each release 40 to 93 ns after cout rises, and the neuron still firing after vdd settles, with no latch, at all three corners. The neuron's crossings come in step 9.
    * - 7
      - A one-stage comparator either rests half-on at ff_hot or cannot reach the rail at 5.0 V.
      - likely to fail a row
@@ -76,17 +76,17 @@ This table answers each finding of the design review of the plan, and each case 
      - A one-shot fed by 0.1 uA takes 750 ns and pulls the rate slope to 0.78.
      - risk
      - The one-shot runs on 0.5 to 1 uA gated on only during the pulse. The comparator's delay is printed at every corner as the stretch row ``comparator_delay``.
-     - ``signoff run signoff/neuron.toml`` prints ``comparator_delay`` at 467 to 470 ns, past the 200 ns design target, because the offset rows win the trade. ``doc/comparator.rst`` gives what sets it. The one-shot comes in step 6.
+     - ``signoff run signoff/neuron.toml`` prints ``comparator_delay`` at 467 to 470 ns, past the 200 ns design target, because the offset rows win the trade. ``doc/comparator.rst`` gives what sets it. The one-shot charges 41 fF from about 0.9 uA at tt, and the stretch row ``refractory_pulse`` prints 84.5 to 117.1 ns on the extracted ``refractory``. With the comparator's delay the sum passes the 350 ns budget, which the neuron's rate rows will judge in step 6.
    * - 14
      - The reset switch at minimum L leaks about 1 nA per um of width at ff and 125 C.
      - risk
      - The reset switch is drawn with L of at least 1 um.
-     - Not built yet: step 6.
+     - ``xschem/refractory.sch``: the reset switch is 1 x 1 um, and ``tests/test_refractory.py`` holds its L to at least 1 um. ``signoff run signoff/neuron.toml``: ``leak_ratio`` reads 1.068 at ff_hot, which holds the switch's off current with vmem at 0.6 V. The leak bench at 125 C comes with the neuron.
    * - 15
      - The spike pin is pulled up only by the comparator's 0.1 uA load. With 100 fF of tile wire it rises at 1 V/us and needs 1.65 us to reach vdd/2, longer than the 1.2 us period at 1 uA, and the reset cuts it off near 1.85 V, below a valid logic high. Unloaded benches that count crossings at vdd/2 cannot see this.
      - likely to fail a row
      - Drive the spike pin from an inverter pair inside the cell, fed by the reset signal (comparator OR one-shot). State the largest load that spike may carry and place that load on spike in every neuron bench.
-     - Not built yet: the neuron comes in step 6. The rule is part of the neuron's description in ``doc/primitives.rst`` under Rules for blocks not built yet, and the spike count rows in ``signoff/pending`` name it. ``studies/spike_drive.sp``, a 0.1 uA PMOS load into 100 fF at tt, reaches vdd/2 1.64 us after the NMOS stage turns off.
+     - Built in the cell ``refractory``: spike comes from reset through two inverters, and its bench drives 200 fF. ``signoff run signoff/neuron.toml`` prints ``spike_rise`` at 3.60 to 3.78 ns and ``spike_fall`` at 2.53 to 2.67 ns on the extracted cell. The neuron's benches must still place the load, and the spike count rows in ``signoff/pending`` name it. ``studies/spike_drive.sp``, a 0.1 uA PMOS load into 100 fF at tt, reaches vdd/2 1.64 us after the NMOS stage turns off.
    * - 16
      - The PMOS bias branch of the DAC is a single 100 nA unit diode, whose mismatch scales every code alike. At code 15 that is about 0.4 LSB sigma between neurons, and the DNL and INL rows cannot see it because each sample is divided by its own LSB.
      - likely to fail a row
@@ -111,7 +111,7 @@ This table answers each finding of the design review of the plan, and each case 
      - The comparator's tail, its load and the one-shot's source had no bias source, and any extra branch from vdd takes the static figure past its limit.
      - likely to fail a row
      - Every PMOS current in the neuron is a unit device on vbp, the gate of the ten bias units.
-     - ``xschem/comparator.sch``: the tail is three units and the second stage load one unit of 0.75 x 13.3 um on vbp, and the comparator bench makes vbp from ten unit diodes fed 1 uA. ``tests/test_comparator.py`` checks the schematic's devices. The one-shot comes in step 6.
+     - ``xschem/comparator.sch``: the tail is three units and the second stage load one unit of 0.75 x 13.3 um on vbp, and the comparator bench makes vbp from ten unit diodes fed 1 uA. ``tests/test_comparator.py`` checks the schematic's devices. The one-shot's source and the boost are short devices on vbp rather than units (row 24), and ``refractory_idle_current`` prints 0.027 to 0.880 nA between spikes.
    * - 21
      - The centroid check allowed one grid step, which reads as one array site, so an MSB unit swapped with a bias unit could not be caught.
      - risk
@@ -123,7 +123,7 @@ Rows 15 and 16 are cases of the second review. Both held: the arithmetic on the 
 Fourth review
 -------------
 
-The fourth review read the plan's change to steer at the units' drains and the reset path. This table answers the findings that the synapse covers. Findings 24 and 26 belong to the cell ``refractory`` and to the whole neuron, and come with them.
+The fourth review read the plan's change to steer at the units' drains and the reset path. This table answers the findings that the synapse and the cell ``refractory`` cover. Finding 26 belongs to the whole neuron and comes with it.
 
 .. list-table::
    :header-rows: 1
@@ -144,11 +144,16 @@ The fourth review read the plan's change to steer at the units' drains and the r
      - blocks a requirement
      - The binding figure is the charge of a pulse in steady operation, less the same window with pre low, and the first pulse from idle is a stretch row. Each cascode sits in an n-well of its own on its source, at L of 0.5 or 0.55 um, which keeps every unit saturated.
      - ``signoff run signoff/neuron.toml``: ``pulse_first_charge_error`` -0.248, -0.268 and -0.316 LSB, printed. ``studies/synapse_headroom_extracted.rst``: the least margin of source-drain voltage over vdsat is +0.073 V, at ss_cold. ``tests/test_synapse_benches.py``: a steady 1 nA into out reads zero error in both figures.
+   * - 24
+     - The one-shot's source and the boost were long unit devices on vbp switched at every spike, which kick vbp by 31 to 49 mV and cost a code-15 pulse that starts as the reset ends up to 0.46 LSB.
+     - blocks a requirement
+     - Each is one short PMOS on vbp with W/L set for its current: 0.42 x 1.3 um for the one-shot and 0.42 x 2.35 um for the boost. The one-shot's switch stays closed between spikes, with the timer at vdd and no current, so its drain swings once a spike. A 107 fF plate holds vbp to vdd, and the bias tracks lie where no other net's riser crosses them.
+     - ``signoff run signoff/neuron.toml``: the binding project row ``vbp_kick`` reads 2.53, 1.96 and 3.09 mV at tt, ss_cold and ff_hot on the extracted cell, against 5 mV, with vbp from ten unit diodes. ``studies/refractory_kick.rst``: without the plate the extracted cell reads 5.20 mV at ff_hot. The neuron's kick case, a code-15 pulse as the reset ends, comes in step 6.
    * - 25
      - The new cascodes take about 700 um2 packed in one ring, and the total reaches 5800 to 6200 um2 against the 6000 um2 limit.
      - likely to fail a row
      - The synapse's line is 2900 um2 from a floor plan. Its cascodes are short, 2 x 0.55 um a unit, in nine small wells that stand in rows level with their switches.
-     - ``signoff run signoff/neuron.toml``: ``synapse.area_um2`` 2603.9. ``tests/test_synapse.py`` holds the area to the line and the largest empty rectangle between blocks to a tenth of the cell. The neuron's ``cell_area`` row comes in step 6.
+     - ``signoff run signoff/neuron.toml``: ``synapse.area_um2`` 2603.9 and ``refractory.area_um2`` 395.9 against its line of 500. ``tests/test_synapse.py`` holds the area to the line and the largest empty rectangle between blocks to a tenth of the cell, and ``tests/test_refractory.py`` the refractory's area. The neuron's ``cell_area`` row comes in step 6.
    * - 27
      - A square 1 pF plate overhangs the unit array, where the capm.11 spacing blocks met3 routes beside it.
      - risk

@@ -518,5 +518,5 @@ Rules for blocks not built yet
 
 The second review of the plan found two cases for blocks that come later. Their rules are kept here until the blocks exist.
 
-* The neuron drives its spike pin from an inverter pair inside the cell, fed by the reset signal (comparator OR one-shot), and not from the comparator's 0.1 uA second stage. The neuron states the largest load on spike, and every neuron bench places that load on spike.
+* The neuron drives its spike pin from the inverter pair in the cell ``refractory``, fed by the reset signal (comparator OR one-shot), and not from the comparator's 0.1 uA second stage (``doc/refractory.rst``). The neuron states the largest load on spike, 200 fF, and every neuron bench places that load on spike.
 * The DAC's PMOS bias branch takes 1 uA from the 1:1 reference mirror into ten unit diodes matched with the array, not a single 100 nA diode. The row ``dac_lsb_spread`` in ``signoff/neuron.toml`` holds the spread of the LSB between neurons.

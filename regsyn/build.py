@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from cells import comparator, synapse
+from cells import comparator, refractory, synapse
 from regsyn import guard, views
 from regsyn.char import EngineError
 from regsyn.char.netlist import check_dut, xschem_netlist
@@ -22,6 +22,7 @@ GENERATORS = [
     ("regsyn/primitives/mim.py", mim.cells),
     ("cells/comparator.py", comparator.cells),
     ("cells/synapse.py", synapse.cells),
+    ("cells/refractory.py", refractory.cells),
 ]
 
 

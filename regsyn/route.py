@@ -113,3 +113,19 @@ def channel(cell, terminals, base, order):
         cell.box("met1", x1, top - R["met1_width"], x2, centre + half)
         via_pad(cell, snap_down((x1 + x2) // 2), centre)
     return boxes
+
+
+def met2_pad(cell, x, y):
+    """Draw a met2 pad over the via of a via pad centred on a point; return the pad."""
+    pad = (x - VIA_HALF, y - VIA_HALF, x - VIA_HALF + VIA_PAD, y - VIA_HALF + VIA_PAD)
+    cell.box("met2", *pad)
+    return pad
+
+
+def via_on_metal1(cell, x, y):
+    """Draw a via from a met1 wide enough to enclose it, a ring's side, to a met2 pad."""
+    size = R["via_size"]
+    x1 = snap_down(x - size // 2)
+    y1 = snap_down(y - size // 2)
+    cell.box("via", x1, y1, x1 + size, y1 + size)
+    met2_pad(cell, x1 + size // 2, y1 + size // 2)

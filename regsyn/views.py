@@ -90,3 +90,40 @@ def write_lef(name, gds, folder, workdir):
     if result.returncode != 0 or not lef.is_file():
         raise RuntimeError(f"Magic wrote no {lef} (exit {result.returncode}); see {workdir / (name + '_lef.out')}")
     return lef
+
+
+def xschem_schematic(title, ports, devices, capacitors=()):
+    """The text of an xschem schematic that places each device with a label on every terminal.
+
+    ports lists (symbol, net) pairs, devices (name, polarity, drain, gate, source, body, W, L, nf) in um,
+    and capacitors (name, top, bottom, W, L) of cap_mim_m3_1 in um.
+    """
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"T {{{title}}} -400 -600 0 0 0.3 0.3 {{}}"]
+    for index, (kind, net) in enumerate(ports, 1):
+        lines.append(f"C {{{kind}.sym}} -400 {-500 + 40 * (index - 1)} 0 0 {{name=p{index} lab={net}}}")
+
+    # Place the devices six to a row
+    label = 0
+    for index, (name, polarity, drain, gate, source, body, w, l, fingers) in enumerate(devices):
+        x, y = 200 * (index % 6), 200 * (index // 6)
+        model = f"{polarity}fet_g5v0d10v5"
+        lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={l:g} W={w:g} nf={fingers} "
+                     f"mult=1 model={model} spiceprefix=X}}")
+
+        # The pfet symbol has its source on top, the nfet its drain
+        top, bottom = (source, drain) if polarity == "p" else (drain, source)
+        for dx, dy, flip, net in ((20, -30, 1, top), (-20, 0, 0, gate), (20, 30, 1, bottom), (20, 0, 1, body)):
+            label += 1
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} sig_type=std_logic lab={net}}}")
+
+    # Capacitors in a row of their own, top plate first
+    y = 200 * (len(devices) // 6 + 1)
+    for index, (name, top, bottom, w, l) in enumerate(capacitors):
+        x = 200 * index
+        lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} W={w:g} L={l:g} MF=1 "
+                     f"model=cap_mim_m3_1 spiceprefix=X}}")
+        for dy, net in ((-30, top), (30, bottom)):
+            label += 1
+            lines.append(f"C {{lab_pin.sym}} {x} {y + dy} 0 0 {{name=l{label} sig_type=std_logic lab={net}}}")
+    return "\n".join(lines) + "\n"

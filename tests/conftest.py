@@ -112,3 +112,23 @@ def printed_figures(result):
 @pytest.fixture
 def cases():
     return CASES
+
+
+def netlist_bench(name):
+    """Netlist benches/NAME.sch as make benches does, check what xschem wrote, and return its text."""
+    from regsyn.char.netlist import check_netlist, xschem_netlist
+
+    print(f"netlisting benches/{name}.sch", flush=True)
+    path = xschem_netlist(ROOT / "benches" / f"{name}.sch", ROOT / "build" / "benches",
+                          rcfile=ROOT / "xschem" / "xschemrc")
+    text = path.read_text()
+    check_netlist(text, str(path))
+    return text
+
+
+def load_writer(name):
+    """Import xschem/NAME_schematic.py, the script that types out a cell's schematic."""
+    spec = importlib.util.spec_from_file_location(f"{name}_schematic", ROOT / "xschem" / f"{name}_schematic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

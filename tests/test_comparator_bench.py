@@ -6,11 +6,10 @@ import sys
 
 import pytest
 
-from conftest import ROOT, load_bench, printed_figures
+from conftest import ROOT, load_bench, netlist_bench, printed_figures
 from regsyn.char import EngineError
 from regsyn.char import header as headers
 from regsyn.char.__main__ import bench_parameters, conditions_for, main
-from regsyn.char.netlist import check_netlist, xschem_netlist
 
 
 comparator = load_bench("comparator")
@@ -159,13 +158,7 @@ def test_a_bad_signoff_parameter_fails_naming_its_variable(tmp_path, monkeypatch
 
 @pytest.fixture(scope="module")
 def netlisted():
-    """Netlist the bench as make benches does, and check what xschem wrote."""
-    print("netlisting benches/comparator.sch")
-    path = xschem_netlist(ROOT / "benches" / "comparator.sch", ROOT / "build" / "benches",
-                          rcfile=ROOT / "xschem" / "xschemrc")
-    text = path.read_text()
-    check_netlist(text, str(path))
-    return text
+    return netlist_bench("comparator")
 
 
 def test_the_bench_netlists_with_its_diodes_source_and_load(netlisted):

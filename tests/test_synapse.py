@@ -1,12 +1,10 @@
 """Synapse layout and schematic tests."""
 
-import importlib.util
-
 import klayout.db as db
 import pytest
 
 from cells import synapse
-from conftest import ROOT, port_labels, schematic_devices
+from conftest import ROOT, load_writer, port_labels, schematic_devices
 from regsyn import route, views
 from regsyn.cell import Cell
 from regsyn.checks import layout
@@ -15,14 +13,7 @@ from regsyn.devices import Finger, draw_row
 AREA_LINE_UM2 = 2900
 
 
-def load_writer():
-    spec = importlib.util.spec_from_file_location("synapse_schematic", ROOT / "xschem" / "synapse_schematic.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-writer = load_writer()
+writer = load_writer("synapse")
 
 
 @pytest.fixture(scope="module")

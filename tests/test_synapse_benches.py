@@ -7,9 +7,9 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT, load_bench, printed_figures
+from conftest import CASES, ROOT, load_bench, netlist_bench, printed_figures
 from regsyn.char import EngineError
-from regsyn.char.netlist import check_netlist, logical_lines, xschem_netlist
+from regsyn.char.netlist import logical_lines, xschem_netlist
 from regsyn.char.run import parse_values
 
 BENCHES = ("dac", "pulse", "synapse_static")
@@ -330,14 +330,7 @@ def test_a_missing_static_current_fails():
 @pytest.fixture(scope="module")
 def netlisted():
     """Netlist the three benches as make benches does, and check what xschem wrote."""
-    texts = {}
-    for name in BENCHES:
-        print(f"netlisting benches/{name}.sch", flush=True)
-        path = xschem_netlist(ROOT / "benches" / f"{name}.sch", ROOT / "build" / "benches",
-                              rcfile=ROOT / "xschem" / "xschemrc")
-        texts[name] = path.read_text()
-        check_netlist(texts[name], str(path))
-    return texts
+    return {name: netlist_bench(name) for name in BENCHES}
 
 
 def test_each_bench_feeds_ibias_from_its_own_supply(netlisted):

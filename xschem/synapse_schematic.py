@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+from regsyn import views
+
 SCHEMATIC = Path(__file__).resolve().parent / "synapse.sch"
 BITS = 4
 
@@ -82,25 +84,7 @@ def devices():
 
 def schematic():
     """The text of xschem/synapse.sch."""
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"T {{{TITLE}}} -400 -600 0 0 0.3 0.3 {{}}"]
-    for index, (kind, net) in enumerate(PORTS, 1):
-        lines.append(f"C {{{kind}.sym}} -400 {-500 + 40 * (index - 1)} 0 0 {{name=p{index} lab={net}}}")
-
-    # Place the devices six to a row, each with a label on every terminal
-    label = 0
-    for index, (name, polarity, drain, gate, source, body, w, l, fingers) in enumerate(devices()):
-        x, y = 200 * (index % 6), 200 * (index // 6)
-        model = f"{polarity}fet_g5v0d10v5"
-        lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={l:g} W={w:g} nf={fingers} "
-                     f"mult=1 model={model} spiceprefix=X}}")
-
-        # The pfet symbol has its source on top, the nfet its drain
-        top, bottom = (source, drain) if polarity == "p" else (drain, source)
-        for dx, dy, flip, net in ((20, -30, 1, top), (-20, 0, 0, gate), (20, 30, 1, bottom), (20, 0, 1, body)):
-            label += 1
-            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} sig_type=std_logic lab={net}}}")
-    return "\n".join(lines) + "\n"
+    return views.xschem_schematic(TITLE, PORTS, devices(), ())
 
 
 def main():

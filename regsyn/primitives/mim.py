@@ -87,32 +87,33 @@ def plate_side(target_pf, corner="nom"):
     return side
 
 
-def mim(side, name="mim"):
-    """Draw one square plate of side um with its bottom plate, via array and met4 top connection.
+def mim(side, name="mim", height=None):
+    """Draw one plate of side um, square or height um tall, with its bottom plate, via array and met4 top connection.
 
     The bottom plate reaches out below the plate in a met3 tab, and the top plate above it in a
     met4 tab, so that a router reaches both ports without crossing the plate.
     """
     side_nm = tech.snap(side)
-    if side_nm < R["capm_width"]:
-        raise ValueError(f"{name}: plate side {side_nm / 1000:g} um is under the "
+    height_nm = side_nm if height is None else tech.snap(height)
+    if min(side_nm, height_nm) < R["capm_width"]:
+        raise ValueError(f"{name}: plate side {min(side_nm, height_nm) / 1000:g} um is under the "
                          f"{R['capm_width'] / 1000:g} um capm.1 minimum")
-    cell = Cell(name=name, ports=["top", "bottom"], kind="mim", params={"side": side_nm})
+    cell = Cell(name=name, ports=["top", "bottom"], kind="mim", params={"side": side_nm, "height": height_nm})
 
     # Top plate and bottom plate with its tab
-    cell.box("capm", 0, 0, side_nm, side_nm)
+    cell.box("capm", 0, 0, side_nm, height_nm)
     surround = R["met3_enclose_capm"]
-    bottom = (-surround, -surround - TAB, side_nm + surround, side_nm + surround)
+    bottom = (-surround, -surround - TAB, side_nm + surround, height_nm + surround)
     cell.box("met3", *bottom)
 
     # Via array at the top edge, centred in x, of fewer cuts on a plate too small for all
     via = R["via3_size"]
     pitch = via + R["via3_space"]
     margin = R["capm_enclose_via3"]
-    cuts = min(TOP_CUTS, (side_nm - 2 * margin - via) // pitch + 1)
+    cuts = min(TOP_CUTS, (min(side_nm, height_nm) - 2 * margin - via) // pitch + 1)
     span = via + (cuts - 1) * pitch
     x0 = (side_nm - span) // 2 // tech.GRID * tech.GRID
-    y0 = side_nm - margin - span
+    y0 = height_nm - margin - span
     for column in range(cuts):
         for row in range(cuts):
             x = x0 + column * pitch
@@ -126,7 +127,7 @@ def mim(side, name="mim"):
 
     # Netlist line, top plate first
     cell.add(Capacitor(name="C1", top="top", bottom="bottom", model=MODEL,
-                       w_um=side_nm / 1000, l_um=side_nm / 1000))
+                       w_um=side_nm / 1000, l_um=height_nm / 1000))
 
     # Ports on the tabs, and the boundary
     cell.pin("met4", "top", top[0], bottom[3], top[2], top[3])
