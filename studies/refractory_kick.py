@@ -135,7 +135,8 @@ def main(argv=None):
     swinging.append(["all of them", f"{sum(couplings.get(net, 0.0) for net in SWINGING):.3f}"])
     print(tables.text_table(columns, lines), flush=True)
     print(tables.text_table(["Net", "Coupling to vbp (fF)"], swinging), flush=True)
-    notes = [f"Written by studies/refractory_kick.py from {BENCH}, {NETLISTS['schematic']} and {NETLISTS['extracted']}."]
+    notes = [f"Written by studies/refractory_kick.py from {BENCH}, {NETLISTS['schematic']} "
+             f"and {NETLISTS['extracted']}."]
     text = tables.rst_table(columns, lines, "vbp_kick_mv of the refractory bench, with and without the bypass plate",
                             notes)
     text += "\n" + tables.rst_table(["Net", "Coupling to vbp (fF)"], swinging,
