@@ -39,8 +39,19 @@ For each run the engine takes the netlisted bench and the DUT netlist through th
 2. It replaces the conditions, and fails on a condition it has no value for.
 3. It rewrites each DUT line in the pin order of the DUT's ``.subckt`` line, continuation lines and bus bits included. A DUT pin that the bench does not name, or a bench pin that the DUT lacks, fails with the pin's name.
 4. It fails on any ``${`` that is left.
-5. It puts the model header after the title line, runs ngspice in batch mode with one thread in a run folder of its own, and fails when ngspice exits non-zero or prints an error.
+5. It puts the model header after the title line, runs ngspice in batch mode with one thread in a run folder of its own, and fails when ngspice's operating point did not converge, when ngspice exits non-zero, or when it prints an error.
 6. It reads the raw values. A value that is missing, printed as something other than a finite number, or printed twice with two values fails.
+
+Operating point
+---------------
+
+When Newton's iterations find no operating point, ngspice 45 tries gmin stepping and then source stepping. When both fail it runs a transient for a set time and takes where that ends as the operating point, and it prints no error (ngspice, README.optran). A bench then gives figures from a point that is no solution of the circuit. The engine therefore fails a run in which ngspice reports any of these, whatever it prints after them.
+
+* Source stepping failed.
+* A transient op started.
+* The last gmin or source stepping that ngspice started has no completed line.
+
+A gmin stepping that failed before a later stepping completed is a converged operating point and passes. The message names the bench and the corner, quotes ngspice's lines, and points at ``run.out`` in the run folder. ``tests/cases/operating_point_unsolvable.spice`` is a loop with no operating point, on which ngspice's gmin and source stepping both fail and its transient op succeeds, and ``tests/test_char_operating_point.py`` runs it through the engine with ``tests/cases/bench_operating_point.spice``. It also runs two cases that pass, one that Newton solves and one that source stepping solves.
 
 Netlist checks
 --------------

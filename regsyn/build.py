@@ -57,7 +57,10 @@ def build_layout(build, only=None):
 
 def build_lef(build, only=None):
     for cell, _ in all_cells(only):
-        lef = views.write_lef(cell.name, build / "gds" / f"{cell.name}.gds", build / "lef", build / "magic")
+        try:
+            lef = views.write_lef(cell.name, build / "gds" / f"{cell.name}.gds", build / "lef", build / "magic")
+        except (OSError, RuntimeError) as error:
+            raise SystemExit(f"lef: {cell.name}: {error}") from None
         print(f"lef: {cell.name}: {lef}", flush=True)
 
 

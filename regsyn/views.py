@@ -2,11 +2,17 @@
 
 import os
 import shutil
+import signal
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from regsyn import tech
+
+# Attempts at a LEF while Magic dies by a signal, and the time each may take
+LEF_ATTEMPTS = 5
+LEF_TIMEOUT = 300
 
 
 @dataclass
@@ -63,8 +69,13 @@ def magic_rcfile():
     return rcfile
 
 
-def write_lef(name, gds, folder, workdir):
-    """Write CELL.lef with Magic from the cell's GDS, hiding everything but the pins."""
+def write_lef(name, gds, folder, workdir, attempts=LEF_ATTEMPTS):
+    """Write CELL.lef with Magic from the cell's GDS, hiding everything but the pins.
+
+    Magic's lef write -hide reads an uninitialised layer bound on a cell with nothing on the well
+    plane, such as a MIM plate, and can die by a signal on it. Run Magic again when, and only when, it dies by a signal,
+    up to attempts times. Any other failure fails at once.
+    """
     if shutil.which("magic") is None:
         raise FileNotFoundError("magic is not on PATH")
     gds = Path(gds).resolve()
@@ -81,15 +92,41 @@ def write_lef(name, gds, folder, workdir):
         f"load {name}\n"
         f"lef write {lef} -hide\n"
         "quit -noprompt\n")
-    if lef.exists():
-        lef.unlink()
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(script)],
-        cwd=workdir, capture_output=True, text=True, timeout=300)
-    (workdir / f"{name}_lef.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not lef.is_file():
-        raise RuntimeError(f"Magic wrote no {lef} (exit {result.returncode}); see {workdir / (name + '_lef.out')}")
-    return lef
+    log = workdir / f"{name}_lef.out"
+    log.write_text("")
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(script)]
+
+    crashes = []
+    for attempt in range(1, attempts + 1):
+        if lef.exists():
+            lef.unlink()
+        try:
+            result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=LEF_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"Magic ran past {LEF_TIMEOUT} s writing the LEF of {name}") from None
+        with log.open("a") as output:
+            output.write(f"* attempt {attempt} of {attempts}: exit {result.returncode}\n{result.stdout}{result.stderr}")
+
+        # Retry a death by a signal, and nothing else
+        if result.returncode < 0:
+            crashes.append(signal_name(-result.returncode))
+            print(f"lef: {name}: Magic died by {crashes[-1]} on attempt {attempt} of {attempts}", file=sys.stderr,
+                  flush=True)
+            continue
+        if result.returncode != 0 or not lef.is_file():
+            raise RuntimeError(f"Magic wrote no {lef} (exit {result.returncode}); see {log}")
+        return lef
+
+    signals = ", ".join(sorted(set(crashes)))
+    raise RuntimeError(f"Magic died by {signals} on all {attempts} attempts at the LEF of {name}; see {log}")
+
+
+def signal_name(number):
+    """The name of a signal, such as SIGSEGV, or its number where Python knows no name."""
+    try:
+        return signal.Signals(number).name
+    except ValueError:
+        return f"signal {number}"
 
 
 def xschem_schematic(title, ports, devices, capacitors=()):

@@ -56,7 +56,7 @@ def characterize(name, bench, conditions, header_text, dut_path, folder, standal
     conditions = {**conditions, "DUT_PATH": str(dut_path.resolve())}
     deck = render(bench_text, dut_text, conditions, header_text, bench_source or name, str(dut_path))
     init = spice_init(folder, headers.kit_models()) if standalone else None
-    output = run_ngspice(deck, folder, init)
+    output = run_ngspice(deck, folder, init, label=f"bench {name} at corner {conditions['CORNER']}")
     raw = parse_values(output, bench.RAW, str(Path(folder) / "run.out"))
     return bench.figures(raw, dut_text, str(dut_path))
 
