@@ -540,7 +540,7 @@ Magic 8.3.629 can die by a segmentation fault in ``lef write -hide`` on the thre
 
 The cause is in ``lefWriteMacro``. For ``-hide`` it loops over the layers that get an obstruction and, for each, sets only the x bounds of a local rectangle before it searches the layer's plane for paint. On a plane with no paint the y bounds keep whatever the stack held. The rectangle is then clipped to the cell and painted into the cover, and valgrind reports jumps on uninitialised values in ``GeoClip`` and ``DBMergeNMTiles0`` there. Only the first layer of the loop, nwell on the well plane, can meet this, because each later layer takes the clipped y bounds of the one before it. A MIM cell has no paint on the well plane, while every cell with a tap ring has some. Under gdb on the build machine the y bounds of nwell in ``mim_s`` and ``mim_m`` read 0 and 32767, which paint nothing. Other stack contents give other values, so whether Magic crashes depends on the environment and the machine. On the build machine 100 runs of ``mim_s`` with an empty HOME, and 12 runs of each MIM cell through the build's writer, crashed none.
 
-The build therefore runs Magic again when, and only when, Magic dies by a signal, up to five attempts for a cell, and prints each crash with the cell, the signal and the attempt. It fails when all five attempts crash, naming the cell and the signal. Any other failure, a non-zero exit or an exit 0 that wrote no LEF, fails at once. ``build/magic/CELL_lef.out`` keeps Magic's output of every attempt. Only paint on the well plane would give those bounds a value, and such paint would add an nwell obstruction to the MIM cell's LEF, so the build retries rather than changes the cell.
+The build therefore runs Magic again when, and only when, Magic dies by a signal, up to five attempts for a cell, and prints each crash with the cell, the signal and the attempt. It fails when all five attempts crash, naming the cell and the signal. Any other failure, a non-zero exit or an exit 0 that wrote no LEF, fails at once. ``build/magic/CELL_lef.out`` keeps Magic's output of every attempt. Five clean-clone runs of ``.ci/run`` at fdadf62 with an empty HOME, one on 2 cores and four on 6, met no crash, so none of them needed a second attempt, and their LEFs were the same files as before the change. Only paint on the well plane would give those bounds a value, and such paint would add an nwell obstruction to the MIM cell's LEF, so the build retries rather than changes the cell.
 
 ``tests/test_lef_writer.py`` runs the writer against stand-ins for Magic in ``tests/cases/magic_stand_ins/``, one that crashes twice and then writes, one that always crashes, one that exits 1 and one that exits 0 with no LEF.
 
