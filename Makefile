@@ -11,7 +11,7 @@ INSTALLED := $(BUILD)/.installed
 BENCH ?= mirror
 CORNER ?= tt
 
-.PHONY: all install layout lef comparator-views synapse-views benches char extract check-layout test check
+.PHONY: all install layout lef comparator-views synapse-views neuron-views benches char extract check-layout test check
 
 all: layout lef benches
 
@@ -40,6 +40,12 @@ synapse-views: $(INSTALLED)
 	$(PYTHON) -m regsyn.build layout --cell synapse
 	$(PYTHON) -m regsyn.build lef --cell synapse
 
+# Remake the neuron's views and those of the blocks it holds, for the faults that the neuron's benches catch
+NEURON_CELLS := --cell comparator --cell synapse --cell refractory --cell neuron
+neuron-views: $(INSTALLED)
+	$(PYTHON) -m regsyn.build layout $(NEURON_CELLS)
+	$(PYTHON) -m regsyn.build lef $(NEURON_CELLS)
+
 # Netlist every bench schematic once; the engine renders these for each run.
 benches: $(INSTALLED)
 	$(PYTHON) -m regsyn.char --netlist
@@ -50,7 +56,7 @@ char: layout benches
 
 # Write build/extracted/CELL.spice with signoff's extraction, for standalone runs on it
 extract: layout
-	signoff extract signoff/neuron.toml mirror_ref comparator synapse refractory
+	signoff extract signoff/neuron.toml mirror_ref comparator synapse refractory neuron
 
 check-layout: $(INSTALLED)
 	$(PYTHON) -m regsyn.checks.layout

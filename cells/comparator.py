@@ -3,7 +3,7 @@
 from regsyn import tech
 from regsyn.cell import Cell
 from regsyn.primitives import diffpair, mirror, mos, unit_array
-from regsyn.route import MET3_WIRE, centre, met3, place, via1_stack, via2_stack
+from regsyn.route import MET3_WIRE, centre, met3, moved, place, placement, via1_stack, via2_stack
 
 R = tech.RULES
 
@@ -114,6 +114,9 @@ def comparator(name="comparator"):
     half = 200
     cell.pin("met3", "out", x_out - half, y_wire - half, x_out + half, y_out)
     cell.params["blocks"] = {"pair": pair_box, "load": load_box, "stage": stage_box, "sources": sources_box}
+    cell.params["rings"] = {key: moved(placement(block, box[0], box[1]), block.params["ring"].outer)
+                            for key, block, box in (("pair", pair, pair_box), ("load", load, load_box),
+                                                    ("stage", stage, stage_box), ("sources", sources, sources_box))}
     return cell
 
 

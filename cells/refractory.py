@@ -134,7 +134,7 @@ def refractory(name="refractory"):
         spans = [box for box in (tracks["p"].get(net), tracks["n"].get(net)) if box]
         whole = (min(box[0] for box in spans), spans[0][1], max(box[2] for box in spans), spans[0][3])
         cell.pin("met2", net, *open_part(whole, plates.values()))
-    cell.params.update(blocks={"logic_p": p_box, "logic_n": n_box}, plates=plates, tracks=tracks)
+    cell.params.update(blocks={"logic_p": p_box, "logic_n": n_box}, plates=plates, tracks=tracks, rings=outer)
     return cell
 
 

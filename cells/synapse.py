@@ -631,6 +631,8 @@ def join(cell, blocks):
     vwire(cell, "met2", x_logic, band["vss"], y_logic)
     via_on_metal1(cell, x_logic, y_logic)
 
+    cell.params.update(crossings=crossings, line_x=line_x, gate_x=gate_x, drain_lines=drains, reference_ring=reference_ring)
+
     # Ports
     cell.pin("met1", "vdd", *array_pins["vdd"][1])
     cell.pin("met1", "vss", *reference_pins["vss"][1])

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from cells import comparator, refractory, synapse
+from cells import comparator, neuron, refractory, synapse
 from regsyn import guard, views
 from regsyn.char import EngineError
 from regsyn.char.netlist import check_dut, xschem_netlist
@@ -23,6 +23,7 @@ GENERATORS = [
     ("cells/comparator.py", comparator.cells),
     ("cells/synapse.py", synapse.cells),
     ("cells/refractory.py", refractory.cells),
+    ("cells/neuron.py", neuron.cells),
 ]
 
 

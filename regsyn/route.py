@@ -31,20 +31,34 @@ def pins_of(cell):
     return pins
 
 
-def place(target, block, x, y):
-    """Copy a block's shapes into target with its boundary's lower-left corner at (x, y).
+def place(target, block, x, y, turns=0):
+    """Copy a block's shapes into target, turned by quarter turns anticlockwise, with its boundary's
+    lower-left corner at (x, y).
 
     Return the block's outline and its port pins, moved, by net.
     """
-    edge = block.region("boundary").bbox()
-    dx, dy = x - edge.left, y - edge.bottom
-    move = db.Trans(db.Vector(dx, dy))
+    move = placement(block, x, y, turns)
     for name in KEPT:
         shapes = block.top.shapes(block.layer(name))
         if not shapes.is_empty():
             target.top.shapes(target.layer(name)).insert(shapes, move)
-    pins = {net: (metal, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)) for net, (metal, (x1, y1, x2, y2)) in pins_of(block).items()}
-    return (x, y, x + edge.width(), y + edge.height()), pins
+    pins = {net: (metal, moved(move, box)) for net, (metal, box) in pins_of(block).items()}
+    edge = block.region("boundary").bbox().transformed(move)
+    return (edge.left, edge.bottom, edge.right, edge.top), pins
+
+
+def placement(block, x, y, turns=0):
+    """The transformation that place gives a block turned by quarter turns to sit at (x, y)."""
+    if turns not in (0, 1, 2, 3):
+        raise ValueError(f"{block.name}: {turns} is no number of quarter turns; give 0 to 3")
+    edge = block.region("boundary").bbox().transformed(db.Trans(turns, False, 0, 0))
+    return db.Trans(turns, False, x - edge.left, y - edge.bottom)
+
+
+def moved(move, box):
+    """A box of a block's own coordinates where a placement puts it."""
+    found = db.Box(*box).transformed(move)
+    return (found.left, found.bottom, found.right, found.top)
 
 
 def via2_stack(cell, x, y):

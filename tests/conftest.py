@@ -91,7 +91,7 @@ def schematic_devices(schematic, folder, subcircuit_line):
 def port_labels(cell):
     """The metal of each port label of a cell, by net."""
     labels = {}
-    for metal in ("met1", "met2", "met3"):
+    for metal in ("met1", "met2", "met3", "met4"):
         for shape in cell.top.shapes(cell.layer(f"{metal}_pin")).each():
             if shape.is_text():
                 labels[shape.text.string] = metal

@@ -28,7 +28,7 @@ C {lab_pin.sym} -60 50 0 0 {name=l7 sig_type=std_logic lab=w0}
 C {lab_pin.sym} -60 70 0 0 {name=l8 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 60 -10 0 1 {name=l9 sig_type=std_logic lab=vmem}
 C {lab_pin.sym} 60 10 0 1 {name=l10 sig_type=std_logic lab=vbp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=Cmem W=18.4 L=26.805 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=Cmem W=17.7 L=27.865 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l11 sig_type=std_logic lab=vmem}
 C {lab_pin.sym} 240 30 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {comparator.sym} 500 0 0 0 {name=xcomparator}
