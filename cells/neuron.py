@@ -189,21 +189,21 @@ def join(cell):
     x_bypass, y_bypass = centre(bypass_pad)
     met3(cell, x_bypass, y_bypass, x_bypass, y_crossing)
 
-    # vdd rail along the lower edge on the refractory's PMOS ring and the comparator's sources ring
+    # vdd rail across the lower edge, on the refractory's PMOS ring and the comparator's sources ring
     sources = ring("comparator", "sources")
     for x, y in ((refractory_p[0] + 1200, refractory_p[1] + side // 2), (sources[0] + 6000, sources[1] + side // 2)):
         via1_stack(cell, x, y)
         via3_stack(cell, x, y)
-    labels["vdd"] = ("met4", (edge[0], 0, sources[2], RAIL))
+    labels["vdd"] = ("met4", (edge[0], edge[1], edge[2], edge[1] + RAIL))
     cell.box("met4", *labels["vdd"][1])
 
-    # vss rail along the upper edge on the synapse's NMOS logic ring
+    # vss rail across the upper edge, on the synapse's NMOS logic ring
     logic_n = moved(moves["synapse"], synapse_block["blocks"]["logic_n"])
     x, y = logic_n[0] + 1500, logic_n[3] - side
     via1_stack(cell, x, y)
     via3_stack(cell, x, y)
     metal4(cell, x, y, x, edge[3] - RAIL // 2)
-    labels["vss"] = ("met4", (logic_n[0], edge[3] - RAIL, edge[2], edge[3]))
+    labels["vss"] = ("met4", (edge[0], edge[3] - RAIL, edge[2], edge[3]))
     cell.box("met4", *labels["vss"][1])
 
     # Signal ports in met4 over their tracks
