@@ -5,16 +5,17 @@ import math
 from regsyn.char import EngineError
 
 SCHEMATIC = "benches/dac.sch"
-DUT = "synapse"
+DUT = "neuron"
 CODES = range(16)
 RAW = [f"i{code:02d}" for code in CODES]
 
-# Hold out in the middle of the membrane's range unless a run gives vout.
-PARAMETERS = {"vout": 0.6}
+# Hold vmem in the middle of the membrane's range and feed the nominal leak unless a run gives others.
+PARAMETERS = {"vmem": 0.6, "ileak_na": 1.0}
 
 
-def voltages(vdd, vout):
-    return {"vdd": vdd, "vout": vout}
+def voltages(vdd, vmem, ileak_na):
+    # Pass the leak current in A through the same substitution as the voltages.
+    return {"vdd": vdd, "vmem": vmem, "ileak": ileak_na * 1e-9}
 
 
 def figures(raw, dut_text, source):
@@ -29,10 +30,10 @@ def figures(raw, dut_text, source):
         if not math.isfinite(value):
             raise EngineError(f"{source}: dac: the current of code {code} is {value}")
 
-        # Check the sign from code 1 on. Code 0 turns on no unit, so its current is only the leakage of
-        # the drains on out to vss, which ngspice's gmin raises to a few pA drawn from out.
+        # Check the sign from code 1 on. Code 0 turns on no unit, so its current is the leak mirror's
+        # ileak and the leakage of the drains on vmem, drawn from vmem.
         if code > 0 and value < 0:
-            raise EngineError(f"{source}: dac: code {code} draws {-value:.4g} A from out instead of delivering it")
+            raise EngineError(f"{source}: dac: code {code} draws {-value:.4g} A from vmem instead of delivering it")
         currents.append(value)
 
     # Fit the endpoints

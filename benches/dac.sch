@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Weight DAC: 1 uA into ibias from its own supply, pre high, out held at 0.6 V, the weights stepped through the 16 codes} 0 -140 0 0 0.3 0.3 {}
+T {Weight DAC on the neuron: 1 uA into ibias and 1 nA into ileak, each from a supply of its own, vth at 1.2 V, 200 fF on spike, pre high, vmem held at 0.6 V, the weights stepped through the 16 codes} 0 -140 0 0 0.3 0.3 {}
 C {vsource.sym} 0 0 0 0 {name=Vdd value="DC $\{VOLTAGE:vdd\}" savecurrent=false}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 30 0 0 {name=l2 lab=0}
@@ -29,20 +29,34 @@ C {gnd.sym} 720 30 0 0 {name=l14 lab=0}
 C {vsource.sym} 840 0 0 0 {name=Vpre value="DC $\{VOLTAGE:vdd\}" savecurrent=false}
 C {lab_pin.sym} 840 -30 0 0 {name=l15 sig_type=std_logic lab=pre}
 C {gnd.sym} 840 30 0 0 {name=l16 lab=0}
-C {vsource.sym} 960 0 0 0 {name=Vhold value="DC $\{VOLTAGE:vout\}" savecurrent=false}
-C {lab_pin.sym} 960 -30 0 0 {name=l17 sig_type=std_logic lab=out}
+C {vsource.sym} 960 0 0 0 {name=Vhold value="DC $\{VOLTAGE:vmem\}" savecurrent=false}
+C {lab_pin.sym} 960 -30 0 0 {name=l17 sig_type=std_logic lab=vmem}
 C {gnd.sym} 960 30 0 0 {name=l18 lab=0}
-C {dut_synapse.sym} 1200 0 0 0 {name=XDUT dut=synapse}
-C {lab_pin.sym} 1160 -90 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1160 -70 0 0 {name=l20 sig_type=std_logic lab=0}
-C {lab_pin.sym} 1160 -50 0 0 {name=l21 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1160 -30 0 0 {name=l22 sig_type=std_logic lab=w3}
-C {lab_pin.sym} 1160 -10 0 0 {name=l23 sig_type=std_logic lab=w2}
-C {lab_pin.sym} 1160 10 0 0 {name=l24 sig_type=std_logic lab=w1}
-C {lab_pin.sym} 1160 30 0 0 {name=l25 sig_type=std_logic lab=w0}
-C {lab_pin.sym} 1160 50 0 0 {name=l26 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 1160 70 0 0 {name=l27 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1160 90 0 0 {name=l28 sig_type=std_logic lab=vbp}
+C {vsource.sym} 1080 0 0 0 {name=Vleak_supply value="DC $\{VOLTAGE:vdd\}" savecurrent=false}
+C {lab_pin.sym} 1080 -30 0 0 {name=l19 sig_type=std_logic lab=leak_supply}
+C {gnd.sym} 1080 30 0 0 {name=l20 lab=0}
+C {isource.sym} 1200 0 0 0 {name=Ileak value="DC $\{VOLTAGE:ileak\}"}
+C {lab_pin.sym} 1200 -30 0 0 {name=l21 sig_type=std_logic lab=leak_supply}
+C {lab_pin.sym} 1200 30 0 0 {name=l22 sig_type=std_logic lab=ileak}
+C {vsource.sym} 1320 0 0 0 {name=Vth value="DC 1.2" savecurrent=false}
+C {lab_pin.sym} 1320 -30 0 0 {name=l23 sig_type=std_logic lab=vth}
+C {gnd.sym} 1320 30 0 0 {name=l24 lab=0}
+C {capa.sym} 1440 0 0 0 {name=Cspike m=1 value=200f}
+C {lab_pin.sym} 1440 -30 0 0 {name=l25 sig_type=std_logic lab=spike}
+C {gnd.sym} 1440 30 0 0 {name=l26 lab=0}
+C {dut_neuron.sym} 1680 0 0 0 {name=XDUT dut=neuron}
+C {lab_pin.sym} 1640 -110 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1640 -90 0 0 {name=l28 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1640 -70 0 0 {name=l29 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1640 -50 0 0 {name=l30 sig_type=std_logic lab=ileak}
+C {lab_pin.sym} 1640 -30 0 0 {name=l31 sig_type=std_logic lab=vth}
+C {lab_pin.sym} 1640 -10 0 0 {name=l32 sig_type=std_logic lab=vmem}
+C {lab_pin.sym} 1640 10 0 0 {name=l33 sig_type=std_logic lab=w3}
+C {lab_pin.sym} 1640 30 0 0 {name=l34 sig_type=std_logic lab=w2}
+C {lab_pin.sym} 1640 50 0 0 {name=l35 sig_type=std_logic lab=w1}
+C {lab_pin.sym} 1640 70 0 0 {name=l36 sig_type=std_logic lab=w0}
+C {lab_pin.sym} 1640 90 0 0 {name=l37 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1640 110 0 0 {name=l38 sig_type=std_logic lab=spike}
 C {code_shown.sym} 0 160 0 0 {name=control only_toplevel=false value="
 .include $\{DUT_PATH\}
 .control

@@ -5,9 +5,9 @@ import math
 from regsyn.char import EngineError
 
 SCHEMATIC = "benches/pulse.sch"
-DUT = "synapse"
+DUT = "neuron"
 
-# Cases: out held at 0.1 V and 1.1 V, codes 1, 8 and 15. A study may hold out at 0.6 V too.
+# Cases: vmem held at 0.1 V and 1.1 V, codes 1, 8 and 15. A study may hold vmem at 0.6 V too.
 LEVELS = {"v01": 0.1, "v06": 0.6, "v11": 1.1}
 CODES = (1, 8, 15)
 CASES = [f"{level}_c{code:02d}" for level in ("v01", "v11") for code in CODES]
@@ -36,8 +36,13 @@ WIDTH = 1e-6
 LSB_CHARGE = UNIT * WIDTH
 
 
-def voltages(vdd):
-    return {"vdd": vdd}
+# Feed the nominal leak unless a run gives another.
+PARAMETERS = {"ileak_na": 1.0}
+
+
+def voltages(vdd, ileak_na):
+    # Pass the leak current in A through the same substitution as the voltages.
+    return {"vdd": vdd, "ileak": ileak_na * 1e-9}
 
 
 def case_parts(case, source):
@@ -53,7 +58,7 @@ def charge(raw, window, run, case, source):
     """One printed charge, checked."""
     name = f"{window}_{run}_{case}"
     level, code = case_parts(case, source)
-    where = f"{WINDOWS[window]}, code {code} with out at {LEVELS[level]:g} V {RUNS[run]}"
+    where = f"{WINDOWS[window]}, code {code} with vmem at {LEVELS[level]:g} V {RUNS[run]}"
     value = raw.get(name)
     if value is None:
         raise EngineError(f"{source}: pulse: the bench printed no charge for {where} ({name})")
@@ -70,10 +75,10 @@ def check_stops(raw, source, cases):
             name = f"stop_{run}_{case}"
             value = raw.get(name)
             if value is None or not math.isfinite(value):
-                raise EngineError(f"{source}: pulse: the bench printed no end time for code {code} with out at "
+                raise EngineError(f"{source}: pulse: the bench printed no end time for code {code} with vmem at "
                                   f"{LEVELS[level]:g} V {RUNS[run]} ({name})")
             if value < STOP * (1 - 1e-9):
-                raise EngineError(f"{source}: pulse: the transient for code {code} with out at {LEVELS[level]:g} V "
+                raise EngineError(f"{source}: pulse: the transient for code {code} with vmem at {LEVELS[level]:g} V "
                                   f"{RUNS[run]} stopped at {value:.4g} s, before the window ends at {STOP:g} s")
 
 

@@ -14,7 +14,7 @@ A bench is an xschem schematic ``benches/NAME.sch`` with its figure code in ``be
    * - Token
      - Replaced by
    * - ``${VOLTAGE:name}``
-     - a voltage from the figure code's ``voltages(vdd, **parameters)``, ``vdd`` among them
+     - a value from the figure code's ``voltages(vdd, **parameters)``: a voltage, ``vdd`` among them, or a source's current, such as the leak that the dac and pulse benches feed
    * - ``${CORNER}``
      - the corner's name
    * - ``${TEMPERATURE}``
@@ -209,7 +209,42 @@ Run one of them with ``python -m regsyn.char comparator --dut tests/cases/compar
 Weight DAC bench
 ----------------
 
-``benches/dac.sch`` measures the weight DAC of the synapse, the subcircuit ``synapse`` with pins vdd, vss, ibias, w3, w2, w1, w0, pre, out and vbp. The bench feeds 1 uA into ibias from a supply of its own, holds pre at vdd and out at 0.6 V, and leaves vbp unloaded. Give ``--param vout=V`` to hold out at another voltage. In one ngspice run it steps the weights through the 16 codes with ``alter`` and an ``op`` for each code, and prints the current that each code delivers into the source on out as ``i00`` to ``i15``. The figures use an endpoint fit, LSB = (I15 - I0) / 15.
+``benches/dac.sch`` measures the weight DAC on the whole neuron, the subcircuit ``neuron``, so that the DAC rows judge the synapse with the comparator, the reset path and the leak mirror on vmem beside it. The bench holds vmem with a source and reads the current that each code delivers into it. In one ngspice run it steps the weights through the 16 codes with ``alter`` and an ``op`` for each code, and prints the currents as ``i00`` to ``i15``. The figures use an endpoint fit, LSB = (I15 - I0) / 15.
+
+The dac and pulse benches drive the neuron's pins as the table gives. Only the pins and the bench's own sources are read, because the internal net names change in extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - dac bench
+     - pulse bench
+   * - vdd
+     - the corner's supply
+     - the same
+   * - ibias
+     - 1 uA from a current source on a supply of its own, Vfeed
+     - the same
+   * - ileak
+     - the parameter ``ileak_na`` in nA, 1 nA by default, from a current source on a supply of its own, Vleak_supply
+     - the same
+   * - vth
+     - 1.2 V from a source of its own
+     - the same
+   * - vmem
+     - held by Vhold at the parameter ``vmem``, 0.6 V by default
+     - held by Vhold at 0.1 V and then at 1.1 V
+   * - w3 to w0
+     - stepped through the 16 codes
+     - codes 1, 8 and 15
+   * - pre
+     - held at vdd
+     - two pulses, or held low
+   * - spike
+     - 200 fF to ground, the largest load that the datasheet states
+     - the same
+
+Give ``--param vmem=V`` to hold vmem at another voltage, and ``--param ileak_na=N`` to feed another leak. The figures are these.
 
 .. list-table::
    :header-rows: 1
@@ -227,14 +262,37 @@ Weight DAC bench
    * - ``inl_abs_max``
      - the largest \|INL\| over codes 1 to 14
 
-The engine fails the run when a code's current is missing or not a finite number, when a code from 1 on draws current from out, and when the LSB is not positive. Code 0 turns on no unit, so its current is only the leakage of out. The synapse draws 2.4 pA from out at code 0, almost all of it ngspice's gmin across the four drains on out, and the engine accepts that current.
+The engine fails the run when a code's current is missing or not a finite number, when a code from 1 on draws current from vmem, and when the LSB is not positive. Code 0 turns on no unit, so its current is the leak mirror's draw from vmem and the leakage of the drains on vmem, and the engine accepts a current of either sign there.
+
+The leak mirror draws the same current from vmem at every code, because vmem does not move. The endpoint fit takes a common shift out, so the leak moves no figure. On the neuron's schematic at tt every code's current falls by 0.999 to 1.000 nA, and the figures read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ileak 1 nA
+     - ileak 0
+   * - ``i00``
+     - -0.958 nA
+     - +0.041 nA
+   * - ``lsb_na``
+     - 100.263
+     - 100.263
+   * - ``dnl_abs_max``
+     - 0.0000676 LSB
+     - 0.0000674 LSB
+   * - ``inl_abs_max``
+     - 0.0000388 LSB
+     - 0.0000378 LSB
+
+No DNL or INL figure moves by more than 0.00001 LSB, the resolution of the printed currents. These come from ``python -m regsyn.char dac --dut build/netlist/neuron.spice``, with and without ``--param ileak_na=0``. The same bench on the neuron reads ``lsb_na``, ``dnl_abs_max`` and ``inl_abs_max`` within 0.0005 nA and 0.0001 LSB of the synapse-level bench of commit c25fc78 on the synapse's schematic, at tt, ss_cold and ff_hot and at seeds 1 to 5 at tt. At those seeds the two netlists draw the same mismatch for the synapse's devices.
 
 Pulse charge bench
 ------------------
 
-``benches/pulse.sch`` measures the charge that the synapse delivers into out for one pulse on pre, with the weights at a code. It feeds 1 uA into ibias from a supply of its own, and holds out at 0.1 V and then at 1.1 V. At each voltage it runs codes 1, 8 and 15, so one ngspice run holds six cases.
+``benches/pulse.sch`` measures the charge that the neuron's synapse delivers into vmem for one pulse on pre, with the weights at a code. It drives the neuron's pins as the table under Weight DAC bench gives, and holds vmem at 0.1 V and then at 1.1 V. At each voltage it runs codes 1, 8 and 15, so one ngspice run holds six cases. Give ``--param ileak_na=N`` to feed another leak.
 
-Each case takes two transients of 20.5 us. In the first, pre carries two 1 us pulses 10 us apart. They rise at 1 us and at 11 us with 2 ns edges, and the 50 % points of each pulse lie 1 us apart. In the second, pre stays low. In both transients the bench integrates the current into the source on out over two windows.
+Each case takes two transients of 20.5 us. In the first, pre carries two 1 us pulses 10 us apart. They rise at 1 us and at 11 us with 2 ns edges, and the 50 % points of each pulse lie 1 us apart. In the second, pre stays low. In both transients the bench integrates the current into the source on vmem over two windows.
 
 .. list-table::
    :header-rows: 1
@@ -249,9 +307,9 @@ Each case takes two transients of 20.5 us. In the first, pre carries two 1 us pu
      - 10.5 us to 20.5 us
      - the second pulse over its own 10 us period, from 0.5 us before it rises
 
-A case's error in a window is (Q_pulses - Q_low - code x 100 nA x 1 us) / (100 nA x 1 us) in LSB, where Q_pulses is the window's charge in the run with the pulses and Q_low the same window's charge with pre low. The subtraction removes every current that flows into out whether pre pulses or not. On the neuron, the leak mirror's 1 nA alone would move the second window's error by 1 nA x 10 us = 10 fC, 0.1 LSB (design review, finding 26). The reference is the fixed nominal charge, so an LSB current off its 100 nA counts in the error.
+A case's error in a window is (Q_pulses - Q_low - code x 100 nA x 1 us) / (100 nA x 1 us) in LSB, where Q_pulses is the window's charge in the run with the pulses and Q_low the same window's charge with pre low. The subtraction removes every current that flows into vmem whether pre pulses or not, the leak mirror's among them (design review, finding 26). The reference is the fixed nominal charge, so an LSB current off its 100 nA counts in the error.
 
-The second window gives the binding figure. A node that floats between pulses, such as the output cascode's source while its path is open, drains the charge it holds into out for microseconds after a pulse. In steady operation each pulse starts from where the one before left that node, so the second window holds the charge of a pulse in use. The first pulse starts from idle, and part of its charge arrives after the window ends (design review, finding 23). Its figure is printed by a stretch row and gates nothing.
+The second window gives the binding figure. A node that floats between pulses, such as the output cascode's source while its path is open, drains the charge it holds into vmem for microseconds after a pulse. In steady operation each pulse starts from where the one before left that node, so the second window holds the charge of a pulse in use. The first pulse starts from idle, and part of its charge arrives after the window ends (design review, finding 23). Its figure is printed by a stretch row and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -263,17 +321,92 @@ The second window gives the binding figure. A node that floats between pulses, s
    * - ``first_charge_error_lsb``
      - the first window's error of the largest magnitude over the six cases, with its sign, printed by the stretch row ``pulse_first_charge_error``
    * - ``charge_error_lsb_v01_c01``, ``_v01_c08``, ``_v01_c15``
-     - the second window's error at codes 1, 8 and 15 with out at 0.1 V
+     - the second window's error at codes 1, 8 and 15 with vmem at 0.1 V
    * - ``charge_error_lsb_v11_c01``, ``_v11_c08``, ``_v11_c15``
-     - the second window's error at codes 1, 8 and 15 with out at 1.1 V
+     - the second window's error at codes 1, 8 and 15 with vmem at 1.1 V
    * - ``first_charge_error_lsb_v01_c01`` to ``first_charge_error_lsb_v11_c15``
      - the first window's error of each case, named in the same way
 
-The bench sets ``reltol=1e-5`` and ``method=gear``, with a maximum step of 20 ns in the run with the pulses and 1 us in the run with pre low, where nothing moves. ``studies/pulse_time_step.py`` compares the methods and steps. On the extracted synapse at tt, with the trapezoidal rule, a case's charge moved by up to 0.021 LSB between maximum steps of 5 and 20 ns, and with gear the 10 ns and 20 ns runs agree within 0.0011 LSB and lie within 0.0034 LSB of the trapezoidal rule at 5 ns (``studies/pulse_time_step_extracted.rst``). The 1 us step with pre low changes no figure. On the synapse's schematic the whole bench takes about 20 s at tt, and on the extracted cell with RC parasitics about 5 minutes a corner, in ``python -m regsyn.char pulse --corner tt`` with and without ``--extracted``.
+On the neuron's schematic at tt the leak mirror draws 0.912 nA from vmem at 0.1 V and 1.017 nA at 1.1 V, which alone would move the second window's error by -0.091 and -0.102 LSB. Less the run with pre low, the figures with ileak at 1 nA and at 0 agree within 0.00005 LSB, in ``python -m regsyn.char pulse --dut build/netlist/neuron.spice`` with and without ``--param ileak_na=0``.
+
+The table compares the second window's errors on the neuron's schematic, from ``python -m regsyn.char pulse --dut build/netlist/neuron.spice --corner CORNER``, with those of the synapse's schematic under the synapse-level bench of commit c25fc78. The neuron's larger capacitance on vbp, from the refractory cell's plate and the comparator's gates, lowers the errors by at most 0.0011 LSB, most at code 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DUT
+     - vmem at 0.1 V, codes 1, 8, 15
+     - vmem at 1.1 V, codes 1, 8, 15
+   * - tt
+     - neuron
+     - +0.0050, +0.0204, +0.0251
+     - +0.0033, +0.0066, -0.0033
+   * - tt
+     - synapse
+     - +0.0050, +0.0206, +0.0259
+     - +0.0033, +0.0070, -0.0026
+   * - ss_cold
+     - neuron
+     - +0.0019, +0.0065, +0.0043
+     - -0.0004, -0.0112, -0.0325
+   * - ss_cold
+     - synapse
+     - +0.0019, +0.0067, +0.0049
+     - -0.0004, -0.0110, -0.0321
+   * - ff_hot
+     - neuron
+     - +0.0146, +0.0397, +0.0381
+     - +0.0127, +0.0264, +0.0132
+   * - ff_hot
+     - synapse
+     - +0.0145, +0.0401, +0.0391
+     - +0.0127, +0.0268, +0.0142
+
+The bench sets ``reltol=1e-5`` and ``method=gear``, with a maximum step of 20 ns in the run with the pulses and 1 us in the run with pre low, where nothing moves. ``studies/pulse_time_step.py`` compares the methods and steps on the neuron's schematic by default. On the extracted synapse at tt, with the trapezoidal rule, a case's charge moved by up to 0.021 LSB between maximum steps of 5 and 20 ns, and with gear the 10 ns and 20 ns runs agree within 0.0011 LSB and lie within 0.0034 LSB of the trapezoidal rule at 5 ns (``studies/pulse_time_step_extracted.rst``, run on the synapse before the bench moved to the neuron). On the neuron's schematic at tt, gear at 20 ns lies within 0.0011 LSB of the trapezoidal rule at 5 ns and within 0.0002 LSB of gear at 10 ns (``studies/pulse_time_step_neuron.rst``). The 1 us step with pre low changes no figure.
 
 The engine fails the run when a charge is missing or not a finite number, and names the window, the code, the voltage and the run. The bench also prints where each transient stopped, and the engine fails a run that stopped before 20.5 us, because ngspice integrates a window that runs past the end of a transient to a short charge, or to 0 when the window starts past it, and reports no error.
 
-A study that also holds out at 0.6 V passes a ``cases`` list to ``figures()`` and ``errors()`` in ``benches/pulse.py``, with ``v06_c01``, ``v06_c08`` and ``v06_c15`` added to ``CASES``. ``raw_names(cases)`` gives the names that the study's run must print. The bench itself runs only the six cases above, and the figure code asks for 0.6 V only when a study gives those cases.
+A study that also holds vmem at 0.6 V passes a ``cases`` list to ``figures()`` and ``errors()`` in ``benches/pulse.py``, with ``v06_c01``, ``v06_c08`` and ``v06_c15`` added to ``CASES``. ``raw_names(cases)`` gives the names that the study's run must print. The bench itself runs only the six cases above, and the figure code asks for 0.6 V only when a study gives those cases. The synapse sizing study does so on its own synapse-level copies of the dac and pulse benches, ``studies/synapse_dac_bench.spice`` and ``studies/synapse_pulse_bench.spice``, so that its recorded variants stay comparable with the runs that made them.
+
+Run time
+--------
+
+The CI budget counts runs times the time per run. Each time below is the wall time of one ``python -m regsyn.char`` run on a schematic, with one ngspice thread and one run at a time. The synapse-level benches are those of commit c25fc78.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Synapse-level bench on the synapse (s)
+     - Neuron (s)
+   * - dac
+     - tt
+     - 0.8
+     - 1.1
+   * - dac
+     - ss_cold
+     - 1.0
+     - 1.7
+   * - dac
+     - ff_hot
+     - 1.3
+     - 5.9
+   * - pulse
+     - tt
+     - 9.3
+     - 10.0
+   * - pulse
+     - ss_cold
+     - 7.8
+     - 10.6
+   * - pulse
+     - ff_hot
+     - 10.9
+     - 11.9
+
+At ff_hot every operating point of the dac bench on the neuron, and six of the pulse bench's, needs ngspice's dynamic gmin stepping, which completes. That makes the neuron's dac run at ff_hot about five times longer than at tt. The synapse alone converges by Newton's iterations at every corner. On the extracted synapse with RC parasitics the synapse-level pulse bench took about 5 minutes a corner, in ``python -m regsyn.char pulse --extracted``. The neuron is not drawn yet, so its extracted run has no time yet.
 
 Synapse static bench
 --------------------
@@ -283,8 +416,11 @@ Synapse static bench
 Synapse bench tests
 -------------------
 
-``tests/test_synapse_benches.py`` runs the three benches on behavioural stand-ins in ``tests/cases/``. ``synapse_ideal.spice`` has one unit of w3 at 1.5 times the others and draws 1.25 uA from vdd, ``synapse_charge.spice`` adds a known charge at each rising edge of pre, and ``synapse_leak.spice`` adds a steady 1 nA into out, which the pulse bench must take out. The figures must read what the stand-ins hold. The same tests run the synapse's schematic at tt. The synapse guide gives the figures of the extracted cell. Run one bench on the schematic's netlist, ``build/netlist/synapse.spice`` by default, with::
+``tests/test_synapse_benches.py`` runs the three benches on behavioural stand-ins in ``tests/cases/``. The dac and pulse benches run on stand-ins of the neuron, each a synapse stand-in on vmem with a 1:1 leak mirror that draws the bench's ileak current from vmem. ``neuron_ideal.spice`` has one unit of w3 at 1.5 times the others, ``neuron_charge.spice`` adds a known charge at each rising edge of pre, and ``neuron_leak.spice`` has ideal units, so that the leak alone shows, which the pulse bench must take out. The static bench runs on ``synapse_ideal.spice``, which draws 1.25 uA from vdd. The figures must read what the stand-ins hold, with ileak at 1 nA and at 0. The same tests run the neuron's schematic at tt, with ileak at 1 nA and at 0, and the synapse's schematic for the static bench. The synapse guide gives the figures of the extracted synapse.
 
+make does not write the neuron's schematic netlist while its layout is not drawn. Write it, and run one bench on it, with::
+
+   python3 -c "from regsyn.char.netlist import xschem_netlist; xschem_netlist('xschem/neuron.sch', 'build/netlist', subcircuit=True)"
    python -m regsyn.char pulse --corner CORNER
    python -m regsyn.char dac --seed N
 

@@ -115,7 +115,7 @@ The cell is 44.745 x 58.195 um, 2603.9 um2 with the reference mirror, within the
 Results
 -------
 
-All figures come from ``signoff run signoff/neuron.toml`` on the cell extracted with RC parasitics, unless a line names another run. ``doc/characterization.rst`` describes the dac, pulse and synapse_static benches.
+All figures come from ``signoff run signoff/neuron.toml`` on the cell extracted with RC parasitics, unless a line names another run. ``doc/characterization.rst`` describes the dac, pulse and synapse_static benches. The dac and pulse rows below were measured while those benches ran on the synapse. They now run on the whole neuron, and on the schematics the two agree within 0.0005 nA and 0.0001 LSB in the DAC's figures and within 0.0011 LSB in the pulse's (Characterization engine, sections Weight DAC bench and Pulse charge bench).
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +279,7 @@ The first pulse from idle reads -0.20 to -0.32 LSB at code 15, printed by the st
 Sizing study
 ~~~~~~~~~~~~
 
-``studies/synapse_sizing.py`` runs the pulse bench with out at 0.1, 0.6 and 1.1 V and the dac bench on the schematic at the three corners, for the drawn sizes and for variants of them. Run it after ``make layout benches`` with ``python3 studies/synapse_sizing.py``.
+``studies/synapse_sizing.py`` runs the pulse bench with out at 0.1, 0.6 and 1.1 V and the dac bench on the synapse's schematic at the three corners, for the drawn sizes and for variants of them. The project's dac and pulse benches run on the neuron, so the study keeps synapse-level copies of them, ``studies/synapse_dac_bench.spice`` and ``studies/synapse_pulse_bench.spice``, the benches that made the table below. Run it after ``make layout`` with ``python3 studies/synapse_sizing.py``.
 
 .. include:: ../studies/synapse_sizing.rst
 

@@ -17,10 +17,11 @@ from regsyn.char import __main__ as engine
 from regsyn.char import header as headers
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = Path("build/netlist/synapse.spice")
+NETLIST = Path("build/netlist/neuron.spice")
 PULSE_BENCH = Path("build/benches/pulse.spice")
 FOLDER = Path("build/studies/pulse_time_step")
-TABLE = Path("studies/pulse_time_step.rst")
+# Write a table of its own for the neuron, and leave the synapse's tables as the records of their runs.
+TABLE = Path("studies/pulse_time_step_neuron.rst")
 WORKERS = 3
 
 
@@ -145,7 +146,8 @@ def case_heading(case):
 
 def run_variant(bench_text, variant, dut, corner, folder):
     """Run one variant through the engine; return its figures and the seconds the run took."""
-    conditions = engine.conditions_for(pulse, corner["name"], corner["vdd"], corner["temp"], {})
+    parameters = engine.bench_parameters("pulse", pulse, {}, "study")
+    conditions = engine.conditions_for(pulse, corner["name"], corner["vdd"], corner["temp"], parameters)
     start = time.monotonic()
     figures = engine.characterize("pulse", pulse, conditions, headers.header(corner), dut, folder,
                                   bench_text=bench_text, bench_source=f"{PULSE_BENCH} as {variant.name}")
@@ -200,7 +202,7 @@ def shown(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the pulse bench with each integration method and time step.")
-    parser.add_argument("--dut", help=f"synapse netlist; default {NETLIST}")
+    parser.add_argument("--dut", help=f"neuron netlist; default {NETLIST}")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--table", help=f"reStructuredText table to write; default {TABLE}, and required with --dut")
     parser.add_argument("--out", default=str(ROOT / FOLDER), help="folder for the runs")
@@ -220,7 +222,8 @@ def main(argv=None):
         # Run from the top of the work tree, where the engine finds the limits file
         os.chdir(ROOT)
         if not dut.is_file():
-            raise StudyError(f"{dut}: the synapse netlist is missing")
+            raise StudyError(f"{dut}: the neuron netlist is missing; write it with xschem_netlist('xschem/neuron.sch', "
+                             "'build/netlist', subcircuit=True) from regsyn.char.netlist")
         if not PULSE_BENCH.is_file():
             raise StudyError(f"{PULSE_BENCH}: the pulse bench is not netlisted")
         corner = headers.corners().get(args.corner)

@@ -16,7 +16,10 @@ from regsyn.char import header as headers
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = Path("build/netlist/synapse.spice")
-PULSE_BENCH = Path("build/benches/pulse.spice")
+
+# The dac and pulse benches on the synapse, kept by the study because the project's benches run on the neuron
+DAC_BENCH = Path("studies/synapse_dac_bench.spice")
+PULSE_BENCH = Path("studies/synapse_pulse_bench.spice")
 FOLDER = Path("build/studies/synapse_sizing")
 TABLE = Path("studies/synapse_sizing.rst")
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -182,16 +185,19 @@ class LevelBench:
 
 
 def run_pulse(bench_text, bench_source, dut, corner, folder):
-    """Run the pulse bench with the study's levels through the engine."""
-    conditions = engine.conditions_for(pulse, corner["name"], corner["vdd"], corner["temp"], {})
+    """Run the synapse's pulse bench with the study's levels through the engine."""
+    parameters = engine.bench_parameters("pulse", pulse, {}, "study")
+    conditions = engine.conditions_for(pulse, corner["name"], corner["vdd"], corner["temp"], parameters)
     return engine.characterize("pulse", LevelBench, conditions, headers.header(corner), dut, folder,
                                bench_text=bench_text, bench_source=bench_source)
 
 
-def run_dac(dut, corner, folder):
+def run_dac(bench_text, bench_source, dut, corner, folder):
+    """Run the synapse's dac bench through the engine, with out held at the bench's default vmem."""
     parameters = engine.bench_parameters("dac", dac, {}, "study")
     conditions = engine.conditions_for(dac, corner["name"], corner["vdd"], corner["temp"], parameters)
-    return engine.characterize("dac", dac, conditions, headers.header(corner), dut, folder)
+    return engine.characterize("dac", dac, conditions, headers.header(corner), dut, folder,
+                               bench_text=bench_text, bench_source=bench_source)
 
 
 def largest_error(errors):
@@ -255,15 +261,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     dut, out, table = Path(args.dut).resolve(), Path(args.out).resolve(), Path(args.table).resolve()
 
-    # Run from the top of the work tree, where the engine finds build/benches and benches/
+    # Run from the top of the work tree, where the engine finds the limits file and the study finds its benches
     os.chdir(ROOT)
     try:
         if not 1 <= args.workers <= WORKERS:
             raise StudyError(f"--workers {args.workers}: give 1 to {WORKERS}")
         if not dut.is_file():
-            raise StudyError(f"{dut}: the synapse netlist is missing; run make layout benches first")
-        if not PULSE_BENCH.is_file():
-            raise StudyError(f"{PULSE_BENCH}: the pulse bench is not netlisted; run make layout benches first")
+            raise StudyError(f"{dut}: the synapse netlist is missing; run make layout first")
+        for bench in (DAC_BENCH, PULSE_BENCH):
+            if not bench.is_file():
+                raise StudyError(f"{bench}: the study's bench on the synapse is missing")
         known = {letter: name for letter, name, _ in VARIANTS}
         for letter in args.variants:
             if letter not in known:
@@ -275,6 +282,7 @@ def main(argv=None):
 
         # Write every netlist first, so that a rewrite that fails stops the study before any run
         out.mkdir(parents=True, exist_ok=True)
+        dac_text = DAC_BENCH.read_text()
         bench_text = levels_bench(PULSE_BENCH.read_text(), str(PULSE_BENCH))
         bench_path = out / "pulse_levels.spice"
         bench_path.write_text(bench_text)
@@ -299,7 +307,7 @@ def main(argv=None):
         folder = out / f"{letter}_{corner}_{bench}"
         start = time.monotonic()
         if bench == "dac":
-            figures = run_dac(netlists[letter], corners[corner], folder)
+            figures = run_dac(dac_text, str(DAC_BENCH), netlists[letter], corners[corner], folder)
             told = f"lsb_na {figures['lsb_na']:.2f}"
         else:
             figures = run_pulse(bench_text, str(bench_path), netlists[letter], corners[corner], folder)

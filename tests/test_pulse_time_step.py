@@ -234,7 +234,7 @@ def output(cases):
 
 
 def test_a_run_reads_its_steady_errors(output):
-    # The output holds the schematic's run at tt, gear at 20 ns; check two cases against their charges.
+    # The output holds the synapse schematic's run at tt, gear at 20 ns; check two cases against their charges.
     figures = printed_pulse_figures(output, "", "case")
     steady = study.steady_errors(figures, "case")
     print(steady)
@@ -285,7 +285,7 @@ def test_a_variant_runs_on_a_stand_in(bench, cases, tmp_path, name):
     known = variant(name)
     text = study.variant_bench(bench, known, "time_step_pulse.spice")
     corner = headers.corners(ROOT / headers.LIMITS)["tt"]
-    figures, seconds = study.run_variant(text, known, cases / "synapse_charge.spice", corner, tmp_path / name)
+    figures, seconds = study.run_variant(text, known, cases / "neuron_charge.spice", corner, tmp_path / name)
     steady = study.steady_errors(figures, "case")
     print(f"{known.label}: {steady} in {seconds:.1f} s")
     for case, value in steady.items():
@@ -294,10 +294,10 @@ def test_a_variant_runs_on_a_stand_in(bench, cases, tmp_path, name):
     assert f"method={known.method}" in (tmp_path / name / "run.sp").read_text()
 
 
-def test_a_dut_without_the_synapse_fails(bench, tmp_path):
+def test_a_dut_without_the_neuron_fails(bench, tmp_path):
     dut = tmp_path / "other.spice"
     dut.write_text(".subckt other a b\nR1 a b 1k\n.ends other\n")
-    with pytest.raises(EngineError, match="no .subckt synapse"):
+    with pytest.raises(EngineError, match="no .subckt neuron"):
         study.run_variant(bench, variant(study.BUILT), dut, headers.corners(ROOT / headers.LIMITS)["tt"],
                           tmp_path / "run")
 
@@ -339,13 +339,13 @@ def test_workers_past_the_limit_fail(workers, capsys):
 
 
 def test_a_dut_without_a_table_fails(capsys):
-    assert study.main(["--dut", str(ROOT / "build" / "extracted" / "synapse.spice")]) == 1
+    assert study.main(["--dut", str(ROOT / "build" / "extracted" / "neuron.spice")]) == 1
     assert "--table: name the table to write" in capsys.readouterr().err
 
 
 def test_a_missing_dut_fails(tmp_path, capsys):
     assert study.main(["--dut", str(tmp_path / "none.spice"), "--table", str(tmp_path / "table.rst")]) == 1
-    assert "the synapse netlist is missing" in capsys.readouterr().err
+    assert "the neuron netlist is missing" in capsys.readouterr().err
     assert not (tmp_path / "table.rst").exists()
 
 

@@ -1,4 +1,4 @@
-"""Synapse benches: DAC linearity, pulse charge and static current."""
+"""Synapse benches: DAC linearity and pulse charge on the neuron, static current on the synapse."""
 
 import math
 import re
@@ -123,10 +123,10 @@ def test_a_falling_staircase_fails_on_its_negative_lsb():
         dac.figures(raw, "", "run")
 
 
-def test_a_code_that_draws_current_from_out_fails():
+def test_a_code_that_draws_current_from_vmem_fails():
     raw = staircase([100.0] * 15)
     raw["i05"] = -1e-9
-    with pytest.raises(EngineError, match="code 5 draws 1e-09 A from out"):
+    with pytest.raises(EngineError, match="code 5 draws 1e-09 A from vmem"):
         dac.figures(raw, "", "run")
 
 
@@ -135,6 +135,17 @@ def test_the_leakage_of_code_0_reads():
     figures = dac.figures(staircase([100.0] * 15, start_na=-0.00244), "", "run")
     assert figures["lsb_na"] == pytest.approx(100.0, rel=1e-6)
     assert figures["dnl_abs_max"] < 1e-4
+
+
+def test_the_leak_shifts_every_code_alike():
+    # The neuron's leak mirror draws 1 nA from vmem at every code, so code 0 reads -1 nA and the fit moves with it.
+    steps = steps_with({8: 150.0})
+    without = dac.figures(staircase(steps), "", "run")
+    shifted = dac.figures(staircase(steps, start_na=-1.0), "", "run")
+    print(f"lsb_na {without['lsb_na']} without the leak, {shifted['lsb_na']} with it")
+    assert shifted.keys() == without.keys()
+    for name, value in without.items():
+        assert shifted[name] == pytest.approx(value, abs=1e-9), name
 
 
 # Pulse figure code on hand charges
@@ -151,7 +162,7 @@ V06 = ["v06_c01", "v06_c08", "v06_c15"]
 def charges(steady, first, current=0.0):
     """Raw charges, in C, for each case's error in LSB in the second and the first window.
 
-    current is a steady current into out, in A, that flows in both runs.
+    current is a steady current into vmem, in A, that flows in both runs.
     """
     raw = {}
     for window, found in (("second", steady), ("first", first)):
@@ -196,7 +207,7 @@ def test_the_largest_error_keeps_its_sign(figure, window, sign, largest):
 
 
 def test_a_steady_current_in_both_runs_reads_no_error():
-    # 1 nA flows into out in both runs: 3 fC in the first window and 10 fC in the second, 0.03 and 0.1 LSB.
+    # 1 nA flows into vmem in both runs: 3 fC in the first window and 10 fC in the second, 0.03 and 0.1 LSB.
     # Less the run with pre held low, every error is zero.
     raw = charges(zeros(), zeros(), current=1e-9)
     assert raw["second_low_v01_c01"] == pytest.approx(1e-14, rel=1e-12)
@@ -219,10 +230,10 @@ def test_an_error_just_past_the_limit_reads_as_such(window, figure, sign):
 
 
 @pytest.mark.parametrize("name, where", [
-    ("first_pulse_v11_c08", "the first pulse, code 8 with out at 1.1 V with the pulses"),
-    ("first_low_v01_c01", "the first pulse, code 1 with out at 0.1 V with pre held low"),
-    ("second_pulse_v01_c15", "the second pulse, code 15 with out at 0.1 V with the pulses"),
-    ("second_low_v11_c01", "the second pulse, code 1 with out at 1.1 V with pre held low"),
+    ("first_pulse_v11_c08", "the first pulse, code 8 with vmem at 1.1 V with the pulses"),
+    ("first_low_v01_c01", "the first pulse, code 1 with vmem at 0.1 V with pre held low"),
+    ("second_pulse_v01_c15", "the second pulse, code 15 with vmem at 0.1 V with the pulses"),
+    ("second_low_v11_c01", "the second pulse, code 1 with vmem at 1.1 V with pre held low"),
 ])
 def test_a_missing_charge_fails(name, where):
     raw = charges(HAND_STEADY, HAND_FIRST)
@@ -232,8 +243,8 @@ def test_a_missing_charge_fails(name, where):
 
 
 @pytest.mark.parametrize("name, value, where", [
-    ("second_low_v01_c15", math.nan, "the second pulse, code 15 with out at 0.1 V with pre held low is nan"),
-    ("first_pulse_v11_c08", math.inf, "the first pulse, code 8 with out at 1.1 V with the pulses is inf"),
+    ("second_low_v01_c15", math.nan, "the second pulse, code 15 with vmem at 0.1 V with pre held low is nan"),
+    ("first_pulse_v11_c08", math.inf, "the first pulse, code 8 with vmem at 1.1 V with the pulses is inf"),
 ])
 def test_a_charge_that_is_not_finite_fails(name, value, where):
     raw = charges(HAND_STEADY, HAND_FIRST)
@@ -272,7 +283,7 @@ def test_out_at_0_6_v_is_not_required_unless_asked_for():
 def test_a_study_case_without_its_charge_fails():
     raw = charges(HAND_STEADY, HAND_FIRST)
     raw.update({f"stop_{run}_{case}": pulse.STOP for run in pulse.RUNS for case in V06})
-    with pytest.raises(EngineError, match=re.escape("code 1 with out at 0.6 V with the pulses (second_pulse_v06_c01)")):
+    with pytest.raises(EngineError, match=re.escape("code 1 with vmem at 0.6 V with the pulses (second_pulse_v06_c01)")):
         pulse.figures(raw, "", "run", pulse.CASES + V06)
 
 
@@ -294,7 +305,7 @@ def test_a_transient_that_stops_short_fails(run):
     # Just short of 20.5 us fails, and 20.5 us itself passes.
     raw = charges(HAND_STEADY, HAND_FIRST)
     raw[f"stop_{run}_v11_c08"] = 20.4999e-6
-    with pytest.raises(EngineError, match=r"code 8 with out at 1.1 V .* stopped at 2.05e-05 s, before"):
+    with pytest.raises(EngineError, match=r"code 8 with vmem at 1.1 V .* stopped at 2.05e-05 s, before"):
         pulse.figures(raw, "", "run")
     raw[f"stop_{run}_v11_c08"] = 20.5e-6
     assert pulse.figures(raw, "", "run")["charge_error_lsb_v11_c08"] == pytest.approx(HAND_STEADY["v11_c08"])
@@ -303,7 +314,7 @@ def test_a_transient_that_stops_short_fails(run):
 def test_a_missing_end_time_fails():
     raw = charges(HAND_STEADY, HAND_FIRST)
     del raw["stop_low_v01_c01"]
-    with pytest.raises(EngineError, match=r"no end time for code 1 with out at 0.1 V with pre held low"):
+    with pytest.raises(EngineError, match=r"no end time for code 1 with vmem at 0.1 V with pre held low"):
         pulse.figures(raw, "", "run")
 
 
@@ -326,11 +337,21 @@ def test_a_missing_static_current_fails():
 
 # Whole benches, run by the engine
 
+NEURON_BENCHES = ("dac", "pulse")
+NEURON_DUT = ("XDUT ${PIN|vdd|vdd} ${PIN|0|vss} ${PIN|ibias|ibias} ${PIN|ileak|ileak} ${PIN|vth|vth} ${PIN|vmem|vmem} "
+              "${PIN|w3|w3} ${PIN|w2|w2} ${PIN|w1|w1} ${PIN|w0|w0} ${PIN|pre|pre} ${PIN|spike|spike} neuron")
+
 
 @pytest.fixture(scope="module")
 def netlisted():
     """Netlist the three benches as make benches does, and check what xschem wrote."""
     return {name: netlist_bench(name) for name in BENCHES}
+
+
+def dut_line(text):
+    duts = [line for _, line in logical_lines(text) if line.startswith("XDUT")]
+    assert len(duts) == 1
+    return duts[0]
 
 
 def test_each_bench_feeds_ibias_from_its_own_supply(netlisted):
@@ -339,15 +360,32 @@ def test_each_bench_feeds_ibias_from_its_own_supply(netlisted):
         assert "Vdd vdd 0 DC ${VOLTAGE:vdd}" in text
         assert "Vfeed feed 0 DC ${VOLTAGE:vdd}" in text
         assert "Ibias feed ibias DC 1u" in text
-        duts = [line for _, line in logical_lines(text) if line.startswith("XDUT")]
-        assert len(duts) == 1 and duts[0].startswith("XDUT ${PIN|vdd|vdd} ${PIN|0|vss} ${PIN|ibias|ibias}")
-        assert duts[0].endswith("${PIN|out|out} ${PIN|vbp|vbp} synapse")
+        assert dut_line(text).startswith("XDUT ${PIN|vdd|vdd} ${PIN|0|vss} ${PIN|ibias|ibias}")
         assert not any(line.startswith(".subckt") for line in text.splitlines())
 
 
-def test_each_bench_holds_out_and_drives_pre(netlisted):
-    assert "Vhold out 0 DC ${VOLTAGE:vout}" in netlisted["dac"]
+def test_the_dac_and_pulse_benches_place_the_neuron(netlisted):
+    for name in NEURON_BENCHES:
+        print(f"checking the DUT of {name}")
+        assert dut_line(netlisted[name]) == NEURON_DUT
+    assert dut_line(netlisted["synapse_static"]).endswith("${PIN|out|out} ${PIN|vbp|vbp} synapse")
+
+
+def test_the_neuron_benches_feed_the_leak_the_threshold_and_the_load(netlisted):
+    for name in NEURON_BENCHES:
+        print(f"checking the neuron's sources in {name}")
+        text = netlisted[name]
+        assert "Vleak_supply leak_supply 0 DC ${VOLTAGE:vdd}" in text
+        assert "Ileak leak_supply ileak DC ${VOLTAGE:ileak}" in text
+        assert "Vth vth 0 DC 1.2" in text
+        assert "Cspike spike 0 200f m=1" in text
+
+
+def test_each_bench_holds_vmem_and_drives_pre(netlisted):
+    assert "Vhold vmem 0 DC ${VOLTAGE:vmem}" in netlisted["dac"]
     assert "Vpre pre 0 DC ${VOLTAGE:vdd}" in netlisted["dac"]
+    assert "Vhold vmem 0 DC 0.1" in netlisted["pulse"]
+    assert "alter vhold dc = held" in netlisted["pulse"]
     assert "Vpre pre 0 DC 0 PULSE(0 ${VOLTAGE:vdd} 1u 2n 2n 998n 10u)" in netlisted["pulse"]
     assert "foreach high 0 1" in netlisted["pulse"]
     assert "alter @vpre[pulse] = [ 0 $&amplitude 1u 2n 2n 998n 10u ]" in netlisted["pulse"]
@@ -368,43 +406,68 @@ def run_engine(tmp_path, bench, dut, *extra):
 
 
 def test_the_dac_bench_reads_the_heavy_unit(netlisted, tmp_path, cases):
-    figures = printed_figures(run_engine(tmp_path, "dac", cases / "synapse_ideal.spice"))
+    figures = printed_figures(run_engine(tmp_path, "dac", cases / "neuron_ideal.spice"))
     expect_one_heavy_unit(figures, 1e-4)
     assert len(figures) == 15 + 14 + 3
 
 
-def test_the_dac_bench_holds_out_where_a_run_asks(netlisted, tmp_path, cases):
-    printed_figures(run_engine(tmp_path, "dac", cases / "synapse_ideal.spice", "--param", "vout=1.1"))
+def test_the_dac_bench_holds_vmem_where_a_run_asks(netlisted, tmp_path, cases):
+    printed_figures(run_engine(tmp_path, "dac", cases / "neuron_ideal.spice", "--param", "vmem=1.1"))
     deck = (tmp_path / "dac" / "run.sp").read_text()
-    assert "Vhold out 0 DC 1.1" in deck
+    assert "Vhold vmem 0 DC 1.1" in deck
 
 
 def test_the_dac_bench_refuses_a_garbled_hold(netlisted, tmp_path, cases):
-    result = run_engine(tmp_path, "dac", cases / "synapse_ideal.spice", "--param", "vout=high")
+    result = run_engine(tmp_path, "dac", cases / "neuron_ideal.spice", "--param", "vmem=high")
     print(result.stderr)
     assert result.returncode != 0
-    assert "parameter vout of bench dac is 'high', not a number" in result.stderr
+    assert "parameter vmem of bench dac is 'high', not a number" in result.stderr
+
+
+def dac_currents(folder):
+    output = folder / "dac" / "run.out"
+    return parse_values(output.read_text(), dac.RAW, str(output))
+
+
+def test_the_leak_shifts_every_code_of_the_stand_in_and_moves_no_figure(netlisted, tmp_path, cases):
+    # The stand-in's leak mirror draws the bench's ileak from vmem, 1 nA by default and none at ileak_na=0.
+    nominal = printed_figures(run_engine(tmp_path / "nominal", "dac", cases / "neuron_ideal.spice"))
+    without = printed_figures(run_engine(tmp_path / "without", "dac", cases / "neuron_ideal.spice",
+                                         "--param", "ileak_na=0"))
+    assert "Ileak leak_supply ileak DC 1e-09" in (tmp_path / "nominal" / "dac" / "run.sp").read_text()
+    assert "Ileak leak_supply ileak DC 0.0" in (tmp_path / "without" / "dac" / "run.sp").read_text()
+
+    # Check the shift of each code, then the figures
+    shifted, plain = dac_currents(tmp_path / "nominal"), dac_currents(tmp_path / "without")
+    for name in dac.RAW:
+        print(f"{name}: {shifted[name]:.6g} A with the leak, {plain[name]:.6g} A without")
+        assert shifted[name] - plain[name] == pytest.approx(-1e-9, abs=1e-12), name
+    for name, value in without.items():
+        assert nominal[name] == pytest.approx(value, abs=1e-6), name
 
 
 @pytest.fixture(scope="module")
 def pulse_runs(netlisted, tmp_path_factory):
-    """Run the pulse bench once on each stand-in that a test asks for; keep its figures and raw charges."""
+    """Run the pulse bench once on each stand-in and leak that a test asks for; keep its figures and raw charges."""
     folder = tmp_path_factory.mktemp("pulse")
     runs = {}
 
-    def run(stand_in):
-        if stand_in not in runs:
-            figures = printed_figures(run_engine(folder / stand_in, "pulse", CASES / f"{stand_in}.spice"))
-            output = folder / stand_in / "pulse" / "run.out"
-            runs[stand_in] = figures, parse_values(output.read_text(), pulse.RAW, str(output))
-        return runs[stand_in]
+    def run(stand_in, ileak_na=None):
+        key = (stand_in, ileak_na)
+        if key not in runs:
+            run_folder = folder / (stand_in if ileak_na is None else f"{stand_in}_ileak{ileak_na:g}")
+            extra = [] if ileak_na is None else ["--param", f"ileak_na={ileak_na:g}"]
+            figures = printed_figures(run_engine(run_folder, "pulse", CASES / f"{stand_in}.spice", *extra))
+            output = run_folder / "pulse" / "run.out"
+            runs[key] = figures, parse_values(output.read_text(), pulse.RAW, str(output))
+        return runs[key]
 
     return run
 
 
 def test_the_pulse_bench_reads_the_heavy_unit(pulse_runs):
     # The heavy unit adds 50 nA for 1 us, 0.5 LSB, to codes 8 and 15 and nothing to code 1, in each window.
-    figures, _ = pulse_runs("synapse_ideal")
+    figures, _ = pulse_runs("neuron_ideal")
     for prefix in ("", "first_"):
         for case in pulse.CASES:
             expected = 0.0 if case.endswith("c01") else 0.5
@@ -414,10 +477,10 @@ def test_the_pulse_bench_reads_the_heavy_unit(pulse_runs):
 
 
 def test_the_pulse_bench_reads_an_extra_charge_with_its_sign(pulse_runs):
-    # The stand-in adds 4 fC + 20 fC/V x (vout - 0.6 V) at each rising edge of pre,
+    # The stand-in adds 4 fC + 20 fC/V x (vmem - 0.6 V) at each rising edge of pre,
     # -6 fC or -0.06 LSB at 0.1 V and +14 fC or +0.14 LSB at 1.1 V, whatever the code.
     # Each window holds one rising edge, so both figures read the same.
-    figures, _ = pulse_runs("synapse_charge")
+    figures, _ = pulse_runs("neuron_charge")
     for prefix in ("", "first_"):
         for case in pulse.CASES:
             expected = -0.06 if case.startswith("v01") else 0.14
@@ -425,10 +488,10 @@ def test_the_pulse_bench_reads_an_extra_charge_with_its_sign(pulse_runs):
         assert figures[f"{prefix}charge_error_lsb"] == pytest.approx(0.14, abs=0.002)
 
 
-def test_the_pulse_bench_takes_out_a_steady_current(pulse_runs):
-    # The stand-in's units are ideal, and 1 nA flows into out in both runs.
+def test_the_pulse_bench_takes_out_the_leak(pulse_runs):
+    # The stand-in's units are ideal, and its leak mirror draws the bench's 1 nA from vmem in both runs.
     # That is 1 nA x 3 us = 3 fC, 0.03 LSB, in the first window and 1 nA x 10 us = 10 fC, 0.1 LSB, in the second.
-    figures, raw = pulse_runs("synapse_leak")
+    figures, raw = pulse_runs("neuron_leak")
     for name, value in figures.items():
         assert value == pytest.approx(0.0, abs=0.002), name
 
@@ -436,10 +499,22 @@ def test_the_pulse_bench_takes_out_a_steady_current(pulse_runs):
     for case in pulse.CASES:
         code = int(case[-2:])
         print(f"{case}: {raw[f'first_low_{case}']:.4g} C and {raw[f'second_low_{case}']:.4g} C with pre low")
-        assert raw[f"first_low_{case}"] == pytest.approx(3e-15, abs=0.002 * LSB), case
-        assert raw[f"second_low_{case}"] == pytest.approx(1e-14, abs=0.002 * LSB), case
-        assert (raw[f"first_pulse_{case}"] - code * LSB) / LSB == pytest.approx(0.03, abs=0.002), case
-        assert (raw[f"second_pulse_{case}"] - code * LSB) / LSB == pytest.approx(0.1, abs=0.002), case
+        assert raw[f"first_low_{case}"] == pytest.approx(-3e-15, abs=0.002 * LSB), case
+        assert raw[f"second_low_{case}"] == pytest.approx(-1e-14, abs=0.002 * LSB), case
+        assert (raw[f"first_pulse_{case}"] - code * LSB) / LSB == pytest.approx(-0.03, abs=0.002), case
+        assert (raw[f"second_pulse_{case}"] - code * LSB) / LSB == pytest.approx(-0.1, abs=0.002), case
+
+
+def test_the_pulse_bench_feeds_the_leak_that_a_run_asks_for(pulse_runs):
+    # At ileak_na=0 the stand-in draws nothing from vmem, and every figure reads as with the leak.
+    nominal, _ = pulse_runs("neuron_leak")
+    figures, raw = pulse_runs("neuron_leak", 0.0)
+    for case in pulse.CASES:
+        print(f"{case}: {raw[f'second_low_{case}']:.4g} C with pre low and no leak")
+        assert raw[f"first_low_{case}"] == pytest.approx(0.0, abs=0.002 * LSB), case
+        assert raw[f"second_low_{case}"] == pytest.approx(0.0, abs=0.002 * LSB), case
+    for name, value in figures.items():
+        assert value == pytest.approx(nominal[name], abs=0.002), name
 
 
 def test_the_static_bench_reads_the_vdd_pin_alone(netlisted, tmp_path, cases):
@@ -448,26 +523,64 @@ def test_the_static_bench_reads_the_vdd_pin_alone(netlisted, tmp_path, cases):
     assert figures["ivdd_ua"] == pytest.approx(1.25, abs=1e-4)
 
 
-# The synapse schematic at tt
+# The neuron's and the synapse's schematics at tt
+
+
+def netlist_cell(name, folder):
+    print(f"netlisting xschem/{name}.sch", flush=True)
+    return xschem_netlist(ROOT / "xschem" / f"{name}.sch", folder, rcfile=ROOT / "xschem" / "xschemrc",
+                          subcircuit=True)
 
 
 @pytest.fixture(scope="module")
 def synapse(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("synapse")
-    print("netlisting xschem/synapse.sch", flush=True)
-    return xschem_netlist(ROOT / "xschem" / "synapse.sch", folder, rcfile=ROOT / "xschem" / "xschemrc",
-                          subcircuit=True)
+    return netlist_cell("synapse", tmp_path_factory.mktemp("synapse"))
 
 
-def test_the_synapse_dac_is_linear(netlisted, synapse, tmp_path):
-    figures = printed_figures(run_engine(tmp_path, "dac", synapse, "--corner", "tt"))
+@pytest.fixture(scope="module")
+def neuron_runs(netlisted, tmp_path_factory):
+    """Run a bench on the neuron's schematic at tt once for each leak that a test asks for."""
+    folder = tmp_path_factory.mktemp("neuron")
+    netlist = netlist_cell("neuron", folder / "netlist")
+    runs = {}
+
+    def run(bench, ileak_na=None):
+        key = (bench, ileak_na)
+        if key not in runs:
+            run_folder = folder / ("nominal" if ileak_na is None else f"ileak{ileak_na:g}")
+            extra = [] if ileak_na is None else ["--param", f"ileak_na={ileak_na:g}"]
+            figures = printed_figures(run_engine(run_folder, bench, netlist, "--corner", "tt", *extra))
+            output = run_folder / bench / "run.out"
+            raw = parse_values(output.read_text(), load_bench(bench).RAW, str(output))
+            runs[key] = figures, raw
+        return runs[key]
+
+    return run
+
+
+def test_the_neuron_dac_is_linear(neuron_runs):
+    figures, _ = neuron_runs("dac")
     assert figures["lsb_na"] == pytest.approx(100.0, rel=0.03)
     assert figures["dnl_abs_max"] < 0.1
     assert figures["inl_abs_max"] < 0.1
 
 
-def test_the_synapse_pulse_prints_every_error(netlisted, synapse, tmp_path):
-    figures = printed_figures(run_engine(tmp_path, "pulse", synapse, "--corner", "tt"))
+def test_the_neuron_leak_moves_no_dac_figure(neuron_runs):
+    # The leak mirror draws about 1 nA from vmem at every code, which the endpoint fit takes out.
+    figures, currents = neuron_runs("dac")
+    plain_figures, plain = neuron_runs("dac", 0.0)
+    for name in dac.RAW:
+        shift = (currents[name] - plain[name]) * 1e9
+        print(f"{name}: moved by {shift:+.4f} nA")
+        assert shift == pytest.approx(-1.0, abs=0.05), name
+    assert figures["lsb_na"] == pytest.approx(plain_figures["lsb_na"], abs=1e-3)
+    for name, value in plain_figures.items():
+        if name != "lsb_na":
+            assert figures[name] == pytest.approx(value, abs=1e-4), name
+
+
+def test_the_neuron_pulse_prints_every_error(neuron_runs):
+    figures, _ = neuron_runs("pulse")
     assert len(figures) == 2 + 2 * len(pulse.CASES)
     for prefix in ("", "first_"):
         errors = [figures[f"{prefix}charge_error_lsb_{case}"] for case in pulse.CASES]
@@ -475,6 +588,20 @@ def test_the_synapse_pulse_prints_every_error(netlisted, synapse, tmp_path):
             print(f"{prefix}charge_error_lsb_{case}: {error:+.4f} LSB")
             assert math.isfinite(error)
         assert figures[f"{prefix}charge_error_lsb"] == max(errors, key=abs)
+
+
+def test_the_neuron_leak_drops_out_of_the_pulse_figures(neuron_runs):
+    # With pre low the leak mirror's 0.9 to 1.0 nA takes 9 to 10 fC from each second window, and the figures
+    # subtract it (design review, finding 26).
+    figures, charges = neuron_runs("pulse")
+    plain_figures, plain = neuron_runs("pulse", 0.0)
+    for case in pulse.CASES:
+        leak = (charges[f"second_low_{case}"] - plain[f"second_low_{case}"]) / 10e-6 * 1e9
+        print(f"{case}: the leak draws {-leak:.3f} nA with pre low; error {figures[f'charge_error_lsb_{case}']:+.5f} "
+              f"LSB with it, {plain_figures[f'charge_error_lsb_{case}']:+.5f} LSB without")
+        assert -1.1 < leak < -0.8, case
+    for name, value in plain_figures.items():
+        assert figures[name] == pytest.approx(value, abs=0.001), name
 
 
 def test_the_synapse_draws_its_bias_branch(netlisted, synapse, tmp_path):

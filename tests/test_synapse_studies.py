@@ -9,6 +9,7 @@ import pytest
 from conftest import ROOT, load_study
 from regsyn.char import EngineError
 from regsyn.char import header as headers
+from regsyn.char.netlist import logical_lines
 from regsyn.char.run import parse_values, run_ngspice, spice_init
 
 
@@ -232,6 +233,44 @@ def test_the_netlisted_pulse_bench_has_one_level_loop_to_widen():
 def test_a_bench_without_one_level_loop_fails(loop, count):
     with pytest.raises(sizing.StudyError, match=f"appears {count} times, not once"):
         sizing.levels_bench(LOOP.format(loop=loop), "bench")
+
+
+# The study's own benches on the synapse
+
+SYNAPSE_DUT = ("XDUT ${PIN|vdd|vdd} ${PIN|0|vss} ${PIN|ibias|ibias} ${PIN|w3|w3} ${PIN|w2|w2} ${PIN|w1|w1} "
+               "${PIN|w0|w0} ${PIN|pre|pre} ${PIN|out|out} ${PIN|vbp|vbp} synapse")
+
+
+def test_the_study_s_benches_hold_the_synapse_s_out():
+    for path in (sizing.DAC_BENCH, sizing.PULSE_BENCH):
+        print(f"checking {path}")
+        text = (ROOT / path).read_text()
+        assert [line for _, line in logical_lines(text) if line.startswith("XDUT")] == [SYNAPSE_DUT]
+        assert "Ibias feed ibias DC 1u" in text
+        assert "ileak" not in text
+    assert "Vhold out 0 DC ${VOLTAGE:vmem}" in (ROOT / sizing.DAC_BENCH).read_text()
+    assert "Vhold out 0 DC 0.1" in (ROOT / sizing.PULSE_BENCH).read_text()
+
+
+def test_the_study_s_dac_bench_reads_the_heavy_unit(cases, tmp_path):
+    # One unit of w3 carries 1.5 units: the LSB is 1550 / 15 nA, and the step into code 8 reads 14/31.
+    corner = headers.corners(ROOT / headers.LIMITS)["tt"]
+    figures = sizing.run_dac((ROOT / sizing.DAC_BENCH).read_text(), str(sizing.DAC_BENCH),
+                             cases / "synapse_ideal.spice", corner, tmp_path / "dac")
+    print(figures)
+    assert figures["lsb_na"] == pytest.approx(1550 / 15, abs=0.01)
+    assert figures["dnl_c08"] == pytest.approx(14 / 31, abs=1e-4)
+
+
+def test_the_study_s_pulse_bench_reads_each_level(cases, tmp_path):
+    # The stand-in adds 4 fC + 20 fC/V x (out - 0.6 V) at each rising edge of pre: -0.06, +0.04 and +0.14 LSB.
+    corner = headers.corners(ROOT / headers.LIMITS)["tt"]
+    text = sizing.levels_bench((ROOT / sizing.PULSE_BENCH).read_text(), str(sizing.PULSE_BENCH))
+    figures = sizing.run_pulse(text, "levels", cases / "synapse_charge.spice", corner, tmp_path / "pulse")
+    expected = {"v01": -0.06, "v06": 0.04, "v11": 0.14}
+    for case in sizing.CASES:
+        print(f"{case}: {figures[f'charge_error_lsb_{case}']:+.4f} LSB")
+        assert figures[f"charge_error_lsb_{case}"] == pytest.approx(expected[case[:3]], abs=0.002), case
 
 
 # The largest steady error

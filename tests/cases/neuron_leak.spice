@@ -1,10 +1,22 @@
-* Behavioural stand-in of the synapse: ideal units of a tenth of the ibias current, switched by the weight and pre voltages,
-* and a steady 1 nA into out, which flows whether pre pulses or not.
+* Behavioural stand-in of the neuron for the pulse bench: ideal synapse units of a tenth of the ibias current on vmem,
+* and a 1:1 leak mirror that draws the ileak current from vmem, so that the bench's own leak source sets the current.
+.subckt neuron vdd vss ibias ileak vth vmem w3 w2 w1 w0 pre spike
+Xsynapse vdd vss ibias w3 w2 w1 w0 pre vmem vbp synapse
+
+* Mirror the ileak current 1:1 out of vmem, as the refractory cell's leak mirror does
+Vleak_sense ileak leak_diode 0
+Rleak_diode leak_diode vss 1meg
+Bleak vmem vss I = i(Vleak_sense)
+
+* Tie off the comparator's threshold input and the spike output
+Rvth vth vss 1meg
+Rspike spike vss 1meg
+.ends neuron
+
 .subckt synapse vdd vss ibias w3 w2 w1 w0 pre out vbp
 Vsense ibias diode 0
 Rdiode diode vss 800k
 Rvbp vbp vss 1meg
-Ileak vdd out DC 1n
 Bout3 vdd out I = 0.8 * i(Vsense) * u(v(w3, vss) - v(vdd, vss) / 2) * min(max(v(pre, vss) / v(vdd, vss), 0), 1)
 Bsink3 vdd vss I = 0.8 * i(Vsense) * u(v(w3, vss) - v(vdd, vss) / 2) * (1 - min(max(v(pre, vss) / v(vdd, vss), 0), 1))
 Bout2 vdd out I = 0.4 * i(Vsense) * u(v(w2, vss) - v(vdd, vss) / 2) * min(max(v(pre, vss) / v(vdd, vss), 0), 1)
