@@ -321,3 +321,193 @@ The transient runs 3 us from the operating point with a maximum step of 0.1 ns. 
 
    python -m regsyn.char refractory --corner CORNER
    python -m regsyn.char refractory --corner CORNER --extracted
+
+Neuron benches
+--------------
+
+Three benches test the whole neuron, the subcircuit ``neuron`` with pins vdd, vss, ibias, ileak, vth, vmem, w3 to w0, pre and spike. Each feeds 1 uA into ibias and 1 nA into ileak, each from a supply of its own, holds vth at 1.2 V from a source of its own, and loads spike with 200 fF, the largest load that the datasheet states. The weights and pre stay low unless a bench says otherwise. The benches read pins alone, because the extracted neuron's internal nets carry other names. ngspice solves the operating point with Cmem open, so every current into vmem starts at 0 A and steps on after it.
+
+Static current bench
+--------------------
+
+``benches/static.sch`` finds the operating point with no input. Its figure ``ivdd_ua`` is the current into the vdd pin alone, positive into the pin. ibias and ileak come from their own supplies, so they do not count. The engine fails the run when the current flows out of the vdd pin, and when vmem or spike sits more than 0.12 V, a tenth of vth, above vss, because the neuron is then not at rest.
+
+The row ``static_current`` holds at every combination of -40, 27 and 125 C with 3.0, 3.3 and 3.6 V at each corner. In sign-off mode the engine takes vdd from ``$SIGNOFF_VDD`` and signoff's header sets the temperature. Standalone, ``--corner`` runs each corner at its own vdd and temperature only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``ivdd_ua``
+     - Run
+   * - tt, 27 C, 3.3 V
+     - 1.3125
+     - ``python -m regsyn.char static --dut build/netlist/neuron.spice --corner tt``
+   * - ss_cold, -40 C, 3.0 V
+     - 1.3055
+     - the same with ``--corner ss_cold``
+   * - ff_hot, 125 C, 3.6 V
+     - 1.3209
+     - the same with ``--corner ff_hot``
+   * - all 27 points
+     - 1.3054 to 1.3225, highest at ff_hot, -40 C, 3.6 V
+     - ``signoff sim CONFIG static --schematic``
+
+The 27 points come from a copy of the neuron's sign-off configuration with the static bench added and the neuron's empty cell entry taken out, so that signoff takes the schematic netlist. They agree with standalone runs of the engine's own header at the same points within 0.0001 uA.
+
+The figure is the 1 uA bias branch and the comparator's 0.3 uA tail. The comparator's 0.1 uA second-stage load carries current only while that stage pulls its output low, and at rest its output is high.
+
+Firing rate bench
+-----------------
+
+``benches/rate.sch`` steps 10 nA, 100 nA and 1 uA into vmem at 1 us, one transient for each in one ngspice run. A spike is a rising crossing of spike through vdd/2. The rate is one over the mean period of the spikes after the first, (t_last - t_first) / (N - 1), because the first spike starts from rest with no reset before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``rate_10na_khz``, ``rate_100na_khz``, ``rate_1ua_khz``
+     - the rate at each input, in kHz
+   * - ``slope_10na_100na``, ``slope_100na_1ua``
+     - log10 of the ratio of the rates over log10 of the ratio of the inputs, for each decade
+   * - ``refractory_ns``
+     - the mean width at vdd/2 of every whole reset pulse of the 1 uA run, read at spike
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Transient
+     - Largest time step
+   * - 10 nA
+     - 1.45 ms
+     - 1 us
+   * - 100 nA
+     - 140 us
+     - 100 ns
+   * - 1 uA
+     - 18 us
+     - 20 ns
+
+Each transient gives at least eight spikes at ss_cold, where Cmem is 1.124 pF and the period is longest. The engine fails a run in which fewer than seven spikes come, so the mean holds at least six periods. It also fails a transient that stopped early, a rate that does not rise with the input, and a reset width that is not between 0 and the 1 uA period.
+
+The bench sets ``reltol=1e-5``. At ngspice's default, the period at 100 nA moved by 3.4 % between largest steps of 100 and 50 ns. Give ``--param step_scale=0.5`` to halve every largest step. On the schematic neuron at tt, the periods at the three inputs moved by at most 0.003 % when the steps were halved, in ``python -m regsyn.char rate --dut build/netlist/neuron.spice --corner tt`` with and without ``--param step_scale=0.5``. These are the figures of the schematic neuron, each from ``python -m regsyn.char rate --dut build/netlist/neuron.spice --corner CORNER``, which takes 25 to 28 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``rate_10na_khz``
+     - ``rate_100na_khz``
+     - ``rate_1ua_khz``
+     - ``slope_10na_100na``
+     - ``slope_100na_1ua``
+     - ``refractory_ns``
+   * - tt
+     - 6.902
+     - 72.28
+     - 563.9
+     - 1.020
+     - 0.892
+     - 179.4
+   * - ss_cold
+     - 6.179
+     - 64.97
+     - 516.5
+     - 1.022
+     - 0.900
+     - 164.5
+   * - ff_hot
+     - 7.847
+     - 80.81
+     - 614.4
+     - 1.013
+     - 0.881
+     - 177.1
+
+The upper decade's slope stays below the row's 0.9 at tt and ff_hot, as the plan expects with a comparator delay near 310 ns. The period at 1 uA is 1.773 us at tt, of which about 480 ns is dead time beyond the charging of vmem.
+
+Reset kick bench
+----------------
+
+``benches/kick.sch`` measures how much the end of a reset moves the charge of a synapse pulse that starts at once (design review, finding 24). The weights stay at code 15 throughout. At 1 us a bench source forces a spike with 10 uA for 200 ns into vmem. Its 2 pC lifts vmem past vth at every corner. One ngspice run holds four transients of 12 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it holds
+   * - low
+     - pre held low. The bench reads where the reset ends, at spike falling through vdd/2, and places the pulses of the other runs from that time.
+   * - after
+     - a 400 ns pre pulse whose rise is centred on the end of the reset
+   * - rest
+     - the same pulse 5 us later, with vmem at rest and vbp settled
+   * - calibrate
+     - pre held low and a bench source of 1.5 uA for the same 400 ns at the time of the rest run's pulse, a known charge of 15 LSB
+
+One LSB is 100 nA x 400 ns = 40 fC. The pulse is 400 ns, not the 1 us of the pulse bench, because a code-15 pulse of 1 us would lift vmem by 1.5 V, past vth. A 400 ns pulse lifts it by 0.6 V at tt and 0.68 V at ff_hot.
+
+Each window runs from 100 ns before its pulse to 3 us after the pulse starts. The bench reads vmem's rise over each window and takes away the rise over the same window in the low run, which removes the leak and the reset's own residue. The known charge converts rise into charge, so the figures count every capacitance on vmem, not the plate alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``charge_after_reset_lsb``
+     - 15 x (rise of the after run - rise of the low run) / (rise of the calibrate run - rise of the low run), in the window at the end of the reset
+   * - ``charge_at_rest_lsb``
+     - the same for the rest run, in the window 5 us later
+   * - ``charge_difference_lsb``
+     - ``charge_after_reset_lsb`` less ``charge_at_rest_lsb``, with its sign
+
+The engine fails the run when any run holds other than the one forced spike, when vmem reaches vth in a window, when the reset ends outside 1 to 4 us, where both windows fit the transient, when the known charge gives a capacitance outside 0.5 to 2 pF, when a pulse delivers no charge, and when a transient stops early. The bench integrates by gear with ``reltol=1e-5`` and a largest step of 10 ns. Halving the step with ``--param step_scale=0.5`` moved ``charge_difference_lsb`` by 0.0001 LSB at tt.
+
+These are the figures of the schematic neuron, each from ``python -m regsyn.char kick --dut build/netlist/neuron.spice --corner CORNER``, which takes about 8 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``charge_difference_lsb``
+     - ``charge_after_reset_lsb``
+     - ``charge_at_rest_lsb``
+   * - tt
+     - 0.044
+     - 14.679
+     - 14.635
+   * - ss_cold
+     - 0.048
+     - 14.713
+     - 14.665
+   * - ff_hot
+     - 0.031
+     - 14.585
+     - 14.554
+
+Both charges read about 2.5 % below 15 LSB, because each pulse starts from idle and part of its charge reaches vmem after the window ends (design review, finding 23).
+
+Neuron bench tests
+------------------
+
+``tests/test_neuron_benches.py`` runs the figure code of the three benches on hand values, including a value just past each limit that it enforces, and runs the benches on the schematic neuron at tt, netlisted from ``xschem/neuron.sch`` into a folder of the test's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hand check
+     - Hand value
+     - Bench
+   * - ``ivdd_ua``
+     - 1 uA bias branch and 0.3 uA tail, 1.3 uA
+     - 1.3125 uA, 1.0 % above
+   * - period at 100 nA
+     - the charge from vss to vth over (100 nA - 1 nA), plus the dead time of the 1 uA run, 13.525 us
+     - 13.835 us, 2.3 % above
+   * - ``charge_at_rest_lsb``
+     - 15 LSB
+     - 14.635 LSB, 2.4 % below
+
+A second simulation drives vmem with a 0.1 V/us ramp from vss to vth, with the leak off, and integrates the current. It gives 1.2912 pC, 1.076 pF on average, against the 1 pF of the plate. With the plate's Cmem x vth alone, the hand period is 12.695 us and the bench reads 9.0 % above it. Each check holds within 10 %, which a factor of 2 fails.

@@ -1,0 +1,114 @@
+"""Firing rate bench figures."""
+
+import math
+
+from regsyn.char import EngineError
+
+SCHEMATIC = "benches/rate.sch"
+DUT = "neuron"
+
+# Nominal threshold
+VTH = 1.2
+
+# Input currents stepped into vmem, by case
+CURRENTS = {"10na": 10e-9, "100na": 100e-9, "1ua": 1e-6}
+
+# Length of each transient. Each gives at least eight spikes at ss_cold, where Cmem is 1.124 pF and the period is
+# longest, and the figure code asks for seven.
+STOPS = {"10na": 1.45e-3, "100na": 140e-6, "1ua": 18e-6}
+
+# Largest time step of each transient
+STEPS = {"10na": 1e-6, "100na": 100e-9, "1ua": 20e-9}
+
+# Spikes needed: the first from rest and six periods after it
+LEAST_SPIKES = 7
+
+# Bench parameter: a factor on every largest time step, for checking the step
+PARAMETERS = {"step_scale": 1.0}
+
+
+def raw_names():
+    """The printed names of a run."""
+    names = []
+    for case in CURRENTS:
+        names += [f"stop_{case}", f"spikes_{case}", f"first_{case}", f"last_{case}"]
+    return names + ["pulses_1ua", "width_1ua"]
+
+
+RAW = raw_names()
+
+
+def voltages(vdd, step_scale=1.0):
+    if not step_scale > 0:
+        raise EngineError(f"rate: step_scale is {step_scale}, not a positive factor")
+    values = {"vdd": vdd, "vth": VTH, "half": round(vdd / 2, 6)}
+    values.update({f"stop_{case}": stop for case, stop in STOPS.items()})
+    values.update({f"step_{case}": STEPS[case] * step_scale for case in CURRENTS})
+    return values
+
+
+def value(raw, name, what, source):
+    """One printed value, checked to be there and finite."""
+    found = raw.get(name)
+    if found is None:
+        raise EngineError(f"{source}: rate: the bench printed no {what} ({name})")
+    if not isinstance(found, (int, float)) or not math.isfinite(found):
+        raise EngineError(f"{source}: rate: the {what} is {found!r}, not a finite number")
+    return found
+
+
+def period(raw, case, source):
+    """The mean period of the spikes after the first, in s, after checking the run's end and its spike count."""
+    where = f"at {case}"
+    stop = value(raw, f"stop_{case}", f"end time of the transient {where}", source)
+    if stop < STOPS[case] * (1 - 1e-9):
+        raise EngineError(f"{source}: rate: the transient {where} stopped at {stop:.6g} s, before its end at "
+                          f"{STOPS[case]:g} s")
+
+    # Count the spikes, which a printed count that is no whole number breaks
+    spikes = value(raw, f"spikes_{case}", f"spike count {where}", source)
+    if spikes != round(spikes):
+        raise EngineError(f"{source}: rate: the spike count {where} is {spikes:g}, not a whole number")
+    if spikes < LEAST_SPIKES:
+        raise EngineError(f"{source}: rate: {spikes:g} spikes came {where} in {STOPS[case]:g} s, fewer than "
+                          f"{LEAST_SPIKES}, so the mean period holds fewer than {LEAST_SPIKES - 1} periods")
+
+    # Take the mean period from the first spike to the last
+    first = value(raw, f"first_{case}", f"first spike time {where}", source)
+    last = value(raw, f"last_{case}", f"last spike time {where}", source)
+    if not 0 < first < last <= stop:
+        raise EngineError(f"{source}: rate: the spikes {where} run from {first:.6g} s to {last:.6g} s, which is no "
+                          f"span within the transient of {stop:.6g} s")
+    return (last - first) / (spikes - 1)
+
+
+def refractory_ns(raw, periods, source):
+    """The mean width of the whole reset pulses of the 1 uA run at vdd/2, in ns."""
+    pulses = value(raw, "pulses_1ua", "count of whole reset pulses at 1ua", source)
+    if pulses < 1 or pulses != round(pulses):
+        raise EngineError(f"{source}: rate: refractory_ns: {pulses:g} whole reset pulses came at 1ua")
+    width = value(raw, "width_1ua", "mean reset width at 1ua", source)
+    if not 0 < width < periods["1ua"]:
+        raise EngineError(f"{source}: rate: refractory_ns: the mean reset width at 1ua is {width:.6g} s, not "
+                          f"between 0 and the period of {periods['1ua']:.6g} s")
+    return width * 1e9
+
+
+def slope(rates, low, high, source):
+    """The log-log slope of the rate between two cases."""
+    found = math.log10(rates[high] / rates[low]) / math.log10(CURRENTS[high] / CURRENTS[low])
+    if found <= 0:
+        raise EngineError(f"{source}: rate: slope_{low}_{high}: the rate is {rates[low] * 1e-3:.6g} kHz at {low} "
+                          f"and {rates[high] * 1e-3:.6g} kHz at {high}, so it does not rise with the input")
+    return found
+
+
+def figures(raw, dut_text, source):
+    """The log-log slopes of the rate over both decades, the reset width, and the rate at each current."""
+    periods = {case: period(raw, case, source) for case in CURRENTS}
+    rates = {case: 1 / periods[case] for case in CURRENTS}
+    figures = {"slope_10na_100na": slope(rates, "10na", "100na", source),
+               "slope_100na_1ua": slope(rates, "100na", "1ua", source),
+               "refractory_ns": refractory_ns(raw, periods, source)}
+    figures.update({f"rate_{case}_khz": rate * 1e-3 for case, rate in rates.items()})
+    return figures
