@@ -62,6 +62,11 @@ C {code_shown.sym} 0 160 0 0 {name=control only_toplevel=false value="
 * pre rises at 1 us and at 11 us, and its 50 % points lie 1 us apart, 998 ns flat plus half of each 2 ns edge.
 * Tighten reltol to 1e-5 and integrate by gear. On the extracted cell the trapezoidal rule gives charges that
 * move by up to 0.021 LSB between maximum steps of 5 and 20 ns, and by gear steps of 10 and 20 ns agree within 0.0011 LSB.
+* Solve with KLU and start each operating point at gmin stepping. On the extracted neuron's 8000 nodes KLU
+* runs about three times as fast as the default solver, and every operating point of the neuron needs gmin
+* stepping, so the direct iteration before it only costs time. On the extracted neuron at tt the static, dac,
+* pulse, rate and kick figures agreed with the default solver's within 0.0003 LSB and 0.001 %.
+.option klu noopiter
 .option reltol=1e-5 method=gear
 .control
 * Join each name through these, because ngspice reads $level_c as a variable of that name.

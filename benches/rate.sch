@@ -62,6 +62,11 @@ C {code_shown.sym} 0 160 0 0 {name=control only_toplevel=false value="
 * Tighten reltol to 1e-5. At the default, the period at 100 nA moved by 3.4 % between maximum steps of 100 and 50 ns.
 * At 1e-5 the schematic neuron at tt gave periods of 144.877, 13.8352 and 1.77330 us at 10 nA, 100 nA and 1 uA,
 * and with every maximum step halved (step_scale 0.5) 144.879, 13.8356 and 1.77329 us, within 0.003 %.
+* Solve with KLU and start each operating point at gmin stepping. On the extracted neuron's 8000 nodes KLU
+* runs about three times as fast as the default solver, and every operating point of the neuron needs gmin
+* stepping, so the direct iteration before it only costs time. On the extracted neuron at tt the static, dac,
+* pulse, rate and kick figures agreed with the default solver's within 0.0003 LSB and 0.001 %.
+.option klu noopiter
 .option reltol=1e-5
 .control
 * Step each input on at 1 us, after the operating point, because ngspice solves DC with Cmem open
