@@ -3,6 +3,7 @@
 import math
 
 from regsyn.char import EngineError
+from regsyn.char.figures import printed
 
 SCHEMATIC = "benches/kick.sch"
 DUT = "neuron"
@@ -66,13 +67,7 @@ def voltages(vdd, step_scale=1.0):
 
 
 def value(raw, name, what, source):
-    """One printed value, checked to be there and finite."""
-    found = raw.get(name)
-    if found is None:
-        raise EngineError(f"{source}: kick: {', '.join(FIGURES)}: the bench printed no {what} ({name})")
-    if not isinstance(found, (int, float)) or not math.isfinite(found):
-        raise EngineError(f"{source}: kick: {', '.join(FIGURES)}: the {what} is {found!r}, not a finite number")
-    return found
+    return printed(raw, name, what, source, f"kick: {', '.join(FIGURES)}")
 
 
 def check_run(raw, run, source):

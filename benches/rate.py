@@ -3,6 +3,7 @@
 import math
 
 from regsyn.char import EngineError
+from regsyn.char.figures import printed
 
 SCHEMATIC = "benches/rate.sch"
 DUT = "neuron"
@@ -48,13 +49,7 @@ def voltages(vdd, step_scale=1.0):
 
 
 def value(raw, name, what, source):
-    """One printed value, checked to be there and finite."""
-    found = raw.get(name)
-    if found is None:
-        raise EngineError(f"{source}: rate: the bench printed no {what} ({name})")
-    if not isinstance(found, (int, float)) or not math.isfinite(found):
-        raise EngineError(f"{source}: rate: the {what} is {found!r}, not a finite number")
-    return found
+    return printed(raw, name, what, source, "rate")
 
 
 def period(raw, case, source):

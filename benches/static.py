@@ -1,8 +1,7 @@
 """Neuron static current bench figures."""
 
-import math
-
 from regsyn.char import EngineError
+from regsyn.char.figures import printed
 
 SCHEMATIC = "benches/static.sch"
 DUT = "neuron"
@@ -20,13 +19,7 @@ def voltages(vdd):
 
 
 def value(raw, name, meaning, source):
-    """One printed value, checked to be there and finite."""
-    found = raw.get(name)
-    if found is None:
-        raise EngineError(f"{source}: static: ivdd_ua: the bench printed no {meaning} ({name})")
-    if not isinstance(found, (int, float)) or not math.isfinite(found):
-        raise EngineError(f"{source}: static: ivdd_ua: the {meaning} is {found!r}, not a finite number")
-    return found
+    return printed(raw, name, meaning, source, "static: ivdd_ua")
 
 
 def figures(raw, dut_text, source):

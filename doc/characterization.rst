@@ -406,7 +406,31 @@ The CI budget counts runs times the time per run. Each time below is the wall ti
      - 10.9
      - 11.9
 
-At ff_hot every operating point of the dac bench on the neuron, and six of the pulse bench's, needs ngspice's dynamic gmin stepping, which completes. That makes the neuron's dac run at ff_hot about five times longer than at tt. The synapse alone converges by Newton's iterations at every corner. On the extracted synapse with RC parasitics the synapse-level pulse bench took about 5 minutes a corner, in ``python -m regsyn.char pulse --extracted``. The neuron is not drawn yet, so its extracted run has no time yet.
+At ff_hot every operating point of the dac bench on the neuron, and six of the pulse bench's, needs ngspice's dynamic gmin stepping, which completes. That makes the neuron's dac run at ff_hot about five times longer than at tt. The synapse alone converges by Newton's iterations at every corner. On the extracted synapse with RC parasitics the synapse-level pulse bench took about 5 minutes a corner, in ``python -m regsyn.char pulse --extracted``.
+
+The extracted neuron with RC parasitics holds about 7800 resistors, and every operating point of it needs gmin stepping. The neuron's benches therefore set ``.option klu noopiter``: KLU solves its matrix about three times as fast as ngspice's default solver, and ``noopiter`` starts each operating point at gmin stepping instead of after a direct iteration that fails. On the extracted neuron at tt the two options cut an ngspice dac run from 31 s to 9 s with one thread, and KLU cut a kick run from 276 s to 67 s with ngspice's default two threads. The figures agreed with the default solver's within 0.0003 LSB and 0.001 %. These are the times of one ``python -m regsyn.char BENCH --extracted --corner tt`` run each on the extracted neuron, five of them at once on five cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in ``signoff run signoff/neuron.toml``
+     - Extracted neuron at tt (s)
+   * - static
+     - 27
+     - 2.4
+   * - dac
+     - 43, and 40 more for the ``msb_unit_removed`` fault
+     - 11.6
+   * - pulse
+     - 3
+     - 118
+   * - rate
+     - 3
+     - 201
+   * - kick
+     - 3
+     - 76
 
 Synapse static bench
 --------------------
@@ -562,7 +586,7 @@ The bench sets ``reltol=1e-5``. At ngspice's default, the period at 100 nA moved
      - 0.881
      - 177.1
 
-The upper decade's slope stays below the row's 0.9 at tt and ff_hot, as the plan expects with a comparator delay near 310 ns. The period at 1 uA is 1.773 us at tt, of which about 480 ns is dead time beyond the charging of vmem.
+The upper decade's slope stays below the row's 0.9 at tt and ff_hot. The plan expects about 0.88 for a comparator delay near 310 ns, and the comparator's measured delay is about 467 ns (``doc/comparator.rst``). The period at 1 uA is 1.773 us at tt, of which about 480 ns is dead time beyond the charging of vmem.
 
 Reset kick bench
 ----------------

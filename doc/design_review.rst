@@ -106,7 +106,7 @@ This table answers each finding of the design review of the plan, and each case 
      - The area lines predate the larger comparator pair, the 5 x 5 array and the folded mirror_ref, and add up to about 6300 um2 against the 6000 um2 limit.
      - likely to fail a row
      - The lines are rebudgeted to 5500 um2, the MIM sits over the DAC's array, and each block reports its area against its line.
-     - ``signoff run signoff/neuron.toml``: ``comparator.area_um2`` 1448.7 against 1600 and ``mirror_ref.area_um2`` 489.7 against 500. ``unit_array_m`` is 832.3 um2 of the DAC's 1400 (``doc/primitives.rst``), and ``synapse.area_um2`` is 2603.9 with the reference mirror, against the synapse's line of 2900 (row 25). The neuron's ``cell_area`` row comes in step 6.
+     - ``signoff run signoff/neuron.toml``: ``comparator.area_um2`` 1448.7 against 1600 and ``mirror_ref.area_um2`` 489.7 against 500. ``unit_array_m`` is 832.3 um2 of the DAC's 1400 (``doc/primitives.rst``), and ``synapse.area_um2`` is 2603.9 with the reference mirror, against the synapse's line of 2900 (row 25). ``cell_area`` reads 4593.1 um2 for the whole neuron, against 6000 um2 and the 5500 um2 target (``doc/neuron.rst``).
    * - 20
      - The comparator's tail, its load and the one-shot's source had no bias source, and any extra branch from vdd takes the static figure past its limit.
      - likely to fail a row
@@ -123,7 +123,7 @@ Rows 15 and 16 are cases of the second review. Both held: the arithmetic on the 
 Fourth review
 -------------
 
-The fourth review read the plan's change to steer at the units' drains and the reset path. This table answers the findings that the synapse and the cell ``refractory`` cover. Finding 26 belongs to the whole neuron and comes with it.
+The fourth review read the plan's change to steer at the units' drains and the reset path. This table answers the findings that the synapse, the cell ``refractory`` and the whole neuron cover.
 
 .. list-table::
    :header-rows: 1
@@ -148,15 +148,20 @@ The fourth review read the plan's change to steer at the units' drains and the r
      - The one-shot's source and the boost were long unit devices on vbp switched at every spike, which kick vbp by 31 to 49 mV and cost a code-15 pulse that starts as the reset ends up to 0.46 LSB.
      - blocks a requirement
      - Each is one short PMOS on vbp with W/L set for its current: 0.42 x 1.3 um for the one-shot and 0.42 x 2.35 um for the boost. The one-shot's switch stays closed between spikes, with the timer at vdd and no current, so its drain swings once a spike. A 107 fF plate holds vbp to vdd, and the bias tracks lie where no other net's riser crosses them.
-     - ``signoff run signoff/neuron.toml``: the binding project row ``vbp_kick`` reads 2.53, 1.96 and 3.09 mV at tt, ss_cold and ff_hot on the extracted cell, against 5 mV, with vbp from ten unit diodes. ``studies/refractory_kick.rst``: without the plate the extracted cell reads 5.20 mV at ff_hot. The neuron's kick case, a code-15 pulse as the reset ends, comes in step 6.
+     - ``signoff run signoff/neuron.toml``: the binding project row ``vbp_kick`` reads 2.53, 1.96 and 3.09 mV at tt, ss_cold and ff_hot on the extracted cell, against 5 mV, with vbp from ten unit diodes. ``studies/refractory_kick.rst``: without the plate the extracted cell reads 5.20 mV at ff_hot. On the extracted neuron the stretch row ``kick_charge_difference``, a code-15 pulse as the reset ends against one 5 us later, reads 0.130, 0.114 and 0.123 LSB, against 0.03 to 0.05 LSB on the schematic, and ``signoff/pending`` lists it.
    * - 25
      - The new cascodes take about 700 um2 packed in one ring, and the total reaches 5800 to 6200 um2 against the 6000 um2 limit.
      - likely to fail a row
      - The synapse's line is 2900 um2 from a floor plan. Its cascodes are short, 2 x 0.55 um a unit, in nine small wells that stand in rows level with their switches.
-     - ``signoff run signoff/neuron.toml``: ``synapse.area_um2`` 2603.9 and ``refractory.area_um2`` 395.9 against its line of 500. ``tests/test_synapse.py`` holds the area to the line and the largest empty rectangle between blocks to a tenth of the cell, and ``tests/test_refractory.py`` the refractory's area. The neuron's ``cell_area`` row comes in step 6.
+     - ``signoff run signoff/neuron.toml``: ``synapse.area_um2`` 2603.9 and ``refractory.area_um2`` 395.9 against its line of 500. ``tests/test_synapse.py`` holds the area to the line and the largest empty rectangle between blocks to a tenth of the cell, and ``tests/test_refractory.py`` the refractory's area. ``cell_area`` reads 4593.1 um2, of which the neuron's own routing and gaps take 144.6 um2 of their 600 um2 line, and ``tests/test_neuron.py`` holds each block to its line.
+   * - 26
+     - Moved onto the neuron, the pulse bench also integrates the leak mirror's 1.02 to 1.03 nA, which over a 3 us window is -0.031 LSB in every case.
+     - likely to fail a row
+     - Every pulse figure subtracts the same window with pre held low, which removes every steady current at vmem.
+     - ``signoff run signoff/neuron.toml``: ``pulse_charge_error`` on the extracted neuron reads +0.040, -0.054 and +0.053 LSB at tt, ss_cold and ff_hot with ileak at 1 nA. On the schematic the figures with ileak at 1 nA and at 0 agree within 0.00005 LSB (``doc/characterization.rst``, Pulse charge bench).
    * - 27
      - A square 1 pF plate overhangs the unit array, where the capm.11 spacing blocks met3 routes beside it.
      - risk
      - No met3 runs over the synapse's array, so the plate can sit there as a rectangle of about 18.4 x 26.8 um.
-     - ``tests/test_synapse.py`` checks that the synapse has no met3 over its array. The plate itself comes with the neuron in step 6.
+     - ``tests/test_synapse.py`` checks that the synapse has no met3 over its array. In the neuron the plate is 17.7 x 27.865 um inside the array's outline, narrower than 18.4 um to keep half of Magic's capm spacing inside the cell's left edge, and signoff's drc passes on the neuron. ``tests/test_neuron.py`` checks that the plate lies inside the array and is 1.000 pF at tt.
 

@@ -1,13 +1,15 @@
 """Neuron layout and schematic tests."""
 
 import re
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
 
 from cells import comparator, neuron, refractory, synapse
 from conftest import ROOT, port_labels
-from regsyn import tech
+from regsyn import tech, views
 from regsyn.cell import Cell
 from regsyn.char.netlist import xschem_netlist
 from regsyn.primitives import mim
@@ -194,3 +196,27 @@ def test_the_blocks_draw_as_they_do_alone(cell):
         alone = block.region("poly").transformed(cell.params["moves"][key])
         inside = cell.region("poly") & db.Region(db.Box(*cell.params["blocks"][key]))
         assert (alone ^ inside).is_empty(), f"{key}'s poly differs inside the neuron"
+
+
+# Floor plan picture
+
+
+def test_the_floor_plan_is_drawn_from_the_gds(cell, tmp_path):
+    gds = views.write_gds(cell, tmp_path)
+    picture = tmp_path / "floorplan.png"
+    command = [sys.executable, str(ROOT / "doc" / "neuron_floorplan.py"), "--gds", str(gds), "--out", str(picture)]
+    print("running", " ".join(command[1:]), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert picture.stat().st_size > 10000
+
+
+def test_the_floor_plan_fails_without_a_gds(tmp_path):
+    command = [sys.executable, str(ROOT / "doc" / "neuron_floorplan.py"), "--gds", str(tmp_path / "none.gds"),
+               "--out", str(tmp_path / "floorplan.png")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert not (tmp_path / "floorplan.png").exists()

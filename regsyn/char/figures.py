@@ -1,5 +1,6 @@
 """Shared figure code."""
 
+import math
 import re
 
 from regsyn.char import EngineError
@@ -74,3 +75,13 @@ def mirror_ratio(text, name, source, input_pin="in", output_pin="out"):
     if sides[input_pin] <= 0 or sides[output_pin] <= 0:
         raise EngineError(f"{source}: {name} has no input or no output device on gate {input_pin}")
     return sides[output_pin] / sides[input_pin]
+
+
+def printed(raw, name, what, source, context):
+    """One printed value, checked to be there and finite. context leads the message, as the bench and its figures."""
+    found = raw.get(name)
+    if found is None:
+        raise EngineError(f"{source}: {context}: the bench printed no {what} ({name})")
+    if not isinstance(found, (int, float)) or not math.isfinite(found):
+        raise EngineError(f"{source}: {context}: the {what} is {found!r}, not a finite number")
+    return found

@@ -1,0 +1,313 @@
+Neuron
+======
+
+The cell ``neuron`` is the leaky integrate-and-fire neuron with its 4-bit weighted synapse, laid out whole from the primitives. The input current and the synapse charge the membrane capacitor Cmem on vmem from vss. When vmem reaches vth the comparator trips, the reset path pulls vmem back to vss for the refractory period and drives a pulse on spike, and the membrane starts charging again. The firing rate therefore follows the input current.
+
+Design
+------
+
+The neuron holds four parts, each signed off as a cell of its own, and no ideal element.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Guide
+     - Function in the neuron
+   * - ``synapse``
+     - ``doc/synapse.rst``
+     - the reference mirror, the bias branch that makes vbp, and the weight DAC that delivers code x 100 nA into vmem while pre is high
+   * - ``comparator``
+     - ``doc/comparator.rst``
+     - vmem on its plus input and vth on its minus input, its output cout falling when vmem rises through vth
+   * - ``refractory``
+     - ``doc/refractory.rst``
+     - the level-sensitive reset of vmem, the one-shot, the restore boost on cout, the spike buffer and the 1:1 leak mirror from ileak onto vmem
+   * - Cmem
+     - this guide
+     - a cap_mim_m3_1 plate of 17.7 x 27.865 um, 1.000 pF at tt, with vmem on its top plate and its met3 bottom plate on vss
+
+Every PMOS current of the neuron comes from vbp, the gate of the synapse's ten bias units, so the only current that the cell draws from vdd at rest is the 1 uA bias branch and the comparator's 0.3 uA tail. ibias and ileak come from outside and do not flow in vdd.
+
+The schematic ``xschem/neuron.sch`` places the symbols ``xschem/synapse.sym``, ``xschem/comparator.sym`` and ``xschem/refractory.sym`` and the plate, and is the LVS reference. ``make layout`` netlists it with the three blocks as subcircuits into ``build/netlist/neuron.spice``, and LVS matches their devices one by one. Its symbol is ``xschem/neuron.sym``. The schematic and both new symbols are hand-written.
+
+Ports
+-----
+
+Every port is on met4, so that a router above the cell reaches it. vdd and vss are rails across the whole width of the cell, vdd along the lower edge and vss along the upper edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+     - Place in the cell (um)
+   * - vdd
+     - supply
+     - 3.3 V nominal, 3.0 to 3.6 V
+     - rail, y 0 to 0.8
+   * - vss
+     - supply
+     - ground, the only net that taps the substrate
+     - rail, y 67.22 to 68.02
+   * - ibias
+     - input
+     - 1 uA sunk into the cell, input of the reference mirror
+     - pad at (12.3, 12.3)
+   * - ileak
+     - input
+     - leak current sunk into the cell, 1 nA nominal, mirrored 1:1 onto vmem; 0 A turns the leak off
+     - pad at (40.7, 3.2)
+   * - vth
+     - input
+     - firing threshold, 1.2 V nominal
+     - pad at (64.8, 19.7)
+   * - vmem
+     - inout
+     - membrane node, for an input current or a bench that holds or reads the membrane
+     - trunk at x 33.1, y 4.2 to 63.7
+   * - w3 to w0
+     - input
+     - weight bits, 3.3 V logic
+     - pads at x 25.6, y 65.9, 64.9, 63.9 and 62.8
+   * - pre
+     - input
+     - presynaptic pulse, 3.3 V logic
+     - pad at (25.6, 59.7)
+   * - spike
+     - output
+     - spike pulse, 3.3 V logic, for a load of up to 200 fF
+     - pad at (24.6, 7.8)
+
+Operation
+---------
+
+Feed 1 uA into ibias and the leak current into ileak, each from a source that is not vdd, and hold vth at the threshold. With the weights or pre low and no input, the leak holds vmem at vss.
+
+A current I into vmem charges Cmem to vth in Cmem x vth / (I - ileak). The comparator then trips, reset rises, and the reset switch pulls vmem to vss. reset stays high until cout has recovered and the one-shot has run out, and spike follows it through the buffer. The period is the charging time plus this dead time, the comparator's delay and the reset pulse.
+
+A pulse on pre adds code x 100 nA x the pulse width to vmem, where the code is w3 to w0. Change the weights while pre is low.
+
+ngspice solves the operating point with Cmem open, so a bench or a tile simulation that has input current flowing at the operating point sees vmem driven past vth. Step the input on after the operating point. The reset is level-sensitive, so a neuron that starts with vmem above vth resets itself.
+
+Layout
+------
+
+``cells/neuron.py`` places the three blocks whole and draws the plate and the neuron's own routes over them. The refractory cell lies along the lower edge, the synapse above it, and the comparator at the right, turned a quarter clockwise, with its NMOS rings facing the synapse and its input pair along the right edge. Blocks of a well and of the substrate sit 0.4 um apart. There is no neuron-level ring, and the thick-oxide marker covers the whole cell. The floor plan below is generated from ``build/gds/neuron.gds`` by ``doc/neuron_floorplan.py``. Run ``python doc/neuron_floorplan.py`` again after a change to the layout.
+
+.. image:: neuron_floorplan.png
+   :alt: The neuron's floor plan: the synapse with Cmem over its array at the upper left, the refractory cell along the lower edge, and the comparator turned on its side at the right.
+
+The plate lies inside the outline of the synapse's unit array (design review, finding 27), 2.6 um above the array's lower edge, and its met3 bottom plate on vss shields the array from vmem. It is 17.7 um wide, narrower than the 18.4 um that would fill the array, so that it keeps 0.67 um, half of Magic's 1.34 um spacing from capm to other met3, inside the cell's left edge, where a neighbour's met3 may then run up to the edge. It is 27.865 um tall to keep 1.000 pF at tt. The bottom plate joins the synapse's vss line right of the array in met3, below the plate.
+
+The neuron's own routes run in met3 and met4 over the blocks and away from the plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+   * - vmem
+     - a met4 trunk over the synapse's out line, with via3 onto it, from the refractory cell's vmem track up to the comparator's plus input, and a met4 branch from the plate's top connection
+   * - cout
+     - the comparator's out wire down in met3 to a line under the synapse's crossings, and across to the refractory cell's cout track
+   * - vbp
+     - the synapse's lowest met3 crossing, which carries vbp, on right to the comparator's sources, and down in met3 to the refractory cell's bypass pad
+   * - vdd
+     - the refractory cell's PMOS ring up to the array's ring in met3 at the left edge, and the met4 rail on the refractory cell's PMOS ring and the comparator's sources ring
+   * - vss
+     - met1 across the gap from the refractory cell's NMOS ring to the reference mirror's ring, a met3 stub from the synapse's dump drain line to the comparator's load ring, and the met4 rail on the synapse's NMOS logic ring
+
+The cell is 67.525 x 68.02 um, 4593.1 um2, within the specification's 6000 um2 row and the plan's 5500 um2 target. ``tests/test_neuron.py`` prints each block's area against its line of the plan's budget and checks it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Line (um2)
+   * - comparator
+     - 1448.7
+     - 1500
+   * - synapse, with mirror_ref
+     - 2603.9
+     - 2900
+   * - refractory
+     - 395.9
+     - 500
+   * - neuron-level routing and gaps
+     - 144.6
+     - 600
+   * - neuron
+     - 4593.1
+     - 5500 target, 6000 limit
+
+Signoff's drc, lvs, pex and lef pass on the cell. LVS matches 166 devices and 12 ports. The RC extraction holds 927 fF and about 7800 resistors of wiring.
+
+Results
+-------
+
+All figures in this section come from ``signoff run signoff/neuron.toml`` at commit b41e848, on the neuron extracted with RC parasitics, unless a line names another run. The verdict was ``SIGNOFF OPEN neuron (not signed off): 6 passed; open: spec``, and spec is open only on the rows of ``signoff/pending``. ``doc/characterization.rst`` describes the static, dac, pulse, rate and kick benches, and gives their figures on the schematic.
+
+Static current
+~~~~~~~~~~~~~~
+
+The row ``static_current`` holds the current into vdd with the weights and pre low and no input, at every combination of -40, 27 and 125 C with 3.0, 3.3 and 3.6 V at each corner. It is met at all 27 points of each corner, from 1.3104 to 1.3174 uA against 2 uA. The highest is 1.3174 uA at ff_hot, -40 C and 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C: 3.0 / 3.3 / 3.6 V (uA)
+     - 27 C: 3.0 / 3.3 / 3.6 V (uA)
+     - 125 C: 3.0 / 3.3 / 3.6 V (uA)
+   * - tt
+     - 1.3118 / 1.3144 / 1.3170
+     - 1.3108 / 1.3131 / 1.3153
+     - 1.3114 / 1.3133 / 1.3152
+   * - ss_cold
+     - 1.3116 / 1.3142 / 1.3167
+     - 1.3105 / 1.3128 / 1.3149
+     - 1.3104 / 1.3123 / 1.3141
+   * - ff_hot
+     - 1.3122 / 1.3148 / 1.3174
+     - 1.3112 / 1.3135 / 1.3157
+     - 1.3133 / 1.3153 / 1.3173
+
+By hand the current is the 1 uA bias branch and the comparator's 0.3 uA tail, 1.3 uA, which the tt figure at 27 C and 3.3 V, 1.3131 uA, exceeds by 1.0 %. The comparator's 0.1 uA second-stage load carries current only while that stage pulls cout low, and at rest cout is high. Leakage at 125 C adds less than 0.003 uA.
+
+Weight DAC
+~~~~~~~~~~
+
+The DAC rows are judged on the neuron, with vmem held at 0.6 V and the leak mirror's 1 nA on vmem, which the endpoint fit takes out. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - ``dac_dnl_c01`` to ``dac_dnl_c15``, 3 sigma over 40 samples at tt
+     - within 0.5 LSB
+     - worst at code 8, -0.257 to +0.249 LSB
+   * - ``dac_inl_c01`` to ``dac_inl_c14``, 3 sigma over 40 samples at tt
+     - within 1 LSB
+     - worst -0.137 LSB at code 10 and +0.137 LSB at code 5
+   * - ``dac_dnl_nominal``
+     - at most 0.5 LSB
+     - 0.0015, 0.0025 and 0.0011 LSB at tt, ss_cold and ff_hot
+   * - ``dac_inl_nominal``
+     - at most 1 LSB
+     - 0.0013, 0.0022 and 0.0009 LSB
+   * - ``dac_lsb_spread``, sigma/mean of ``lsb_na`` over 40 samples at tt
+     - at most 2.2 %
+     - 1.08 %
+
+The synapse's own sign-off read -0.271 to +0.275 LSB at code 8 and a spread of 1.18 % (``doc/synapse.rst``). The two sets of 40 samples differ by up to 0.026 LSB, under a tenth of the figure, within the 11 % by which the plan says a 40-sample sigma is itself uncertain. Without mismatch the two agree within 0.0001 LSB.
+
+Pulse charge
+~~~~~~~~~~~~
+
+The project's row ``pulse_charge_error`` holds the charge of a 1 us pulse in steady operation at codes 1, 8 and 15, with vmem held at 0.1 and 1.1 V, within 0.1 LSB. Each window is taken less the same window with pre low, so the leak mirror's current drops out (design review, finding 26).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``pulse_charge_error`` (LSB)
+     - ``pulse_first_charge_error`` (LSB), stretch
+   * - tt
+     - +0.040
+     - -0.247
+   * - ss_cold
+     - -0.054
+     - -0.266
+   * - ff_hot
+     - +0.053
+     - -0.315
+
+Firing rate
+~~~~~~~~~~~
+
+The rate bench steps 10 nA, 100 nA and 1 uA into vmem after the operating point, with 1 nA of leak, and takes the rate from the mean period of the spikes after the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 nA (kHz)
+     - 100 nA (kHz)
+     - 1 uA (kHz)
+     - ``rate_slope_low``
+     - ``rate_slope_high``
+     - ``refractory`` (ns)
+   * - tt
+     - 6.557
+     - 67.59
+     - 489.8
+     - 1.013
+     - 0.860
+     - 219.0
+   * - ss_cold
+     - 5.899
+     - 61.13
+     - 452.8
+     - 1.015
+     - 0.870
+     - 228.7
+   * - ff_hot
+     - 7.413
+     - 75.06
+     - 528.0
+     - 1.005
+     - 0.847
+     - 221.8
+
+The lower decade's slope meets its stretch row of 0.9 to 1.1 at every corner, and the leak lifts it above 1. The upper decade's slope misses the row's 0.9 at every corner, which ``signoff/pending`` lists. The dead time at 1 uA is about 0.68 us, the comparator's delay of about 467 ns (``doc/comparator.rst``) and the 219 ns reset, against the plan's 350 ns. The plan lets the comparator's offset rows win every trade against its delay.
+
+The kick bench's known charge of 0.6 pC lifts vmem by 0.531 V at tt, so vmem carries 1.130 pF: the 1.000 pF plate and 0.130 pF of the comparator's input, the drains on vmem and the wiring. By hand the period at 100 nA is 1.130 pF x 1.2 V / 99 nA + the dead time. The dead time from the 1 uA period, 2.042 us, less 1.130 pF x 1.2 V / 999 nA, is 0.684 us, so the hand period is 14.38 us against the 14.79 us that the rate bench reads, 2.8 % short. The capacitance of the pair's gate changes with vmem, which the single figure of 1.130 pF does not follow.
+
+Reset kick
+~~~~~~~~~~
+
+The kick bench compares a 400 ns code-15 pulse on pre that starts as the reset ends with the same pulse 5 us later, each less the same window with pre low (design review, finding 24). The one reading after the reset is higher by 0.130, 0.114 and 0.123 LSB at tt, ss_cold and ff_hot, against 0.03 to 0.05 LSB on the schematic. The stretch row ``kick_charge_difference`` prints it with no limit. It is more than the 0.1 LSB that ``pulse_charge_error`` allows a pulse in steady operation, so ``signoff/pending`` lists it. The cause after extraction has not been traced.
+
+Faults
+~~~~~~
+
+Both faults of the neuron's benches are caught, each after ``make neuron-views``, which remakes only the views of the neuron and the three blocks it holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Figure with the fault
+   * - ``msb_unit_removed``
+     - ``dac_dnl_c08``
+     - -1.258 to -0.745 LSB, 3 sigma over 40 samples at tt, against 0.5 LSB
+   * - ``comparator_half_w``
+     - ``comparator_offset_3sigma``
+     - -17.25 to -4.03 mV, against 9 mV
+
+What is open
+~~~~~~~~~~~~
+
+The rows that the neuron does not meet yet stand in ``signoff/pending``. These concern the neuron itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Why
+   * - ``regsyn:miss:rate_slope_high``
+     - the upper decade's slope, 0.847 to 0.870 against 0.9, set by the comparator's delay
+   * - ``regsyn:miss:kick_charge_difference``
+     - a pulse that starts as the reset ends delivers 0.114 to 0.130 LSB more than one at rest
+   * - ``neuron:spec:spike_count_*``
+     - the spike counter and the spikes bench are not written yet
+   * - ``neuron:spec:model_rate_*``
+     - the Verilog-A model and its bench are not written yet
+   * - ``regsyn:stretch:leakage_125c``
+     - the leak bench is not written yet

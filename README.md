@@ -1,6 +1,6 @@
 # regsyn
 
-regsyn is a Python library that draws matched 3.3 V analog cells on the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 and the MIM capacitor cap_mim_m3_1. Each cell comes from one Python description as a GDS layout drawn with klayout.db, a SPICE netlist written from the same parameters, and a LEF abstract written by Magic. The library is being proved on a leaky integrate-and-fire neuron with a 4-bit weighted synapse.
+regsyn is a Python library that draws matched 3.3 V analog cells on the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 and the MIM capacitor cap_mim_m3_1. Each cell comes from one Python description as a GDS layout drawn with klayout.db, a SPICE netlist written from the same parameters, and a LEF abstract written by Magic. The library is proved on a leaky integrate-and-fire neuron with a 4-bit weighted synapse, the cell `neuron`.
 
 ## Getting started
 
@@ -30,11 +30,12 @@ make check
 | `mim_s`, `mim_m`, `mim_l` | one cap_mim_m3_1 plate of 0.5, 1 and 2 pF | top, bottom |
 | `comparator` | the neuron's threshold comparator: PMOS pair, NMOS mirror load, NMOS second stage, sources on vbp | vdd, vss, vbp, vmem, vth, out |
 | `synapse` | the neuron's 4-bit weight DAC: reference mirror, unit array, an output and a dump path a bit steered at the units' drains, each cascode in its own n-well, phase logic and weight inverters | vdd, vss, ibias, w3, w2, w1, w0, pre, out, vbp |
+| `neuron` | the whole neuron in one cell: the synapse, the comparator and the reset path placed whole, the 1 pF membrane capacitor over the synapse's array, ports in met4 | vdd, vss, ibias, ileak, vth, vmem, w3, w2, w1, w0, pre, spike |
 | `refractory` | the neuron's reset path: level-sensitive reset of NOT(cout) OR a one-shot, reset switch, restore boost, spike buffer, 1:1 leak mirror and a bypass plate on vbp | vdd, vss, vbp, cout, vmem, ileak, spike |
 | `tap_ring_s`, `tap_ring_m`, `tap_ring_l` | closed p+ tap ring, 10, 20 and 40 um inner side, for `make check-layout` | vss |
 | `nwell_ring_s`, `nwell_ring_m`, `nwell_ring_l` | closed n+ ring in n-well, 10, 20 and 40 um inner side, for `make check-layout` | vdd |
 
-`signoff run signoff/primitives.toml` signs off the mirrors, the single devices, the pairs, the unit arrays and the MIM plates. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The primitives are described in `doc/primitives.rst`, the comparator in `doc/comparator.rst`, the synapse in `doc/synapse.rst`, the reset path in `doc/refractory.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
+`signoff run signoff/primitives.toml` signs off the mirrors, the single devices, the pairs, the unit arrays and the MIM plates. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The primitives are described in `doc/primitives.rst`, the comparator in `doc/comparator.rst`, the synapse in `doc/synapse.rst`, the reset path in `doc/refractory.rst`, the whole neuron in `doc/neuron.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
 
 ## Other targets
 
@@ -44,9 +45,10 @@ make check
 | `make lef` | writes the LEF of every cell with Magic |
 | `make benches` | netlists every bench schematic in `benches/` with xschem |
 | `make char BENCH=mirror CORNER=tt` | runs one bench standalone at one corner; `python -m regsyn.char BENCH --param vth=0.6` sets a parameter |
-| `make extract` | writes `build/extracted/mirror_ref.spice`, `build/extracted/comparator.spice`, `build/extracted/synapse.spice` and `build/extracted/refractory.spice` with `signoff extract` |
+| `make extract` | writes `build/extracted/CELL.spice` of mirror_ref, the comparator, the synapse, the reset path and the neuron with `signoff extract` |
 | `make comparator-views` | remakes the comparator's GDS, schematic netlist and LEF alone |
 | `make synapse-views` | remakes the synapse's GDS, schematic netlist and LEF alone |
+| `make neuron-views` | remakes the GDS, schematic netlist and LEF of the neuron and of the three blocks it holds, for the faults that the neuron's benches catch |
 | `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, that every strip of a matched primitive ends in a dummy on one net at both ends, and that the groups of a matched primitive share one gate centroid |
 | `make test` | runs pytest |
 
