@@ -1,7 +1,5 @@
 """Neuron layout."""
 
-import klayout.db as db
-
 from cells import comparator, refractory, synapse
 from cells.synapse import LINE_PITCH
 from cells.refractory import MET4_WIRE, metal4, via3_stack
@@ -9,7 +7,7 @@ from regsyn import tech
 from regsyn.cell import Cell
 from regsyn.primitives import mim
 from regsyn.primitives.mirror import VIA_PAD
-from regsyn.route import MET3_WIRE, centre, met2_pad, met3, moved, place, placement, via1_stack, via2_stack
+from regsyn.route import MET3_WIRE, centre, met3, moved, place, placement, via1_stack, via2_stack
 from regsyn.tech import snap_down
 
 R = tech.RULES
@@ -31,14 +29,13 @@ CMEM_LIFT = 2600
 # Blocks of a well and the substrate sit WELL_GAP apart, past diff/tap.20
 WELL_GAP = 400
 
-# Heights of the neuron's own met3 lines over the reference mirror, from the synapse's lower edge:
-# cout below the synapse's crossings, and vbp on the lowest crossing, which carries vbp already.
+# Height of the cout line over the reference mirror above the synapse's lower edge, below the synapse's crossings
 COUT_LINE = 2200
 
 # Side of a met4 port pad
 PIN_PAD = 600
 
-# Quiet rails in met4: vdd along the lower edge, vss along the upper edge
+# Width of the met4 rails, vdd along the lower edge and vss along the upper edge
 RAIL = 800
 
 
@@ -74,7 +71,7 @@ def neuron(name="neuron"):
     outline = capacitor.region("boundary").bbox()
     x_capm = array[0] + CMEM_MARGIN
     y_capm = array[1] + CMEM_LIFT
-    cmem_box, cmem_pins = place(cell, capacitor, x_capm - plate.left + outline.left, y_capm - plate.bottom + outline.bottom)
+    _, cmem_pins = place(cell, capacitor, x_capm - plate.left + outline.left, y_capm - plate.bottom + outline.bottom)
     capm = (x_capm, y_capm, x_capm + plate.width(), y_capm + plate.height())
     if capm[2] > array[2] or capm[3] > array[3]:
         raise ValueError(f"{name}: the membrane capacitor's capm {capm} runs past the array {array}")
@@ -98,6 +95,9 @@ def join(cell):
     side = R["met1_width"]
     labels = {}
 
+    # The fixed offsets below put each via stack where the block's own met2 and met3 leave room for
+    # it, which signoff's drc confirms.
+
     def ring(key, part):
         """A block's ring, outer edge, where the neuron put it."""
         return moved(moves[key], blocks[key].params["rings"][part])
@@ -111,7 +111,7 @@ def join(cell):
     cell.box("met1", refractory_n[0] + 2 * side, refractory_n[3] - side, refractory_n[2] - 2 * side, mirror_ring[1] + side)
 
     # vss: the comparator's load ring onto the synapse's dump drain line in met3
-    x_dump, heights = synapse_block["drain_lines"]["dump"]
+    x_dump, _ = synapse_block["drain_lines"]["dump"]
     x_dump, _ = synapse_point(x_dump, 0)
     load = ring("comparator", "load")
     x_load = load[0] + side // 2
@@ -238,20 +238,6 @@ def pad4(cell, x, y):
     pad = (snap_down(x - half), snap_down(y - half), snap_down(x - half) + PIN_PAD, snap_down(y - half) + PIN_PAD)
     cell.box("met4", *pad)
     return pad
-
-
-def metal_at(cell, layer, x, y, what, band=None):
-    """The box of the merged shape of a layer at a point, or, with band, the one that crosses band."""
-    region = cell.region(layer).merged()
-    if band is not None:
-        probe = db.Region(db.Box(*band))
-    else:
-        probe = db.Region(db.Box(x - 5, y - 5, x + 5, y + 5))
-    found = [polygon for polygon in region.each() if not (db.Region(polygon) & probe).is_empty()]
-    if not found:
-        raise ValueError(f"{cell.name}: no {layer} of {what} at {band or (x, y)}")
-    box = found[0].bbox()
-    return (box.left, box.bottom, box.right, box.top)
 
 
 def cells():

@@ -6,7 +6,8 @@ from regsyn.cell import Cell
 from regsyn.devices import SD_WIDTH, Finger, draw_row, fill_implants, polycon_space
 from regsyn.primitives import mirror, unit_array
 from regsyn.primitives.mirror import BUS_GAP, BUS_HEIGHT, VIA_HALF, VIA_PAD, via_pad
-from regsyn.route import MET3_WIRE, centre, met2_pad, met3, place, via1_stack, via2_stack, via_on_metal1
+from regsyn.route import (MET3_WIRE, centre, met2_pad, met3, moved, place, placement, via1_stack, via2_stack,
+                          via_on_metal1)
 from regsyn.tech import snap_down
 
 R = tech.RULES
@@ -273,14 +274,8 @@ LOGIC_INTERNAL = {"dump_series", "out_series"}
 
 def shifted(block, x, y):
     """Return a function that moves a box of block's own coordinates to where place put it at (x, y)."""
-    edge = block.region("boundary").bbox()
-    dx, dy = x - edge.left, y - edge.bottom
-
-    def move(box):
-        x1, y1, x2, y2 = box
-        return (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
-
-    return move
+    move = placement(block, x, y)
+    return lambda box: moved(move, box)
 
 
 def local_pins(block, x, y):
