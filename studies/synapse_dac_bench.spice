@@ -1,4 +1,6 @@
-* Weight DAC bench on the synapse, kept by the synapse sizing study
+* Weight DAC bench on the synapse, kept by the synapse sizing study. xschem wrote it from benches/dac.sch
+* at commit c25fc78, before the bench moved to the neuron. Its hold voltage is renamed from vout to vmem, the name
+* of the figure code's parameter.
 Vdd vdd 0 DC ${VOLTAGE:vdd}
 Vfeed feed 0 DC ${VOLTAGE:vdd}
 Ibias feed ibias DC 1u

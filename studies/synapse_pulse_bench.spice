@@ -1,4 +1,5 @@
-* Pulse charge bench on the synapse, kept by the synapse sizing study
+* Pulse charge bench on the synapse, kept by the synapse sizing study. xschem wrote it from benches/pulse.sch
+* at commit c25fc78, before the bench moved to the neuron.
 Vdd vdd 0 DC ${VOLTAGE:vdd}
 Vfeed feed 0 DC ${VOLTAGE:vdd}
 Ibias feed ibias DC 1u
