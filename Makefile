@@ -11,9 +11,10 @@ INSTALLED := $(BUILD)/.installed
 BENCH ?= mirror
 CORNER ?= tt
 
-.PHONY: all install layout lef comparator-views synapse-views neuron-views benches char extract check-layout test check
+.PHONY: all install layout lef comparator-views synapse-views neuron-views benches verilog verilog-test char extract \
+	check-layout test check
 
-all: layout lef benches
+all: layout lef benches verilog
 
 # Install the package and its Python dependencies when they are missing
 $(INSTALLED): pyproject.toml
@@ -49,6 +50,42 @@ neuron-views: $(INSTALLED)
 # Netlist every bench schematic once; the engine renders these for each run.
 benches: $(INSTALLED)
 	$(PYTHON) -m regsyn.char --netlist
+
+# Build each Verilog module into a shared library for ngspice's d_cosim with Verilator, through ngspice's vlnggen.
+# d_cosim opens every library with RTLD_GLOBAL, so the second of two Verilator models binds to the first one's
+# code of the same names and crashes. Link each library again with -Bsymbolic so that it calls its own code.
+VERILOG_MODULES := weight_register spike_counter
+VERILOG_BUILD := $(BUILD)/verilog
+NGSPICE ?= ngspice
+VLNGGEN = $(firstword $(wildcard $(dir $(shell command -v $(NGSPICE) 2>/dev/null))../share/ngspice/scripts/vlnggen))
+
+verilog: $(VERILOG_MODULES:%=$(VERILOG_BUILD)/%.so)
+
+# Delete a library whose recipe failed, so that the next make builds it again
+.DELETE_ON_ERROR:
+
+$(VERILOG_BUILD)/%.so: verilog/%.v
+	@command -v verilator >/dev/null 2>&1 || { echo "make: verilator is not on PATH; d_cosim libraries need Verilator"; exit 1; }
+	@test -n "$(VLNGGEN)" || { echo "make: ngspice's vlnggen script is missing beside $(NGSPICE); d_cosim libraries need it"; exit 1; }
+	@mkdir -p $(VERILOG_BUILD)
+	@rm -rf $(VERILOG_BUILD)/$*_obj_dir $@
+	@echo "make: building $@ with vlnggen"
+	cd $(VERILOG_BUILD) && $(NGSPICE) -b $(VLNGGEN) $(abspath $<) > $*.build.log 2>&1 \
+	  || { echo "make: vlnggen failed on $<; see $(VERILOG_BUILD)/$*.build.log"; exit 1; }
+	@test -f $@ || { echo "make: vlnggen wrote no $@; see $(VERILOG_BUILD)/$*.build.log"; exit 1; }
+	@! grep -q -- '-march=native' $(VERILOG_BUILD)/$*.build.log || { echo "make: $* was compiled with -march=native"; exit 1; }
+	cd $(VERILOG_BUILD)/$*_obj_dir && g++ --shared -Wl,-Bsymbolic verilator_shim.o verilated.o verilated_threads.o \
+	  Vlng__ALL.a -pthread -lpthread -o ../$*.so
+
+# Run each module's Icarus testbench
+verilog-test:
+	@command -v iverilog >/dev/null 2>&1 || { echo "make: iverilog is not on PATH; the Verilog tests need Icarus"; exit 1; }
+	@mkdir -p $(VERILOG_BUILD)
+	@status=0; for module in $(VERILOG_MODULES); do \
+	  echo "make: testing $$module with Icarus"; \
+	  iverilog -g2005 -Wall -o $(VERILOG_BUILD)/$${module}_tb verilog/$$module.v verilog/$${module}_tb.v \
+	    && vvp -n $(VERILOG_BUILD)/$${module}_tb || status=1; \
+	done; exit $$status
 
 # Run one bench standalone at one corner: make char BENCH=mirror CORNER=ss_cold
 char: layout benches

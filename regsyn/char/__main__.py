@@ -38,6 +38,13 @@ def netlist_benches(folder):
         print(f"char: netlisted {BENCHES / name}.sch to {path}", file=sys.stderr, flush=True)
 
 
+def check_libraries(name, bench):
+    """Fail when a shared library that the bench loads, such as a d_cosim model, is not built."""
+    for library in getattr(bench, "LIBRARIES", []):
+        if not Path(library).is_file():
+            raise EngineError(f"{library}: bench {name} loads this library, which is not built; run make verilog")
+
+
 def characterize(name, bench, conditions, header_text, dut_path, folder, standalone=True, bench_text=None,
                  bench_source=None):
     """Render one bench against one DUT netlist, run it, and return its figures.
@@ -53,7 +60,8 @@ def characterize(name, bench, conditions, header_text, dut_path, folder, standal
     if not dut_path.is_file():
         raise EngineError(f"{dut_path}: DUT netlist is missing")
     dut_text = dut_path.read_text()
-    conditions = {**conditions, "DUT_PATH": str(dut_path.resolve())}
+    check_libraries(name, bench)
+    conditions = {**conditions, "DUT_PATH": str(dut_path.resolve()), "ROOT": str(Path.cwd().resolve())}
     deck = render(bench_text, dut_text, conditions, header_text, bench_source or name, str(dut_path))
     init = spice_init(folder, headers.kit_models()) if standalone else None
     output = run_ngspice(deck, folder, init, label=f"bench {name} at corner {conditions['CORNER']}")

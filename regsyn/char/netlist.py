@@ -9,7 +9,7 @@ from pathlib import Path
 from regsyn.char import EngineError
 
 PIN_TOKEN = re.compile(r"\$\{PIN\|([^|{}]*)\|([^|{}]*)\}")
-CONDITION = re.compile(r"\$\{(VOLTAGE:[A-Za-z_]\w*|CORNER|TEMPERATURE|DUT_PATH)\}")
+CONDITION = re.compile(r"\$\{(VOLTAGE:[A-Za-z_]\w*|CORNER|TEMPERATURE|DUT_PATH|ROOT)\}")
 AUTO_NET = re.compile(r"(?<![\w.\[])net\d+(?![\w\[])")
 PARAMETER_SPACES = re.compile(r"\s*=\s*")
 
@@ -84,7 +84,7 @@ def check_substituted(text, source):
 
 
 def substitute(text, conditions, source):
-    """Replace ${VOLTAGE:name}, ${CORNER}, ${TEMPERATURE} and ${DUT_PATH}; fail on one not given."""
+    """Replace ${VOLTAGE:name}, ${CORNER}, ${TEMPERATURE}, ${DUT_PATH} and ${ROOT}; fail on one not given."""
     def value(match):
         key = match.group(1)
         if key not in conditions:

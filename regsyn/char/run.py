@@ -11,7 +11,9 @@ from regsyn.char import EngineError
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FATAL = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|timestep too small|"
-                   r"singular matrix|no such vector|simulation\(s\) aborted", re.I | re.M)
+                   r"singular matrix|no such vector|simulation\(s\) aborted|"
+                   r"d_cosim failed to load|cannot open shared library|mismatched XSPICE/co-simulator|"
+                   r"duplicate value \d+ in cm_irreversible", re.I | re.M)
 
 # ngspice's reports on the homotopies of an operating point
 STEPPING = re.compile(r"\b(gmin|source) stepping\b", re.I)
