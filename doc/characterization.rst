@@ -21,10 +21,12 @@ A bench is an xschem schematic ``benches/NAME.sch`` with its figure code in ``be
      - the corner's temperature in C
    * - ``${DUT_PATH}``
      - the DUT netlist, schematic or extracted
+   * - ``${ROOT}``
+     - the project's root, the folder the engine runs in, for files that a deck loads such as the d_cosim libraries
    * - ``${PIN|net|pin}``
      - the net, placed in the order of the DUT's ``.subckt`` line
 
-The control code prints each raw value as ``name = value``. The figure code names the raw values it needs in ``RAW`` and computes the figures from them in ``figures()``.
+The control code prints each raw value as ``name = value``. The figure code names the raw values it needs in ``RAW`` and computes the figures from them in ``figures()``. A bench that loads shared libraries names them in ``LIBRARIES``, and the engine fails before it runs ngspice when one is not built.
 
 ``make benches`` netlists every bench once with ``xschem -n -s -r -x -q``, with ``$HOME/.xschem`` created first and ``--tcl 'set undo_type memory'``. ``make all`` does this too. A bench is netlisted as a top level, and the engine fails when xschem wraps it in its ``.subckt``, because such a deck simulates nothing.
 
@@ -39,7 +41,7 @@ For each run the engine takes the netlisted bench and the DUT netlist through th
 2. It replaces the conditions, and fails on a condition it has no value for.
 3. It rewrites each DUT line in the pin order of the DUT's ``.subckt`` line, continuation lines and bus bits included. A DUT pin that the bench does not name, or a bench pin that the DUT lacks, fails with the pin's name.
 4. It fails on any ``${`` that is left.
-5. It puts the model header after the title line, runs ngspice in batch mode with one thread in a run folder of its own, and fails when ngspice's operating point did not converge, when ngspice exits non-zero, or when it prints an error.
+5. It puts the model header after the title line, runs ngspice in batch mode with one thread in a run folder of its own, and fails when ngspice's operating point did not converge, when ngspice exits non-zero, or when it prints an error. A d_cosim library that does not load, a count of ports that differs from the library's, and two d_cosim instances at the same irreversible place count as errors too. ngspice only warns of the first two and goes on to the end with the digital part doing nothing, and it crashes on the third.
 6. It reads the raw values. A value that is missing, printed as something other than a finite number, or printed twice with two values fails.
 
 Operating point
@@ -671,3 +673,62 @@ Neuron bench tests
      - 14.635 LSB, 2.4 % below
 
 A second simulation drives vmem with a 0.1 V/us ramp from vss to vth, with the leak off, and integrates the current. It gives 1.2912 pC, 1.076 pF on average, against the 1 pF of the plate. With the plate's Cmem x vth alone, the hand period is 12.695 us and the bench reads 9.0 % above it. Each check holds within 10 %, which a factor of 2 fails.
+
+Spike count bench
+-----------------
+
+``benches/spikes.sch`` runs the neuron with its digital part beside it in d_cosim, from the libraries that ``make verilog`` builds (``doc/neuron.rst``, Digital part). It feeds the neuron as the rate bench does, with 200 fF on spike, and runs one transient of 75 us with a largest step of 20 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - 0
+     - reset_n low, weights 0, no input
+   * - 0.1 us
+     - reset_n rises, releasing the register and the counter
+   * - 0.2 to 0.6 us
+     - load high, with the data inputs at code 9
+   * - 0.4 us
+     - the clock's one rising edge loads code 9 onto w3 to w0
+   * - 1 us
+     - 1 uA steps into vmem
+   * - from 2 us
+     - pre pulses of 1 us every 4 us
+
+Every logic input passes an ``adc_bridge`` with thresholds at 45 % and 55 % of vdd. Between them the bridge gives an unknown state, which the Verilator models ignore, so an input changes only once it has crossed both. Every output passes a ``dac_bridge`` to 0 or vdd with 1 ns edges. At the end the bench prints the register's and the counter's outputs as fractions of vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``analog_spikes``
+     - the rising crossings of spike through vdd/2 in the waveform, counted between successive time points
+   * - ``count_error``
+     - the counter's value, read from its eight bridged outputs with count[7] first, less ``analog_spikes``
+
+The engine fails a run that stopped before 75 us, one whose register does not read code 9 at the end, one with an output off its rails by more than 1 % of vdd, one with a crossing count that is no whole number, and one with fewer than 32 spikes or 256 or more, where the counter wraps. The run's length is the cap. It gives 37 spikes at ss_cold, the slowest corner at 3.3 V, and 36 at ss_cold and 5.0 V.
+
+``tests/test_spikes.py`` runs the bench on two stand-in neurons whose spike is a known waveform, so that the crossing count and the counter can each be held to a hand count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stand-in
+     - Waveform
+     - Hand count
+     - Bench
+   * - ``tests/cases/spikes_synthetic_neuron.spice``
+     - 33 whole pulses, a pulse whose peak touches vdd/2, and a pulse that a glitch to 1.0 V splits in two
+     - 35 crossings, counter 35
+     - ``analog_spikes`` 35, ``count_error`` 0
+   * - ``tests/cases/spikes_shallow_glitch_neuron.spice``
+     - 33 whole pulses and a pulse that a glitch to 1.6 V splits at vdd/2, above the bridge's lower threshold
+     - 35 crossings, counter 34
+     - ``analog_spikes`` 35, ``count_error`` -1
+
+A waveform that dwells at vdd/2 crosses it on every wiggle of the solution, and the crossing count then runs far above the counter's. A stand-in whose pulse held a plateau at exactly vdd/2 for 195 ns gave 43 crossings where the counter read 35. The neuron's spike passes vdd/2 in a few ns, so the bench keeps the plain count, and ``count_error`` reports any such disagreement.
+
+One run on the extracted neuron takes about 200 s with one ngspice thread, in ``signoff run signoff/neuron.toml`` with eight runs at once on eight cores.

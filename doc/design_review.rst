@@ -86,7 +86,7 @@ This table answers each finding of the design review of the plan, and each case 
      - The spike pin is pulled up only by the comparator's 0.1 uA load. With 100 fF of tile wire it rises at 1 V/us and needs 1.65 us to reach vdd/2, longer than the 1.2 us period at 1 uA, and the reset cuts it off near 1.85 V, below a valid logic high. Unloaded benches that count crossings at vdd/2 cannot see this.
      - likely to fail a row
      - Drive the spike pin from an inverter pair inside the cell, fed by the reset signal (comparator OR one-shot). State the largest load that spike may carry and place that load on spike in every neuron bench.
-     - Built in the cell ``refractory``: spike comes from reset through two inverters, and its bench drives 200 fF. ``signoff run signoff/neuron.toml`` prints ``spike_rise`` at 3.60 to 3.78 ns and ``spike_fall`` at 2.53 to 2.67 ns on the extracted cell. The neuron's benches must still place the load, and the spike count rows in ``signoff/pending`` name it. ``studies/spike_drive.sp``, a 0.1 uA PMOS load into 100 fF at tt, reaches vdd/2 1.64 us after the NMOS stage turns off.
+     - Built in the cell ``refractory``: spike comes from reset through two inverters, and its bench drives 200 fF. ``signoff run signoff/neuron.toml`` prints ``spike_rise`` at 3.60 to 3.78 ns and ``spike_fall`` at 2.53 to 2.67 ns on the extracted cell. Every neuron bench places 200 fF on spike, the spikes bench too, whose counter reads every spike at all three corners and at 5.0 V (``doc/neuron.rst``). ``studies/spike_drive.sp``, a 0.1 uA PMOS load into 100 fF at tt, reaches vdd/2 1.64 us after the NMOS stage turns off.
    * - 16
      - The PMOS bias branch of the DAC is a single 100 nA unit diode, whose mismatch scales every code alike. At code 15 that is about 0.4 LSB sigma between neurons, and the DNL and INL rows cannot see it because each sample is divided by its own LSB.
      - likely to fail a row

@@ -145,6 +145,132 @@ The cell is 67.525 x 68.02 um, 4593.1 um2, within the specification's 6000 um2 r
 
 Signoff's drc, lvs, pex and lef pass on the cell. LVS matches 166 devices and 12 ports. The RC extraction holds 927 fF and about 7800 resistors of wiring.
 
+Digital part
+------------
+
+The weight register and the spike counter are written in Verilog in ``verilog/`` and stay outside the signed-off cell, which holds no ideal element. A tile places them in its logic beside each neuron. In ngspice they run beside the neuron through d_cosim, as the ``spikes`` bench shows.
+
+Weight register
+~~~~~~~~~~~~~~~
+
+``verilog/weight_register.v`` holds the neuron's code. It loads data on the rising edge of clock while load is high, holds its code while load is low, and clears at once while reset_n is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clock
+     - input
+     - 1
+     - loads on the rising edge
+   * - reset_n
+     - input
+     - 1
+     - clears weight at once while low
+   * - load
+     - input
+     - 1
+     - load enable, sampled at the rising clock edge
+   * - data
+     - input
+     - 4
+     - the code to load, data[3] the most significant bit
+   * - weight
+     - output
+     - 4
+     - the register, weight[3] to weight[0] for the neuron's w3 to w0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Reset value
+     - Function
+   * - weight
+     - 4
+     - 0
+     - the synapse's code, 0 to 15, each LSB 100 nA while pre is high
+
+Change the code while pre is low, because the synapse's switches follow w3 to w0 at once.
+
+Spike counter
+~~~~~~~~~~~~~
+
+``verilog/spike_counter.v`` counts the rising edges of spike. It ignores falling edges, wraps from 255 to 0, and clears at once while reset_n is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - spike
+     - input
+     - 1
+     - the neuron's spike, counted on its rising edge
+   * - reset_n
+     - input
+     - 1
+     - clears count at once while low
+   * - count
+     - output
+     - 8
+     - the count, count[7] the most significant bit
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Reset value
+     - Function
+   * - count
+     - 8
+     - 0
+     - spikes since the reset, modulo 256
+
+Tests
+~~~~~
+
+``make verilog-test`` compiles each module with its testbench in Icarus Verilog (``iverilog -g2005``) and runs it with ``vvp``. Each testbench prints every check as it runs and ends with ``$fatal``, which makes ``vvp`` exit with 1, when any check fails. ``tests/test_verilog.py`` runs the same target from pytest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Checks
+   * - ``verilog/weight_register_tb.v``
+     - clear under reset, a clock edge during reset, a load of each of the 16 codes, hold while load is low, hold after a single load, and clear on reset without a clock edge
+   * - ``verilog/spike_counter_tb.v``
+     - clear under reset, a spike during reset, one spike, five back-to-back spikes of 1 ns with 1 ns gaps, the rising and falling edges of a long spike, 255 spikes, the wrap to 0 and the count after it, and clear on reset with spike high
+
+The planted bug ``tests/faults/spike_counter_both_edges.patch`` makes the counter wake on both edges of spike. The counter testbench fails with it at its first spike check, which reads 2 for one spike.
+
+d_cosim build
+~~~~~~~~~~~~~
+
+``make verilog``, which ``make`` runs too, builds ``build/verilog/weight_register.so`` and ``build/verilog/spike_counter.so``. It runs ngspice's ``vlnggen`` script on each module, which calls Verilator and g++ and writes the library. The build fails with a message when Verilator is not on ``PATH``, when ``vlnggen`` is not beside ngspice, when ``vlnggen`` writes no library, or when a compile line holds ``-march=native``. The compile lines are kept in ``build/verilog/MODULE.build.log``.
+
+d_cosim opens each library with ``RTLD_GLOBAL``. Two Verilator libraries define the same names, so the second one loaded calls the first one's code and ngspice crashes. ``make verilog`` therefore links each library a second time with ``-Wl,-Bsymbolic``, so that each calls its own code.
+
+In a deck, place each module as a d_cosim instance. ``xschem/weight_register.sym`` and ``xschem/spike_counter.sym`` write the instance lines, with inputs and outputs in the modules' port order and each vector's most significant bit first. Bridge each analog signal in with an ``adc_bridge`` and each output out with a ``dac_bridge``.
+
+.. code-block:: spice
+
+   Aregister [ clock_bit reset_bit load_bit data3_bit data2_bit data1_bit data0_bit ]
+   + [ weight3_bit weight2_bit weight1_bit weight0_bit ] weight_register
+   Acounter [ spike_bit reset_bit ] [ count7_bit count6_bit count5_bit count4_bit
+   + count3_bit count2_bit count1_bit count0_bit ] spike_counter
+   .model weight_register d_cosim simulation="build/verilog/weight_register.so" irreversible=1
+   .model spike_counter d_cosim simulation="build/verilog/spike_counter.so" irreversible=2
+
+Give each d_cosim instance its own ``irreversible`` place. With two instances at the same place, ngspice 45 warns of a duplicate value and crashes as the transient starts. A library that does not load draws only a message, and ngspice runs on with the digital part doing nothing, so read ngspice's output for ``d_cosim failed to load``. The characterization engine fails a run on each of these.
+
 Results
 -------
 
@@ -273,10 +399,51 @@ Reset kick
 
 The kick bench compares a 400 ns code-15 pulse on pre that starts as the reset ends with the same pulse 5 us later, each less the same window with pre low (design review, finding 24). The one reading after the reset is higher by 0.130, 0.114 and 0.123 LSB at tt, ss_cold and ff_hot, against 0.03 to 0.05 LSB on the schematic. The stretch row ``kick_charge_difference`` prints it with no limit. It is more than the 0.1 LSB that ``pulse_charge_error`` allows a pulse in steady operation, so ``signoff/pending`` lists it. The cause after extraction has not been traced.
 
+Spike count
+~~~~~~~~~~~
+
+The figures in this subsection come from ``signoff run signoff/neuron.toml`` at commit ead6953, on the neuron extracted with RC parasitics. Its verdict was ``SIGNOFF OPEN neuron (not signed off): 6 passed; open: spec; not applicable: rebuilt, goals``, with spec open only on the ``model_rate`` rows that ``signoff/pending`` lists.
+
+The spikes bench loads code 9 into the weight register at 0.4 us, steps 1 uA into vmem at 1 us, and gives 1 us pulses on pre every 4 us from 2 us, all with 200 fF on spike. The counter takes spike through a bridge whose thresholds sit at 45 % and 55 % of vdd. ``analog_spikes`` counts the rising crossings of spike through vdd/2 in the waveform over the 75 us run, and ``count_error`` is the counter's value less that count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd (V)
+     - ``analog_spikes``
+     - ``count_error``
+   * - tt
+     - 3.3
+     - 40
+     - 0
+   * - ss_cold
+     - 3.3
+     - 37
+     - 0
+   * - ff_hot
+     - 3.3
+     - 43
+     - 0
+   * - tt
+     - 5.0
+     - 38
+     - 0
+   * - ss_cold
+     - 5.0
+     - 36
+     - 0
+   * - ff_hot
+     - 5.0
+     - 42
+     - 0
+
+``spike_count_match`` and ``spike_count_total`` are met at every corner, and so are the stretch rows ``operation_5v0`` and ``operation_5v0_total``. The register read code 9 at the end of every run. By hand, vmem takes 1.130 pF x 1.2 V, 1.356 pC, for each spike. The input and the pre pulses give 1 uA + 9 x 100 nA x 1/4, 1.225 uA on average, less the 1 nA leak, so charging takes 1.108 us, and with the 0.684 us dead time of the rate bench the period is 1.792 us. The 74 us after the input steps on then hold 41 spikes at tt, against the 40 that the bench counts.
+
 Faults
 ~~~~~~
 
-Both faults of the neuron's benches are caught, each after ``make neuron-views``, which remakes only the views of the neuron and the three blocks it holds.
+Every fault of the neuron is caught. The two of the analog blocks are built by ``make neuron-views``, which remakes only the views of the neuron and the three blocks it holds. The two of the counter share one patch, which makes the counter count both edges of spike. The first runs the Icarus testbenches, and the second rebuilds the d_cosim libraries with ``make verilog`` and runs the spikes bench. All four figures come from the run at commit ead6953, which read the same figures for the two analog faults as the run at b41e848.
 
 .. list-table::
    :header-rows: 1
@@ -290,6 +457,12 @@ Both faults of the neuron's benches are caught, each after ``make neuron-views``
    * - ``comparator_half_w``
      - ``comparator_offset_3sigma``
      - -17.25 to -4.03 mV, against 9 mV
+   * - ``spike_counter_both_edges``
+     - ``make verilog-test``
+     - the counter testbench fails, reading 2 for one spike
+   * - ``spike_counter_both_edges_cosim``
+     - ``spike_count_match``
+     - 36 to 43 spikes, against 0
 
 What is open
 ~~~~~~~~~~~~
@@ -305,8 +478,6 @@ The rows that the neuron does not meet yet stand in ``signoff/pending``. These c
      - the upper decade's slope, 0.847 to 0.870 against 0.9, set by the comparator's delay
    * - ``regsyn:miss:kick_charge_difference``
      - a pulse that starts as the reset ends delivers 0.114 to 0.130 LSB more than one at rest
-   * - ``neuron:spec:spike_count_*``
-     - the spike counter and the spikes bench are not written yet
    * - ``neuron:spec:model_rate_*``
      - the Verilog-A model and its bench are not written yet
    * - ``regsyn:stretch:leakage_125c``
