@@ -269,7 +269,7 @@ In a deck, place each module as a d_cosim instance. ``xschem/weight_register.sym
    .model weight_register d_cosim simulation="build/verilog/weight_register.so" irreversible=1
    .model spike_counter d_cosim simulation="build/verilog/spike_counter.so" irreversible=2
 
-Give each d_cosim instance its own ``irreversible`` place. With two instances at the same place, ngspice 45 warns of a duplicate value and crashes as the transient starts. A library that does not load draws only a message, and ngspice runs on with the digital part doing nothing, so read ngspice's output for ``d_cosim failed to load``. The characterization engine fails a run on each of these.
+Place each module once in a deck. ngspice's Verilator shim keeps an instance's last outputs in static data, and a second instance of the same library shares them. Give each d_cosim instance its own ``irreversible`` place. With two instances at the same place, ngspice 45 warns of a duplicate value and crashes as the transient starts. A library that does not load draws only a message, and ngspice runs on with the digital part doing nothing, so read ngspice's output for ``d_cosim failed to load``. The characterization engine fails a run on each of these.
 
 Results
 -------

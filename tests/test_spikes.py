@@ -177,6 +177,40 @@ tran 10n 5u
         run_ngspice(deck, tmp_path / "run")
 
 
+def counter_deck(instances, folder):
+    """A deck of a pulse source into the built spike counter through the given d_cosim instance lines."""
+    library = ROOT / "build" / "verilog" / "spike_counter.so"
+    assert library.is_file(), f"{library} is missing; run make verilog"
+    return f"""* spike counter instances
+Vin in 0 PULSE(0 3.3 1u 1n 1n 1u 2u)
+Vreset reset 0 3.3
+Ain [ in reset ] [ in_bit reset_bit ] logic_in
+{instances}
+Aout [ c0 ] [ out ] logic_out
+Rout out 0 1k
+.model logic_in adc_bridge in_low=1.5 in_high=1.8
+.model logic_out dac_bridge out_low=0 out_high=3.3
+.model counter d_cosim simulation="{library}" irreversible=1
+.control
+tran 10n 5u
+.endc
+.end
+"""
+
+
+def test_a_counter_instance_with_a_wrong_port_count_fails(tmp_path):
+    instances = "Acounter [ in_bit reset_bit in_bit ] [ c7 c6 c5 c4 c3 c2 c1 c0 ] counter"
+    with pytest.raises(EngineError, match="mismatched XSPICE/co-simulator"):
+        run_ngspice(counter_deck(instances, tmp_path), tmp_path / "run")
+
+
+def test_two_counter_instances_at_one_place_fail(tmp_path):
+    instances = ("Acounter [ in_bit reset_bit ] [ c7 c6 c5 c4 c3 c2 c1 c0 ] counter\n"
+                 "Asecond [ in_bit reset_bit ] [ d7 d6 d5 d4 d3 d2 d1 d0 ] counter")
+    with pytest.raises(EngineError, match="Duplicate value 1 in cm_irreversible|ngspice exited"):
+        run_ngspice(counter_deck(instances, tmp_path), tmp_path / "run")
+
+
 # Hand checks on stand-in neurons with known spike waveforms
 
 def run_engine(dut, folder):
