@@ -12,8 +12,8 @@ LIBRARIES = ["build/verilog/weight_register.so", "build/verilog/spike_counter.so
 # Nominal threshold
 VTH = 1.2
 
-# Weight code loaded into the register, which sets w3 and w0 and clears w2 and w1
-CODE = 9
+# Weight code loaded into the register. Its bits read 13 in the reverse order, so a swapped bus fails.
+CODE = 11
 
 # Input current step and pre pulses
 INPUT_START = 1e-6

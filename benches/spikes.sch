@@ -163,6 +163,10 @@ C {code_shown.sym} 0 460 0 0 {name=control only_toplevel=false value="
 * Solve with KLU and start each operating point at gmin stepping, as the rate bench does.
 .option klu noopiter
 .control
+* Keep ngspice's transient tolerance at its default of 7, as in the rate bench. With A devices present
+* ngspice lowers it to 1 unless xtrtol is set, which took 53 % more time points on the extracted neuron.
+set xtrtol=7
+
 * Load the register at 0.4 us and step the input on at 1 us, after the operating point, because
 * ngspice solves DC with Cmem open and an input present there drives vmem past vth.
 let half = $\{VOLTAGE:half\}

@@ -13,7 +13,7 @@ from regsyn.char.run import run_ngspice
 
 spikes = load_bench("spikes")
 
-LEVELS = {"w3": 1.0, "w2": 0.0, "w1": 0.0, "w0": 1.0}
+LEVELS = {"w3": 1.0, "w2": 0.0, "w1": 1.0, "w0": 1.0}
 
 
 def raw_run(count=40, crossings=40, weight=None, stop=None):
@@ -75,11 +75,11 @@ def test_a_counter_bit_off_its_rails_fails(level):
         spikes.figures(raw, "", "hand")
 
 
-@pytest.mark.parametrize("weight, reads", [({"w3": 1.0, "w2": 0.0, "w1": 0.0, "w0": 0.0}, 8),
-                                           ({"w3": 0.0, "w2": 0.0, "w1": 0.0, "w0": 1.0}, 1),
-                                           ({"w3": 0.0, "w2": 1.0, "w1": 1.0, "w0": 0.0}, 6)])
+@pytest.mark.parametrize("weight, reads", [({"w3": 1.0, "w2": 1.0, "w1": 0.0, "w0": 1.0}, 13),
+                                           ({"w3": 1.0, "w2": 0.0, "w1": 1.0, "w0": 0.0}, 10),
+                                           ({"w3": 0.0, "w2": 0.0, "w1": 1.0, "w0": 1.0}, 3)])
 def test_a_register_that_does_not_hold_the_code_fails(weight, reads):
-    with pytest.raises(EngineError, match=f"weight register reads {reads} at the end, not the loaded code 9"):
+    with pytest.raises(EngineError, match=f"weight register reads {reads} at the end, not the loaded code 11"):
         spikes.figures(raw_run(weight=weight), "", "hand")
 
 
@@ -106,7 +106,7 @@ def test_the_bridge_thresholds_sit_around_half_the_supply(vdd):
     assert values["half"] == pytest.approx(vdd / 2)
     assert values["low"] == pytest.approx(0.45 * vdd)
     assert values["high"] == pytest.approx(0.55 * vdd)
-    assert [values[f"data{bit}"] for bit in (3, 2, 1, 0)] == [vdd, 0, 0, vdd]
+    assert [values[f"data{bit}"] for bit in (3, 2, 1, 0)] == [vdd, 0, vdd, vdd]
 
 
 # Bench as netlisted
