@@ -689,15 +689,17 @@ Spike count bench
    * - 0.1 us
      - reset_n rises, releasing the register and the counter
    * - 0.2 to 0.6 us
-     - load high, with the data inputs at code 9
+     - load high, with the data inputs at code 11
    * - 0.4 us
-     - the clock's one rising edge loads code 9 onto w3 to w0
+     - the clock's one rising edge loads code 11 onto w3 to w0
    * - 1 us
      - 1 uA steps into vmem
    * - from 2 us
      - pre pulses of 1 us every 4 us
 
 Every logic input passes an ``adc_bridge`` with thresholds at 45 % and 55 % of vdd. Between them the bridge gives an unknown state, which the Verilator models ignore, so an input changes only once it has crossed both. Every output passes a ``dac_bridge`` to 0 or vdd with 1 ns edges. At the end the bench prints the register's and the counter's outputs as fractions of vdd.
+
+With A devices in a deck, ngspice lowers its transient tolerance ``trtol`` from 7 to 1 and ignores ``.option trtol``. The bench sets ``xtrtol=7`` in its control code, which keeps the tolerance of the rate bench. On the extracted neuron at tt, with code 9, the run then took 5176 time points where it had taken 7901, and counted the same 40 spikes.
 
 .. list-table::
    :header-rows: 1
@@ -709,7 +711,7 @@ Every logic input passes an ``adc_bridge`` with thresholds at 45 % and 55 % of v
    * - ``count_error``
      - the counter's value, read from its eight bridged outputs with count[7] first, less ``analog_spikes``
 
-The engine fails a run that stopped before 75 us, one whose register does not read code 9 at the end, one with an output off its rails by more than 1 % of vdd, one with a crossing count that is no whole number, and one with fewer than 32 spikes or 256 or more, where the counter wraps. The run's length is the cap. It gives 37 spikes at ss_cold, the slowest corner at 3.3 V, and 36 at ss_cold and 5.0 V.
+The engine fails a run that stopped before 75 us, one whose register does not read code 11 at the end, one with an output off its rails by more than 1 % of vdd, one with a crossing count that is no whole number, and one with fewer than 32 spikes or 256 or more, where the counter wraps. The run's length is the cap. It gives 37 spikes at ss_cold, the slowest corner, both at 3.3 V and at 5.0 V. Code 11 reads 13 with its bits reversed, so a register or a bus that swaps w3 to w0 fails the bench.
 
 ``tests/test_spikes.py`` runs the bench on two stand-in neurons whose spike is a known waveform, so that the crossing count and the counter can each be held to a hand count.
 
@@ -731,4 +733,4 @@ The engine fails a run that stopped before 75 us, one whose register does not re
 
 A waveform that dwells at vdd/2 crosses it on every wiggle of the solution, and the crossing count then runs far above the counter's. A stand-in whose pulse held a plateau at exactly vdd/2 for 195 ns gave 43 crossings where the counter read 35. The neuron's spike passes vdd/2 in a few ns, so the bench keeps the plain count, and ``count_error`` reports any such disagreement.
 
-One run on the extracted neuron takes about 200 s with one ngspice thread, in ``signoff run signoff/neuron.toml`` with eight runs at once on eight cores.
+One run on the extracted neuron takes 124 to 160 s with one ngspice thread, in ``signoff run signoff/neuron.toml`` at commit 92d6858 with eight runs at once on eight cores.

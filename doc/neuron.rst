@@ -402,9 +402,9 @@ The kick bench compares a 400 ns code-15 pulse on pre that starts as the reset e
 Spike count
 ~~~~~~~~~~~
 
-The figures in this subsection come from ``signoff run signoff/neuron.toml`` at commit ead6953, on the neuron extracted with RC parasitics. Its verdict was ``SIGNOFF OPEN neuron (not signed off): 6 passed; open: spec; not applicable: rebuilt, goals``, with spec open only on the ``model_rate`` rows that ``signoff/pending`` lists.
+The figures in this subsection come from ``signoff run signoff/neuron.toml`` at commit 92d6858, on the neuron extracted with RC parasitics. Its verdict was ``SIGNOFF OPEN neuron (not signed off): 6 passed; open: spec; not applicable: rebuilt, goals``, with spec open only on the ``model_rate`` rows that ``signoff/pending`` lists.
 
-The spikes bench loads code 9 into the weight register at 0.4 us, steps 1 uA into vmem at 1 us, and gives 1 us pulses on pre every 4 us from 2 us, all with 200 fF on spike. The counter takes spike through a bridge whose thresholds sit at 45 % and 55 % of vdd. ``analog_spikes`` counts the rising crossings of spike through vdd/2 in the waveform over the 75 us run, and ``count_error`` is the counter's value less that count.
+The spikes bench loads code 11 into the weight register at 0.4 us, steps 1 uA into vmem at 1 us, and gives 1 us pulses on pre every 4 us from 2 us, all with 200 fF on spike. The counter takes spike through a bridge whose thresholds sit at 45 % and 55 % of vdd. ``analog_spikes`` counts the rising crossings of spike through vdd/2 in the waveform over the 75 us run, and ``count_error`` is the counter's value less that count.
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +415,7 @@ The spikes bench loads code 9 into the weight register at 0.4 us, steps 1 uA int
      - ``count_error``
    * - tt
      - 3.3
-     - 40
+     - 41
      - 0
    * - ss_cold
      - 3.3
@@ -423,27 +423,27 @@ The spikes bench loads code 9 into the weight register at 0.4 us, steps 1 uA int
      - 0
    * - ff_hot
      - 3.3
-     - 43
+     - 44
      - 0
    * - tt
      - 5.0
-     - 38
+     - 39
      - 0
    * - ss_cold
      - 5.0
-     - 36
+     - 37
      - 0
    * - ff_hot
      - 5.0
-     - 42
+     - 43
      - 0
 
-``spike_count_match`` and ``spike_count_total`` are met at every corner, and so are the stretch rows ``operation_5v0`` and ``operation_5v0_total``. The register read code 9 at the end of every run. By hand, vmem takes 1.130 pF x 1.2 V, 1.356 pC, for each spike. The input and the pre pulses give 1 uA + 9 x 100 nA x 1/4, 1.225 uA on average, less the 1 nA leak, so charging takes 1.108 us, and with the 0.684 us dead time of the rate bench the period is 1.792 us. The 74 us after the input steps on then hold 41 spikes at tt, against the 40 that the bench counts.
+``spike_count_match`` and ``spike_count_total`` are met at every corner, and so are the stretch rows ``operation_5v0`` and ``operation_5v0_total``. The register read code 11 at the end of every run. By hand, vmem takes 1.130 pF x 1.2 V, 1.356 pC, for each spike. The input and the pre pulses give 1 uA + 11 x 100 nA x 1/4, 1.275 uA on average, less the 1 nA leak, so charging takes 1.064 us, and with the 0.684 us dead time of the rate bench the period is 1.748 us. The 74 us after the input steps on then hold 42 spikes at tt, against the 41 that the bench counts.
 
 Faults
 ~~~~~~
 
-Every fault of the neuron is caught. The two of the analog blocks are built by ``make neuron-views``, which remakes only the views of the neuron and the three blocks it holds. The two of the counter share one patch, which makes the counter count both edges of spike. The first runs the Icarus testbenches, and the second rebuilds the d_cosim libraries with ``make verilog`` and runs the spikes bench. All four figures come from the run at commit ead6953, which read the same figures for the two analog faults as the run at b41e848.
+Every fault of the neuron is caught. The two of the analog blocks are built by ``make neuron-views``, which remakes only the views of the neuron and the three blocks it holds. The two of the counter share one patch, which makes the counter count both edges of spike. The first runs the Icarus testbenches, and the second rebuilds the d_cosim libraries with ``make verilog`` and runs the spikes bench. All four figures come from the run at commit 92d6858, which read the same figures for the two analog faults as the run at b41e848.
 
 .. list-table::
    :header-rows: 1
@@ -462,7 +462,7 @@ Every fault of the neuron is caught. The two of the analog blocks are built by `
      - the counter testbench fails, reading 2 for one spike
    * - ``spike_counter_both_edges_cosim``
      - ``spike_count_match``
-     - 36 to 43 spikes, against 0
+     - 37 to 44 spikes, against 0
 
 What is open
 ~~~~~~~~~~~~
