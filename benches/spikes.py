@@ -80,7 +80,7 @@ def figures(raw, dut_text, source):
     # Count the spikes, which a count that is no whole number, too few or past the counter's wrap breaks
     crossings = value(raw, "crossings", "count of rising crossings of spike", source)
     if crossings != round(crossings) or crossings < 0:
-        raise EngineError(f"{source}: spikes: the crossing count is {crossings:g}, not a whole number")
+        raise EngineError(f"{source}: spikes: the crossing count is {crossings:g}, not a count")
     if crossings < LEAST_SPIKES:
         raise EngineError(f"{source}: spikes: {crossings:g} spikes came in {STOP:g} s, fewer than {LEAST_SPIKES}")
     if crossings >= WRAP:

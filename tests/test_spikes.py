@@ -57,9 +57,10 @@ def test_255_spikes_pass_and_256_fail_on_the_wrap():
         spikes.figures(raw_run(0, 256), "", "hand")
 
 
-def test_a_crossing_count_that_is_no_whole_number_fails():
-    with pytest.raises(EngineError, match="not a whole number"):
-        spikes.figures(raw_run(40, 40.5), "", "hand")
+@pytest.mark.parametrize("crossings", [40.5, -1])
+def test_a_crossing_count_that_is_no_count_fails(crossings):
+    with pytest.raises(EngineError, match="not a count"):
+        spikes.figures(raw_run(40, crossings), "", "hand")
 
 
 def test_a_transient_that_stops_short_fails():
