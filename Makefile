@@ -11,10 +11,10 @@ INSTALLED := $(BUILD)/.installed
 BENCH ?= mirror
 CORNER ?= tt
 
-.PHONY: all install layout lef comparator-views synapse-views neuron-views benches verilog verilog-test char extract \
-	check-layout test check
+.PHONY: all install layout lef comparator-views synapse-views neuron-views benches verilog verilog-test va \
+	model-parameters char extract check-layout test check
 
-all: layout lef benches verilog
+all: layout lef benches verilog va
 
 # Install the package and its Python dependencies when they are missing
 $(INSTALLED): pyproject.toml
@@ -86,6 +86,21 @@ verilog-test:
 	  iverilog -g2005 -Wall -o $(VERILOG_BUILD)/$${module}_tb verilog/$$module.v verilog/$${module}_tb.v \
 	    && vvp -n $(VERILOG_BUILD)/$${module}_tb || status=1; \
 	done; exit $$status
+
+# Compile the Verilog-A neuron model for ngspice with OpenVAF
+va: $(BUILD)/va/neuron.osdi
+
+$(BUILD)/va/neuron.osdi: va/neuron.va
+	@command -v openvaf >/dev/null 2>&1 || { echo "make: openvaf is not on PATH; the neuron model needs OpenVAF"; exit 1; }
+	@mkdir -p $(dir $@)
+	@echo "make: compiling $< with openvaf"
+	openvaf $< -o $@ > $(BUILD)/va/neuron.build.log 2>&1 || { cat $(BUILD)/va/neuron.build.log; \
+	  echo "make: openvaf failed on $<"; exit 1; }
+	@test -f $@ || { echo "make: openvaf wrote no $@"; exit 1; }
+
+# Write the model's parameters at each corner from the neuron's last sign-off run and its extracted netlist
+model-parameters: extract
+	$(PYTHON) va/parameters.py
 
 # Run one bench standalone at one corner: make char BENCH=mirror CORNER=ss_cold
 char: layout benches

@@ -3,7 +3,7 @@
 import math
 
 from regsyn.char import EngineError
-from regsyn.char.figures import printed
+from regsyn.char.figures import printed, train_period
 
 SCHEMATIC = "benches/rate.sch"
 DUT = "neuron"
@@ -54,27 +54,8 @@ def value(raw, name, what, source):
 
 def period(raw, case, source):
     """The mean period of the spikes after the first, in s, after checking the run's end and its spike count."""
-    where = f"at {case}"
-    stop = value(raw, f"stop_{case}", f"end time of the transient {where}", source)
-    if stop < STOPS[case] * (1 - 1e-9):
-        raise EngineError(f"{source}: rate: the transient {where} stopped at {stop:.6g} s, before its end at "
-                          f"{STOPS[case]:g} s")
-
-    # Count the spikes, which a printed count that is no whole number breaks
-    spikes = value(raw, f"spikes_{case}", f"spike count {where}", source)
-    if spikes != round(spikes):
-        raise EngineError(f"{source}: rate: the spike count {where} is {spikes:g}, not a whole number")
-    if spikes < LEAST_SPIKES:
-        raise EngineError(f"{source}: rate: {spikes:g} spikes came {where} in {STOPS[case]:g} s, fewer than "
-                          f"{LEAST_SPIKES}, so the mean period holds fewer than {LEAST_SPIKES - 1} periods")
-
-    # Take the mean period from the first spike to the last
-    first = value(raw, f"first_{case}", f"first spike time {where}", source)
-    last = value(raw, f"last_{case}", f"last spike time {where}", source)
-    if not 0 < first < last <= stop:
-        raise EngineError(f"{source}: rate: the spikes {where} run from {first:.6g} s to {last:.6g} s, which is no "
-                          f"span within the transient of {stop:.6g} s")
-    return (last - first) / (spikes - 1)
+    names = {key: f"{key}_{case}" for key in ("stop", "spikes", "first", "last")}
+    return train_period(raw, names, STOPS[case], LEAST_SPIKES, f"at {case}", source, "rate")
 
 
 def refractory_ns(raw, periods, source):

@@ -38,11 +38,26 @@ def netlist_benches(folder):
         print(f"char: netlisted {BENCHES / name}.sch to {path}", file=sys.stderr, flush=True)
 
 
+# The make target that builds each kind of library a bench loads
+BUILT_BY = {".so": "make verilog", ".osdi": "make va"}
+
+
 def check_libraries(name, bench):
-    """Fail when a shared library that the bench loads, such as a d_cosim model, is not built."""
+    """Fail when a shared library that the bench loads, a d_cosim or an OSDI model, is not built."""
     for library in getattr(bench, "LIBRARIES", []):
         if not Path(library).is_file():
-            raise EngineError(f"{library}: bench {name} loads this library, which is not built; run make verilog")
+            target = BUILT_BY.get(Path(library).suffix, "make")
+            raise EngineError(f"{library}: bench {name} loads this library, which is not built; run {target}")
+
+
+def subcircuit_files(name, bench):
+    """(text, path) of each subcircuit file that the bench places beside its DUT, such as a model's wrapper."""
+    files = []
+    for path in getattr(bench, "SUBCIRCUITS", []):
+        if not Path(path).is_file():
+            raise EngineError(f"{path}: bench {name} places a subcircuit from this file, which is missing")
+        files.append((Path(path).read_text(), str(path)))
+    return files
 
 
 def characterize(name, bench, conditions, header_text, dut_path, folder, standalone=True, bench_text=None,
@@ -61,8 +76,9 @@ def characterize(name, bench, conditions, header_text, dut_path, folder, standal
         raise EngineError(f"{dut_path}: DUT netlist is missing")
     dut_text = dut_path.read_text()
     check_libraries(name, bench)
+    others = subcircuit_files(name, bench)
     conditions = {**conditions, "DUT_PATH": str(dut_path.resolve()), "ROOT": str(Path.cwd().resolve())}
-    deck = render(bench_text, dut_text, conditions, header_text, bench_source or name, str(dut_path))
+    deck = render(bench_text, dut_text, conditions, header_text, bench_source or name, str(dut_path), others)
     init = spice_init(folder, headers.kit_models()) if standalone else None
     output = run_ngspice(deck, folder, init, label=f"bench {name} at corner {conditions['CORNER']}")
     raw = parse_values(output, bench.RAW, str(Path(folder) / "run.out"))

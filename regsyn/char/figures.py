@@ -85,3 +85,35 @@ def printed(raw, name, what, source, context):
     if not isinstance(found, (int, float)) or not math.isfinite(found):
         raise EngineError(f"{source}: {context}: the {what} is {found!r}, not a finite number")
     return found
+
+
+def train_period(raw, names, stop, least, where, source, context):
+    """The mean period of one spike train after its first spike, in s.
+
+    names maps stop, spikes, first and last to the printed end of the transient, the count of rising crossings and
+    the first and last of them. stop is the transient's planned end, and least the fewest spikes that give a mean,
+    the first and least - 1 periods after it. where names the train in messages, as at 10na.
+    """
+    def value(key, what):
+        return printed(raw, names[key], what, source, context)
+
+    end = value("stop", f"end time of the transient {where}")
+    if end < stop * (1 - 1e-9):
+        raise EngineError(f"{source}: {context}: the transient {where} stopped at {end:.6g} s, before its end at "
+                          f"{stop:g} s")
+
+    # Count the spikes, which a printed count that is no whole number breaks
+    spikes = value("spikes", f"spike count {where}")
+    if spikes != round(spikes):
+        raise EngineError(f"{source}: {context}: the spike count {where} is {spikes:g}, not a whole number")
+    if spikes < least:
+        raise EngineError(f"{source}: {context}: {spikes:g} spikes came {where} in {stop:g} s, fewer than "
+                          f"{least}, so the mean period holds fewer than {least - 1} periods")
+
+    # Take the mean period from the first spike to the last
+    first = value("first", f"first spike time {where}")
+    last = value("last", f"last spike time {where}")
+    if not 0 < first < last <= end:
+        raise EngineError(f"{source}: {context}: the spikes {where} run from {first:.6g} s to {last:.6g} s, which is "
+                          f"no span within the transient of {end:.6g} s")
+    return (last - first) / (spikes - 1)

@@ -138,8 +138,29 @@ def subckt_pins(text, name, source):
     return found[1]
 
 
-def reorder_pins(text, dut_text, source, dut_source):
-    """Rewrite each DUT line's ${PIN|net|pin} tokens as nets in the DUT's .subckt order."""
+def defining_text(name, dut_text, dut_source, others):
+    """The text and source that define subcircuit name: the DUT netlist or the one other file that holds it.
+
+    A name that two files define fails, because ngspice would take one of the two without a word. A name that
+    none defines falls to the DUT netlist, whose reading then fails with the name.
+    """
+    holders = [(text, source) for text, source in [(dut_text, dut_source), *others] if has_subckt(text, name)]
+    if len(holders) > 1:
+        raise EngineError(f".subckt {name} is defined in both {holders[0][1]} and {holders[1][1]}")
+    return holders[0] if holders else (dut_text, dut_source)
+
+
+def has_subckt(text, name):
+    return any(len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower()
+               for fields in (line.split() for _, line in logical_lines(text)))
+
+
+def reorder_pins(text, dut_text, source, dut_source, others=()):
+    """Rewrite each DUT line's ${PIN|net|pin} tokens as nets in the DUT's .subckt order.
+
+    others holds (text, source) of further subcircuit files, such as a model's wrapper, whose subcircuits a
+    bench places through the same DUT symbol.
+    """
     lines = text.splitlines()
     for number, line in logical_lines(text):
         tokens = PIN_TOKEN.findall(line)
@@ -154,14 +175,15 @@ def reorder_pins(text, dut_text, source, dut_source):
             if pin.lower() in nets:
                 raise EngineError(f"{source}:{number}: DUT pin {pin} is named twice")
             nets[pin.lower()] = (pin, net)
-        pins = subckt_pins(dut_text, subckt, dut_source)
+        defining, defining_source = defining_text(subckt, dut_text, dut_source, others)
+        pins = subckt_pins(defining, subckt, defining_source)
         for pin in pins:
             if pin.lower() not in nets:
                 raise EngineError(f"{source}:{number}: DUT pin {pin} of {subckt} is not named by the bench")
         known = {pin.lower() for pin in pins}
         for key, (pin, _) in nets.items():
             if key not in known:
-                raise EngineError(f"{source}:{number}: bench pin {pin} is not a pin of {subckt} in {dut_source}")
+                raise EngineError(f"{source}:{number}: bench pin {pin} is not a pin of {subckt} in {defining_source}")
         ordered = [nets[pin.lower()][1] for pin in pins]
         lines[number - 1] = " ".join([instance] + ordered + [subckt])
         index = number
@@ -171,12 +193,14 @@ def reorder_pins(text, dut_text, source, dut_source):
     return "\n".join(lines) + "\n"
 
 
-def render(bench_text, dut_text, conditions, header, source, dut_source):
+def render(bench_text, dut_text, conditions, header, source, dut_source, others=()):
     """Turn a netlisted bench into a deck: checks, conditions, DUT pins, then the header."""
     check_netlist(bench_text, source)
     check_dut(dut_text, dut_source)
+    for other_text, other_source in others:
+        check_dut(other_text, other_source)
     text = substitute(bench_text, conditions, source)
-    text = reorder_pins(text, dut_text, source, dut_source)
+    text = reorder_pins(text, dut_text, source, dut_source, others)
     check_substituted(text, source)
     title, _, body = text.partition("\n")
     return f"{title}\n{header.rstrip()}\n{body}"
