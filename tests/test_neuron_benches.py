@@ -398,6 +398,17 @@ def test_the_rate_at_100_na_is_the_membrane_charge_over_the_input_and_the_dead_t
     assert measured == pytest.approx(expected, rel=0.10)
 
 
+def test_the_membrane_bench_reads_the_charge_of_the_second_simulation(neuron, tmp_path, membrane_charge):
+    # Second simulation: the fixture ramps vmem right up to vth with the leak mirror's input on vss, where the bench
+    # stops 10 mV short with 1 nA of leak, takes the steady current out, and adds the last 10 mV at the capacitance
+    # of its ramp's end. The two agree within 0.5 %, which a missed steady current of 12 fC or a lost last 10 mV
+    # (about 1 %) would break.
+    measured = run_engine("membrane", neuron, tmp_path)["charge_pc"] * 1e-12
+    print(f"membrane bench {measured * 1e12:.5f} pC, second simulation {membrane_charge * 1e12:.5f} pC, ratio "
+          f"{measured / membrane_charge:.5f}")
+    assert measured == pytest.approx(membrane_charge, rel=0.005)
+
+
 def test_the_charge_at_rest_is_fifteen_lsb(neuron, tmp_path):
     # Hand value: code 15 for 400 ns is 15 LSB. The pulse starts from idle, so part of its charge arrives after the
     # window, and the test holds the charge within 10 %, which a bit lost or a doubled unit leaves.
