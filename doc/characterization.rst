@@ -26,7 +26,9 @@ A bench is an xschem schematic ``benches/NAME.sch`` with its figure code in ``be
    * - ``${PIN|net|pin}``
      - the net, placed in the order of the DUT's ``.subckt`` line
 
-The control code prints each raw value as ``name = value``. The figure code names the raw values it needs in ``RAW`` and computes the figures from them in ``figures()``. A bench that loads shared libraries names them in ``LIBRARIES``, and the engine fails before it runs ngspice when one is not built.
+The control code prints each raw value as ``name = value``. The figure code names the raw values it needs in ``RAW`` and computes the figures from them in ``figures()``. A bench that loads shared libraries, d_cosim models from ``make verilog`` or the OSDI model from ``make va``, names them in ``LIBRARIES``, and the engine fails before it runs ngspice when one is not built, naming the target that builds it.
+
+A bench that places a subcircuit of its own beside the DUT through the same DUT symbol, such as the neuron model's wrapper, names its file in ``SUBCIRCUITS``. The engine checks each such file as it checks the DUT, and orders a DUT line's pins by the ``.subckt`` line of whichever file defines the subcircuit that the line names. A subcircuit that two of the files define fails, because ngspice would take one of the two without a word, and so does a missing file.
 
 ``make benches`` netlists every bench once with ``xschem -n -s -r -x -q``, with ``$HOME/.xschem`` created first and ``--tcl 'set undo_type memory'``. ``make all`` does this too. A bench is netlisted as a top level, and the engine fails when xschem wraps it in its ``.subckt``, because such a deck simulates nothing.
 
@@ -433,6 +435,14 @@ The extracted neuron with RC parasitics holds about 7800 resistors, and every op
    * - kick
      - 3
      - 76
+   * - membrane
+     - 3
+     - 4
+   * - model
+     - 3
+     - 302
+
+The membrane and model rows come from ``signoff run signoff/neuron.toml`` at commit 5d2ed57, with the other benches running on the other cores.
 
 Synapse static bench
 --------------------
@@ -734,3 +744,82 @@ The engine fails a run that stopped before 75 us, one whose register does not re
 A waveform that dwells at vdd/2 crosses it on every wiggle of the solution, and the crossing count then runs far above the counter's. A stand-in whose pulse held a plateau at exactly vdd/2 for 195 ns gave 43 crossings where the counter read 35. The neuron's spike passes vdd/2 in a few ns, so the bench keeps the plain count, and ``count_error`` reports any such disagreement.
 
 One run on the extracted neuron takes 124 to 160 s with one ngspice thread, in ``signoff run signoff/neuron.toml`` at commit 92d6858 with eight runs at once on eight cores.
+
+Membrane charge bench
+---------------------
+
+``benches/membrane.sch`` measures the charge that lifts vmem from vss to vth with the neuron idle, for the model's membrane capacitance (``doc/model.rst``). It feeds the neuron as the other neuron benches do, with the weights and pre low, and drives vmem from a source that ramps from vss at 1 us to 10 mV below vth over 12 us, 0.1 V/us, and then holds for 2 us. It integrates the source's current over the ramp and over the ramp's last 20 mV, and reads the current once vmem is held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``charge_pc``
+     - the ramp's charge less the held current over the ramp, the leak mirror's, plus the last 10 mV to vth at the capacitance of the ramp's last 20 mV
+   * - ``capacitance_pf``
+     - ``charge_pc`` over vth, judged by the stretch row ``membrane_capacitance``
+
+The ramp stops 10 mV short of vth, where the comparator has not tripped at any corner. The engine fails a run in which spike rises above 0.3 V, because the reset would then sink the ramp's current, a run whose steady current carries more than 5 % of the charge, a capacitance outside 0.5 to 2 pF, and a transient that stopped early. ``tests/test_model_bench.py`` holds the figure code to hand values of a linear capacitance, and ``tests/test_neuron_benches.py`` runs the bench on the schematic neuron at tt against a second simulation that ramps vmem right up to vth with the leak off. The two read 1.29268 and 1.29134 pC, 0.1 % apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``capacitance_pf``
+     - The plate from the kit's values (pF)
+   * - tt
+     - 1.12778
+     - 1.00014
+   * - ss_cold
+     - 1.25674
+     - 1.12489
+   * - ff_hot
+     - 1.00834
+     - 0.88238
+
+These come from ``signoff run signoff/neuron.toml`` at commit 5d2ed57 on the extracted neuron. Beside the plate, vmem carries 0.126 to 0.132 pF: 51.8 fF of wiring in the extraction and the rest in the devices on vmem.
+
+Model bench
+-----------
+
+``benches/model.sch`` places the extracted neuron and the Verilog-A model side by side, each through ``benches/dut_neuron.sym``, the model as the subcircuit ``neuron_model`` from ``va/neuron_model.spice``. The bench names that file in ``SUBCIRCUITS`` and the library ``build/va/neuron.osdi`` in ``LIBRARIES``, loads the library with ``pre_osdi``, and includes ``va/params/CORNER.spice`` for the corner it runs. Each side has its own ibias, ileak and input sources and its own 200 fF on spike, and they share vdd, vth, the weights at 0 and pre low.
+
+One ngspice run steps 10, 31.6, 100 and 316 nA and 1 uA into both vmem nodes at 1 us, one transient for each. Each side's rate is one over the mean period of its spikes after the first, as in the rate bench, and the engine fails a run in which either side gives fewer than seven spikes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Transient
+     - Largest time step
+   * - 10 nA
+     - 1.29 ms
+     - 1 us
+   * - 31.6 nA
+     - 390 us
+     - 300 ns
+   * - 100 nA
+     - 125 us
+     - 100 ns
+   * - 316 nA
+     - 43 us
+     - 40 ns
+   * - 1 uA
+     - 17.7 us
+     - 20 ns
+
+Each transient holds the step at 1 us and seven periods of the extracted neuron at ss_cold, the slowest corner, with at least 5 % to spare. Every spike of the extracted neuron costs a few hundred time points, so the runs hold no more spikes than that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``rate_error_pct_10na`` to ``rate_error_pct_1ua``
+     - (model rate - neuron rate) / neuron rate x 100 at each input, judged by the specification's ``model_rate`` rows
+   * - ``rate_neuron_CASE_khz``, ``rate_model_CASE_khz``
+     - each side's rate in kHz, printed by the stretch rows ``model_bench_neuron_CASE`` and ``model_bench_model_CASE``
+
+The bench sets ``reltol=1e-5`` and KLU, as the rate bench does. The model bounds ngspice's time step near its own events (``doc/model.rst``), which adds time points to the extracted neuron's solution too. On the extracted neuron at tt with one current each, the model took a 10 nA run from 3806 to 6888 time points and from 45 s to 63 s, and a 1 uA run from 2932 to 4136 points and from 34 s to 39 s. The figures and the run times are in ``doc/model.rst``.
+

@@ -15,8 +15,8 @@ This table answers each finding of the design review of the plan, and each case 
    * - 1
      - The model's rate rows fail at ss_cold and ff_hot when the model keeps the tt value of Cmem, because the MIM follows the capacitor corner by about 12 %.
      - blocks a requirement
-     - The model takes Cmem from the header's MIM parameters plus the extracted fixed capacitance, and its delays from the tables of the same corner.
-     - Not built yet: the Verilog-A model comes in step 8. The model rows are pending.
+     - The model takes Cmem from the header's MIM parameters for the drawn plate plus the fixed capacitance on vmem, the membrane bench's capacitance less the plate, and its delay, reset width, spike edges and leak from the tables of the same corner, each written into ``va/params/CORNER.spice`` by ``va/parameters.py`` (``doc/model.rst``).
+     - ``signoff run signoff/neuron.toml`` at commit 5d2ed57: the five ``model_rate`` rows are met at every corner, from -0.44 to +3.15 %. ``tests/test_model.py``: with the plate alone as Cmem, the cap-high plate lengthens the model's 10 nA period by 1.1241, and the tt parameters against the extracted neuron at ss_cold read +12.8 % at 10 nA.
    * - 2
      - A ratio figure of Iout / Iin - 1 applied to a 10:1 mirror reads -90 % plus a tenth of the real error.
      - blocks a requirement

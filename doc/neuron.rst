@@ -464,6 +464,11 @@ Every fault of the neuron is caught. The two of the analog blocks are built by `
      - ``spike_count_match``
      - 37 to 44 spikes, against 0
 
+Model
+~~~~~
+
+``doc/model.rst`` describes the neuron's Verilog-A model, which a tile-level simulation places in place of the extracted neuron. The specification's ``model_rate`` rows compare its firing rate with the extracted neuron's at 10, 31.6, 100 and 316 nA and 1 uA, and all fifteen are met, within -0.44 to +3.15 % against 10 %, in ``signoff run signoff/neuron.toml`` at commit 5d2ed57.
+
 What is open
 ~~~~~~~~~~~~
 
@@ -478,7 +483,5 @@ The rows that the neuron does not meet yet stand in ``signoff/pending``. These c
      - the upper decade's slope, 0.847 to 0.870 against 0.9, set by the comparator's delay
    * - ``regsyn:miss:kick_charge_difference``
      - a pulse that starts as the reset ends delivers 0.114 to 0.130 LSB more than one at rest
-   * - ``neuron:spec:model_rate_*``
-     - the Verilog-A model and its bench are not written yet
    * - ``regsyn:stretch:leakage_125c``
      - the leak bench is not written yet

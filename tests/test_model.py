@@ -247,9 +247,9 @@ XDUT vdd 0 ibias ileak vth vmem w3 w2 w1 w0 pre spike neuron
 .option reltol=1e-5 method=gear
 .control
 tran 1n 41.9u 0 20n
-meas tran drawn integ i(vhold) from=1u to=41.9u
-let charge = -drawn
-echo charge = $&charge
+* The synapse's current flows on from vmem into the holding source
+meas tran delivered integ i(vhold) from=1u to=41.9u
+echo charge = $&delivered
 .endc
 .end
 """

@@ -1,10 +1,13 @@
 """Model and membrane benches: figure code and netlists."""
 
 import math
+import os
+import shutil
+import subprocess
 
 import pytest
 
-from conftest import load_bench, netlist_bench
+from conftest import ROOT, load_bench, netlist_bench
 from regsyn.char import EngineError
 from regsyn.char.__main__ import check_libraries, subcircuit_files
 from regsyn.char.netlist import logical_lines, render, reorder_pins
@@ -268,3 +271,52 @@ def test_a_missing_wrapper_or_model_library_fails(tmp_path):
         subcircuit_files("model", Bench)
     with pytest.raises(EngineError, match="not built; run make va"):
         check_libraries("model", Bench)
+
+
+# make va
+
+def va_copy(folder):
+    """Copy the Makefile and the model's source into a folder, for runs that must not touch the project's build."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "Makefile", folder / "Makefile")
+    shutil.copytree(ROOT / "va", folder / "va")
+    return folder
+
+
+def make_va(folder, path=None):
+    env = {**os.environ, "PATH": path} if path else os.environ
+    print(f"running make va in {folder}", flush=True)
+    result = subprocess.run([shutil.which("make"), "--no-print-directory", "va"], cwd=folder, capture_output=True,
+                            text=True, env=env, timeout=300)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    return result
+
+
+def test_make_va_compiles_the_model(tmp_path):
+    folder = va_copy(tmp_path)
+    result = make_va(folder)
+    assert result.returncode == 0
+    assert (folder / "build" / "va" / "neuron.osdi").stat().st_size > 0
+
+
+def test_make_va_without_openvaf_fails_saying_so(tmp_path):
+    folder = va_copy(tmp_path / "project")
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    for tool in ("sh", "mkdir", "cat", "test"):
+        (tools / tool).symlink_to(shutil.which(tool))
+    result = make_va(folder, str(tools))
+    assert result.returncode != 0
+    assert "make: openvaf is not on PATH; the neuron model needs OpenVAF" in result.stdout
+    assert not (folder / "build" / "va" / "neuron.osdi").exists()
+
+
+def test_make_va_on_a_broken_model_fails_and_leaves_no_library(tmp_path):
+    folder = va_copy(tmp_path)
+    source = folder / "va" / "neuron.va"
+    source.write_text(source.read_text().replace("I(vmem, vss) <+ cmem * ddt(V(vmem, vss));",
+                                                 "I(vmem, vss) <+ nokit_capacitance * ddt(V(vmem, vss));"))
+    result = make_va(folder)
+    assert result.returncode != 0
+    assert "make: openvaf failed on va/neuron.va" in result.stdout
+    assert not (folder / "build" / "va" / "neuron.osdi").exists()

@@ -4,7 +4,7 @@ regsyn is a Python library that draws matched 3.3 V analog cells on the SKY130 t
 
 ## Getting started
 
-You need the SKY130A kit under `$PDK_ROOT` (default `/opt/pdk`), and Magic, Netgen, KLayout, ngspice, xschem, Icarus Verilog, Verilator and g++ on your `PATH`. You also need `signoff`, the sign-off tool that judges the cells. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
+You need the SKY130A kit under `$PDK_ROOT` (default `/opt/pdk`), and Magic, Netgen, KLayout, ngspice, xschem, OpenVAF, Icarus Verilog, Verilator and g++ on your `PATH`. You also need `signoff`, the sign-off tool that judges the cells. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -13,7 +13,7 @@ make
 make check
 ```
 
-`make` installs the package and its Python dependencies when they are missing, builds every view of every cell into `build/`, and builds the Verilog weight register and spike counter into shared libraries for ngspice's d_cosim in `build/verilog/`. `make check` does the same set-up, runs the tests, and runs both sign-off runs, `signoff/primitives.toml` and `signoff/neuron.toml`. It prints the time each stage took and fails when any of them fails.
+`make` installs the package and its Python dependencies when they are missing, builds every view of every cell into `build/`, builds the Verilog weight register and spike counter into shared libraries for ngspice's d_cosim in `build/verilog/`, and compiles the neuron's Verilog-A model into `build/va/neuron.osdi`. `make check` does the same set-up, runs the tests, and runs both sign-off runs, `signoff/primitives.toml` and `signoff/neuron.toml`. It prints the time each stage took and fails when any of them fails.
 
 ## Cells
 
@@ -32,11 +32,12 @@ make check
 | `synapse` | the neuron's 4-bit weight DAC: reference mirror, unit array, an output and a dump path a bit steered at the units' drains, each cascode in its own n-well, phase logic and weight inverters | vdd, vss, ibias, w3, w2, w1, w0, pre, out, vbp |
 | `neuron` | the whole neuron in one cell: the synapse, the comparator and the reset path placed whole, the 1 pF membrane capacitor over the synapse's array, ports in met4 | vdd, vss, ibias, ileak, vth, vmem, w3, w2, w1, w0, pre, spike |
 | `refractory` | the neuron's reset path: level-sensitive reset of NOT(cout) OR a one-shot, reset switch, restore boost, spike buffer, 1:1 leak mirror and a bypass plate on vbp | vdd, vss, vbp, cout, vmem, ileak, spike |
+| `neuron_model` | the neuron's behavioural model in Verilog-A (`va/neuron.va`), for tile-level simulation in place of the extracted neuron, with per-corner parameters in `va/params/` | the neuron's |
 | `weight_register`, `spike_counter` | the neuron's digital part in Verilog, outside the signed-off cell: a 4-bit register for w3 to w0 and an 8-bit counter of spike's rising edges, each run beside the neuron in ngspice through d_cosim | clock, reset_n, load, data[3:0], weight[3:0]; spike, reset_n, count[7:0] |
 | `tap_ring_s`, `tap_ring_m`, `tap_ring_l` | closed p+ tap ring, 10, 20 and 40 um inner side, for `make check-layout` | vss |
 | `nwell_ring_s`, `nwell_ring_m`, `nwell_ring_l` | closed n+ ring in n-well, 10, 20 and 40 um inner side, for `make check-layout` | vdd |
 
-`signoff run signoff/primitives.toml` signs off the mirrors, the single devices, the pairs, the unit arrays and the MIM plates. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The primitives are described in `doc/primitives.rst`, the comparator in `doc/comparator.rst`, the synapse in `doc/synapse.rst`, the reset path in `doc/refractory.rst`, the whole neuron and its digital part in `doc/neuron.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
+`signoff run signoff/primitives.toml` signs off the mirrors, the single devices, the pairs, the unit arrays and the MIM plates. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The primitives are described in `doc/primitives.rst`, the comparator in `doc/comparator.rst`, the synapse in `doc/synapse.rst`, the reset path in `doc/refractory.rst`, the whole neuron and its digital part in `doc/neuron.rst`, the neuron's Verilog-A model in `doc/model.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
 
 ## Other targets
 
@@ -51,6 +52,8 @@ make check
 | `make synapse-views` | remakes the synapse's GDS, schematic netlist and LEF alone |
 | `make neuron-views` | remakes the GDS, schematic netlist and LEF of the neuron and of the three blocks it holds, for the faults that the neuron's benches catch |
 | `make verilog` | builds `build/verilog/weight_register.so` and `build/verilog/spike_counter.so` for d_cosim with Verilator, through ngspice's `vlnggen` script |
+| `make va` | compiles `va/neuron.va` into `build/va/neuron.osdi` with OpenVAF |
+| `make model-parameters` | writes `va/params/CORNER.spice` from the neuron's last sign-off run and its extracted netlist, after `make extract` |
 | `make verilog-test` | runs the Icarus testbenches of the weight register and the spike counter |
 | `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, that every strip of a matched primitive ends in a dummy on one net at both ends, and that the groups of a matched primitive share one gate centroid |
 | `make test` | runs pytest |
