@@ -467,7 +467,7 @@ Every fault of the neuron is caught. The two of the analog blocks are built by `
 Model
 ~~~~~
 
-``doc/model.rst`` describes the neuron's Verilog-A model, which a tile-level simulation places in place of the extracted neuron. The specification's ``model_rate`` rows compare its firing rate with the extracted neuron's at 10, 31.6, 100 and 316 nA and 1 uA, and all fifteen are met, within -0.44 to +3.15 % against 10 %, in ``signoff run signoff/neuron.toml`` at commit 5d2ed57.
+``doc/model.rst`` describes the neuron's Verilog-A model, which a tile-level simulation places in place of the extracted neuron. The specification's ``model_rate`` rows compare its firing rate with the extracted neuron's at 10, 31.6, 100 and 316 nA and 1 uA, and all fifteen are met, within -0.44 to +3.15 % against 10 %, in ``signoff run signoff/neuron.toml`` at commit 5d2ed57. With the model's rows taken out of ``signoff/pending``, the run at commit 8226a94 gave ``SIGNOFF PASS neuron: 7 passed; not applicable: rebuilt, goals``. The rows that ``signoff/pending`` still holds are the project's own, which signoff does not judge.
 
 What is open
 ~~~~~~~~~~~~
