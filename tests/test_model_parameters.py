@@ -94,7 +94,7 @@ def test_a_row_missing_at_a_corner_fails(tmp_path, row):
     lines = [line for line in TABLE.read_text().splitlines() if not line.startswith(f"{row},ff_hot,")]
     path = tmp_path / "values.csv"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(parameters.ParameterError, match=f"no {row} at ff_hot"):
+    with pytest.raises(parameters.ParameterError, match=f"no {row} at ff_hot, where one is needed"):
         parameters.write(path, NETLIST, LIMITS, tmp_path, "run")
 
 
@@ -144,3 +144,18 @@ def test_the_committed_parameters_are_the_generators():
         names = set(re.findall(r"^\.param (neuron_model_\w+) = ", text, re.M))
         print(corner, sorted(names))
         assert names == needed
+
+
+def test_a_row_given_twice_at_a_corner_fails(tmp_path):
+    # The same point spelt twice must not pass with either value.
+    path = tmp_path / "values.csv"
+    path.write_text(TABLE.read_text() + "static_current,tt temp=27.0 vdd=3.30,1.29,uA,layout\n")
+    with pytest.raises(parameters.ParameterError, match="2 static_current at tt temp=27 vdd=3.3, where one is needed"):
+        parameters.write(path, NETLIST, LIMITS, tmp_path, "run")
+
+
+def test_a_garbled_capacitor_on_vmem_fails_naming_its_line(tmp_path):
+    path = tmp_path / "neuron.spice"
+    path.write_text(NETLIST.read_text().replace("C1 vmem__label0xt1 vss 20f", "C1 vmem__label0xt1 vss 2o0f"))
+    with pytest.raises(parameters.ParameterError, match=r"neuron.spice:5: '2o0f' is not a SPICE number"):
+        parameters.membrane_nets(path)

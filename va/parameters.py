@@ -85,8 +85,8 @@ def lookup(values, row, corner, conditions, source):
     found = [value for (name, where), value in values.items()
              if name == row and place(where) == (corner, conditions)]
     told = "".join(f" {key}={value:g}" for key, value in conditions.items())
-    if not found:
-        raise ParameterError(f"{source}: no {row} at {corner}{told}")
+    if len(found) != 1:
+        raise ParameterError(f"{source}: {len(found) or 'no'} {row} at {corner}{told}, where one is needed")
     return found[0]
 
 
@@ -120,7 +120,10 @@ def membrane_nets(path):
         elif fields[0][0] in "Cc" and len(fields) >= 4:
             nets = {base_net(fields[1]), base_net(fields[2])}
             if "vmem" in nets and len(nets) == 2:
-                wiring += number(fields[3])
+                try:
+                    wiring += number(fields[3])
+                except EngineError as error:
+                    raise ParameterError(f"{path}:{line_number}: {error}") from None
     if len(plates) != 1:
         raise ParameterError(f"{path}: {len(plates)} MIM plates have their top on vmem, not one")
     return plates[0], wiring
@@ -211,7 +214,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write(args.table, args.netlist, args.limits, args.out, args.run)
-    except (ParameterError, ValueError, FileNotFoundError) as error:
+    except (ParameterError, EngineError, ValueError, FileNotFoundError) as error:
         print(f"parameters: FAIL {error}", file=sys.stderr, flush=True)
         return 1
     return 0
