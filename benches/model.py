@@ -16,7 +16,7 @@ VTH = 1.2
 CURRENTS = {"10na": 10e-9, "32na": 31.6e-9, "100na": 100e-9, "316na": 316e-9, "1ua": 1e-6}
 
 # Length of each transient. Each holds the step at 1 us and seven periods at ss_cold, where the period is longest,
-# with 8 % to spare, and the figure code asks for seven spikes. Every spike of the extracted neuron costs a few
+# with 6 % or more to spare, and the figure code asks for seven spikes. Every spike of the extracted neuron costs a few
 # hundred time points, so a longer run costs CI time.
 STOPS = {"10na": 1.29e-3, "32na": 390e-6, "100na": 125e-6, "316na": 43e-6, "1ua": 17.7e-6}
 
