@@ -12,7 +12,7 @@ BENCH ?= mirror
 CORNER ?= tt
 
 .PHONY: all install layout lef comparator-views synapse-views neuron-views benches verilog verilog-test va \
-	model-parameters char extract check-layout test check
+	model-parameters char extract check-layout test signoff-neuron datasheet datasheet-current check
 
 all: layout lef benches verilog va
 
@@ -116,13 +116,45 @@ check-layout: $(INSTALLED)
 test: layout benches
 	$(PYTHON) -m pytest tests
 
-# Run pytest and both sign-off runs whole, even when one fails, and fail when any does.
+# Run the neuron's sign-off and keep its output, with the commit and the start time, for the datasheet's run line.
+# The record sits beside build/signoff/neuron/, which every sign-off run empties.
+RUN_RECORD := $(BUILD)/signoff/neuron.run
+signoff-neuron: all
+	@mkdir -p $(BUILD)/signoff
+	@rm -f $(RUN_RECORD) $(BUILD)/signoff/neuron.out
+	@started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	bash -o pipefail -c 'signoff run signoff/neuron.toml | tee $(BUILD)/signoff/neuron.out'; status=$$?; \
+	{ echo "command = signoff run signoff/neuron.toml"; \
+	  echo "commit = $$(git rev-parse HEAD 2>/dev/null || echo none)"; \
+	  echo "changed files = $$(git status --porcelain --untracked-files=no 2>/dev/null | wc -l)"; \
+	  echo "started = $$started"; \
+	  echo "verdict = $$(tail -n 1 $(BUILD)/signoff/neuron.out)"; \
+	  echo "report = $$(sha256sum $(BUILD)/signoff/neuron/report.json 2>/dev/null | cut -d ' ' -f 1)"; \
+	} > $(RUN_RECORD); \
+	echo "signoff-neuron: wrote $(RUN_RECORD)"; exit $$status
+
+# Write the neuron's datasheet from the recorded sign-off run into build/datasheet, then copy it to doc/datasheet
+DATASHEET := $(BUILD)/datasheet
+datasheet: $(INSTALLED)
+	$(PYTHON) -m regsyn.datasheet --out $(DATASHEET)
+	@mkdir -p doc/datasheet
+	rm -f doc/datasheet/*.png
+	cp $(DATASHEET)/neuron.md $(DATASHEET)/*.png doc/datasheet/
+
+# Write the datasheet into build/datasheet alone and fail when a number in its tables moved from the committed copy
+datasheet-current: $(INSTALLED)
+	$(PYTHON) -m regsyn.datasheet --out $(DATASHEET)
+	$(PYTHON) -m regsyn.datasheet.compare $(DATASHEET)/neuron.md doc/datasheet/neuron.md
+
+# Run pytest, both sign-off runs whole and the datasheet's comparison, even when one fails, and fail when any does.
 check: all
 	@status=0; \
 	start=$$(date +%s); $(PYTHON) -m pytest tests || status=1; \
 	echo "check: pytest took $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); signoff run signoff/primitives.toml || status=1; \
 	echo "check: signoff primitives took $$(( $$(date +%s) - start )) s"; \
-	start=$$(date +%s); signoff run signoff/neuron.toml || status=1; \
+	start=$$(date +%s); $(MAKE) --no-print-directory signoff-neuron || status=1; \
 	echo "check: signoff neuron took $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); $(MAKE) --no-print-directory datasheet-current || status=1; \
+	echo "check: datasheet took $$(( $$(date +%s) - start )) s"; \
 	exit $$status

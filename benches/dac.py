@@ -19,7 +19,7 @@ def voltages(vdd, vmem, ileak_na):
 
 
 def figures(raw, dut_text, source):
-    """DNL and INL of each code against the endpoint fit, LSB = (I15 - I0) / 15."""
+    """DNL and INL of each code against the endpoint fit, LSB = (I15 - I0) / 15, and each code's current."""
 
     # Check every code's current
     currents = []
@@ -50,4 +50,7 @@ def figures(raw, dut_text, source):
     figures["dnl_abs_max"] = max(abs(value) for value in dnl.values())
     figures["inl_abs_max"] = max(abs(value) for value in inl.values())
     figures["lsb_na"] = lsb * 1e9
+
+    # Print each code's current into vmem for the datasheet. Code 0 reads the leak mirror's draw, near -1 nA.
+    figures.update({f"current_c{code:02d}_na": currents[code] * 1e9 for code in CODES})
     return figures

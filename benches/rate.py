@@ -33,7 +33,7 @@ def raw_names():
     names = []
     for case in CURRENTS:
         names += [f"stop_{case}", f"spikes_{case}", f"first_{case}", f"last_{case}"]
-    return names + ["pulses_1ua", "width_1ua"]
+    return names + ["pulses_1ua", "width_1ua", "supply_1ua"]
 
 
 RAW = raw_names()
@@ -70,6 +70,15 @@ def refractory_ns(raw, periods, source):
     return width * 1e9
 
 
+def supply_current_ua(raw, source):
+    """The mean vdd current of the 1 uA run over its whole periods, in uA."""
+    current = value(raw, "supply_1ua", "mean vdd current at 1ua", source)
+    if not current > 0:
+        raise EngineError(f"{source}: rate: supply_current_1ua_ua: the mean vdd current at 1ua is {current:.6g} A, "
+                          f"not positive into vdd")
+    return current * 1e6
+
+
 def slope(rates, low, high, source):
     """The log-log slope of the rate between two cases."""
     found = math.log10(rates[high] / rates[low]) / math.log10(CURRENTS[high] / CURRENTS[low])
@@ -80,11 +89,13 @@ def slope(rates, low, high, source):
 
 
 def figures(raw, dut_text, source):
-    """The log-log slopes of the rate over both decades, the reset width, and the rate at each current."""
+    """The log-log slopes of the rate over both decades, the reset width, the rate at each current, and the vdd
+    current while the neuron fires at 1 uA."""
     periods = {case: period(raw, case, source) for case in CURRENTS}
     rates = {case: 1 / periods[case] for case in CURRENTS}
     figures = {"slope_10na_100na": slope(rates, "10na", "100na", source),
                "slope_100na_1ua": slope(rates, "100na", "1ua", source),
-               "refractory_ns": refractory_ns(raw, periods, source)}
+               "refractory_ns": refractory_ns(raw, periods, source),
+               "supply_current_1ua_ua": supply_current_ua(raw, source)}
     figures.update({f"rate_{case}_khz": rate * 1e-3 for case, rate in rates.items()})
     return figures

@@ -118,6 +118,13 @@ foreach case 10na 100na 1ua
       let mean_width = widths / pulses
       echo width_$case = $&mean_width
     end
+
+    * Average the vdd current over the whole periods between the first and last spikes, positive into vdd
+    if spikes ge 2
+      meas tran supply_mean avg i(Vdd) from=$&first to=$&last
+      let supply = -supply_mean
+      echo supply_$case = $&supply
+    end
   end
 end
 .endc

@@ -265,6 +265,8 @@ Give ``--param vmem=V`` to hold vmem at another voltage, and ``--param ileak_na=
      - the largest \|DNL\| over the 15 steps
    * - ``inl_abs_max``
      - the largest \|INL\| over codes 1 to 14
+   * - ``current_c00_na`` to ``current_c15_na``
+     - each code's current into vmem in nA, with the leak mirror's draw, for the datasheet's current by code and its weight resolution across neurons
 
 The engine fails the run when a code's current is missing or not a finite number, when a code from 1 on draws current from vmem, and when the LSB is not positive. Code 0 turns on no unit, so its current is the leak mirror's draw from vmem and the leakage of the drains on vmem, and the engine accepts a current of either sign there.
 
@@ -545,6 +547,8 @@ Firing rate bench
      - log10 of the ratio of the rates over log10 of the ratio of the inputs, for each decade
    * - ``refractory_ns``
      - the mean width at vdd/2 of every whole reset pulse of the 1 uA run, read at spike
+   * - ``supply_current_1ua_ua``
+     - the mean vdd current of the 1 uA run from its first spike to its last, whole periods only, positive into vdd, in uA
 
 .. list-table::
    :header-rows: 1
@@ -597,6 +601,8 @@ The bench sets ``reltol=1e-5``. At ngspice's default, the period at 100 nA moved
      - 1.013
      - 0.881
      - 177.1
+
+The supply current while firing sets the datasheet's energy a spike, vdd times that current over the rate. In ``tests/test_neuron_benches.py`` the bench reads 2.396 uA on the schematic neuron at tt, against a static current of 1.31 uA, and the test checks it twice. A second simulation integrates the vdd charge over six periods and agrees within 0.1 %. Doubling the 200 fF load on spike adds 0.6600 pC a spike, the hand value of 200 fF x 3.3 V, so the figure's scale and sign are right. The same test shows that each spike takes about 1.9 pC from vdd above the static current, about three times the load's charge, so most of a spike's energy goes into the cell's own nodes and the crossover current of its logic.
 
 The upper decade's slope stays below the row's 0.9 at tt and ff_hot. The plan expects about 0.88 for a comparator delay near 310 ns, and the comparator's measured delay is about 467 ns (``doc/comparator.rst``). The period at 1 uA is 1.773 us at tt, of which about 480 ns is dead time beyond the charging of vmem.
 

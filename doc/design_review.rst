@@ -55,8 +55,8 @@ This table answers each finding of the design review of the plan, and each case 
    * - 9
      - Two ``signoff sim`` calls with one output folder erase each other's tables.
      - risk
-     - Each call of ``make mc`` gets its own ``--out``.
-     - Not built yet: step 9.
+     - Each call of ``make mc`` gets its own ``--out``. The datasheet reads the run folder of every sample that the sign-off run makes, and fails, naming the folder, when one is missing.
+     - ``tests/test_datasheet.py``: the datasheet generator fails, naming the folder, when one sample's run folder of the DAC bench is removed, and naming the log when a sample lacks its figure. ``make mc`` and its report generator, which read the 500-sample folders, are not built yet: step 9.
    * - 10
      - The neuron run and its faults pass 30 minutes on 2 cores when every fault rebuilds everything.
      - likely to fail CI's 60 minutes
@@ -165,3 +165,42 @@ The fourth review read the plan's change to steer at the units' drains and the r
      - No met3 runs over the synapse's array, so the plate can sit there as a rectangle of about 18.4 x 26.8 um.
      - ``tests/test_synapse.py`` checks that the synapse has no met3 over its array. In the neuron the plate is 17.7 x 27.865 um inside the array's outline, narrower than 18.4 um to keep half of Magic's capm spacing inside the cell's left edge, and signoff's drc passes on the neuron. ``tests/test_neuron.py`` checks that the plate lies inside the array and is 1.000 pF at tt.
 
+Fifth review
+------------
+
+The fifth review read the plan for the datasheet and step 9 against the measured figures. This table answers its findings. Where the part is not built yet, the row names the step of the plan's Order of work that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 28
+     - A datasheet that reads ``build/mc`` fails on every clean clone, because ``make mc`` runs outside CI and ``build/`` is never committed.
+     - blocks a requirement
+     - The datasheet reads only the neuron's recorded sign-off run, the LEF, the floor plan and ``signoff/pending``. It will read the committed reports of ``make mc`` and ``make crossings``, never their build folders. Its staleness check in ``make check`` leaves the run line out.
+     - ``make check`` writes the datasheet on a clean clone in CI and compares its tables with ``doc/datasheet/neuron.md``. ``tests/test_datasheet.py`` holds the comparison to one unit of the last printed digit and passes a changed run line. The reports of ``make mc`` and ``make crossings`` come in step 9.
+   * - 29
+     - A power-up row of one steady period fails a healthy neuron, because the reset holds vmem until the bias is up and the first period carries the comparator's delay but not the whole dead time.
+     - likely to fail a row
+     - The first spike is timed from the end of the ramp and held within 1.5 steady periods, and the bench prints when the reset first releases vmem.
+     - Not built yet: step 9, the power-up bench.
+   * - 30
+     - With ileak at 0, ngspice's gmin and default abstol are near or above the membrane's leakage, and at 27 C the droop is too slow to see.
+     - likely to fail a row
+     - The leak bench sets gmin and abstol far below the figure, reads the droop at 125 C over a window that moves vmem by at least 10 mV, and takes the sum of the off currents at 27 and -40 C.
+     - Not built yet: step 9, the leak bench. ``leakage_125c`` stands in ``signoff/pending``.
+   * - 31
+     - The kick row grows from 0.03 to 0.05 LSB on the schematic to 0.114 to 0.130 LSB after extraction, perhaps from the output cascode's floating source rather than from wiring.
+     - risk
+     - Probe the floating source and vbp at each pulse's start before changing the layout, and fix the cause found.
+     - Not built yet: step 9. ``signoff run signoff/neuron.toml`` prints ``kick_charge_difference`` at 0.114 to 0.130 LSB, and ``signoff/pending`` lists it.
+   * - 32
+     - Positive feedback from the reset line starts only after the delay it should shorten, and one step held too many sign-off runs.
+     - likely to fail CI's budget or a work item
+     - The dead time gets a step of its own with its breakdown and one attempt, with feedback from a node that moves before the reset.
+     - Not built yet: step 9. ``rate_slope_high`` reads 0.847 to 0.870 and stands in ``signoff/pending``.

@@ -3,6 +3,8 @@ Neuron
 
 The cell ``neuron`` is the leaky integrate-and-fire neuron with its 4-bit weighted synapse, laid out whole from the primitives. The input current and the synapse charge the membrane capacitor Cmem on vmem from vss. When vmem reaches vth the comparator trips, the reset path pulls vmem back to vss for the refractory period and drives a pulse on spike, and the membrane starts charging again. The firing rate therefore follows the input current.
 
+The datasheet, ``doc/datasheet/neuron.md``, gives the neuron's pins, operating conditions, every row at every corner with its margin, and the usable weight resolution across neurons, all generated from one recorded sign-off run by ``make datasheet``. This guide explains the design behind those figures.
+
 Design
 ------
 

@@ -59,8 +59,12 @@ def build_layout(build, only=None):
 def build_lef(build, only=None):
     for cell, _ in all_cells(only):
         try:
-            lef = views.write_lef(cell.name, build / "gds" / f"{cell.name}.gds", build / "lef", build / "magic")
-        except (OSError, RuntimeError) as error:
+            # Give a drawn block's pins the directions of its xschem symbol
+            schematic = cell.params.get("schematic")
+            pins = views.symbol_pins(Path(schematic).with_suffix(".sym")) if schematic else None
+            lef = views.write_lef(cell.name, build / "gds" / f"{cell.name}.gds", build / "lef", build / "magic",
+                                  pins=pins)
+        except (OSError, RuntimeError, ValueError) as error:
             raise SystemExit(f"lef: {cell.name}: {error}") from None
         print(f"lef: {cell.name}: {lef}", flush=True)
 

@@ -1,6 +1,7 @@
 """Netlist and LEF writers."""
 
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -69,8 +70,33 @@ def magic_rcfile():
     return rcfile
 
 
-def write_lef(name, gds, folder, workdir, attempts=LEF_ATTEMPTS):
-    """Write CELL.lef with Magic from the cell's GDS, hiding everything but the pins.
+# LEF direction of each xschem pin direction, and the use of the supply pins
+LEF_DIRECTIONS = {"in": "input", "out": "output", "inout": "inout"}
+LEF_USES = {"vdd": "power", "vss": "ground"}
+
+
+def symbol_pins(symbol):
+    """Each pin of an xschem symbol with its LEF direction and use, in the symbol's order."""
+    symbol = Path(symbol)
+    if not symbol.is_file():
+        raise FileNotFoundError(f"{symbol} is missing")
+    pins = {}
+    for number, line in enumerate(symbol.read_text().splitlines(), 1):
+        if not line.startswith("B 5 "):
+            continue
+        name = re.search(r"\bname=(\S+?)[\s}]", line)
+        direction = re.search(r"\bdir=(\S+?)[\s}]", line)
+        if not name or not direction or direction.group(1) not in LEF_DIRECTIONS:
+            raise ValueError(f"{symbol}:{number}: a pin without a name and a direction of in, out or inout: {line}")
+        pins[name.group(1)] = (LEF_DIRECTIONS[direction.group(1)], LEF_USES.get(name.group(1), "signal"))
+    if not pins:
+        raise ValueError(f"{symbol} has no pin")
+    return pins
+
+
+def write_lef(name, gds, folder, workdir, attempts=LEF_ATTEMPTS, pins=None):
+    """Write CELL.lef with Magic from the cell's GDS, hiding everything but the pins. pins maps a pin's name to its
+    LEF direction and use, as symbol_pins gives them, and the LEF must then carry both on every such pin.
 
     Magic's lef write -hide reads an uninitialised layer bound on a cell with nothing on the well
     plane, such as a MIM plate, and can die by a signal on it. Run Magic again when, and only when, it dies by a signal,
@@ -86,10 +112,15 @@ def write_lef(name, gds, folder, workdir, attempts=LEF_ATTEMPTS):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / f"{name}_lef.tcl"
+    # Set each pin's direction and use on its label, which findlabel puts the box on
+    ports = "".join(f"findlabel {pin}\nport class {direction}\nport use {use}\n"
+                    for pin, (direction, use) in (pins or {}).items())
     script.write_text(
         "gds readonly true\n"
         f"gds read {gds}\n"
         f"load {name}\n"
+        "select top cell\n"
+        f"{ports}"
         f"lef write {lef} -hide\n"
         "quit -noprompt\n")
     log = workdir / f"{name}_lef.out"
@@ -115,10 +146,23 @@ def write_lef(name, gds, folder, workdir, attempts=LEF_ATTEMPTS):
             continue
         if result.returncode != 0 or not lef.is_file():
             raise RuntimeError(f"Magic wrote no {lef} (exit {result.returncode}); see {log}")
+        check_lef_pins(lef, pins or {})
         return lef
 
     signals = ", ".join(sorted(set(crashes)))
     raise RuntimeError(f"Magic died by {signals} on all {attempts} attempts at the LEF of {name}; see {log}")
+
+
+def check_lef_pins(lef, pins):
+    """Fail when a pin of pins lacks its direction or use in the LEF, since Magic skips a label it cannot find."""
+    text = Path(lef).read_text()
+    for pin, (direction, use) in pins.items():
+        block = re.search(rf"^\s*PIN {re.escape(pin)}\n(.*?)^\s*END {re.escape(pin)}\n", text, re.M | re.S)
+        if not block:
+            raise RuntimeError(f"{lef} has no pin {pin}")
+        for key, value in (("DIRECTION", direction), ("USE", use)):
+            if not re.search(rf"^\s*{key} {value.upper()} ;", block.group(1), re.M):
+                raise RuntimeError(f"{lef}: pin {pin} lacks {key} {value.upper()}")
 
 
 def signal_name(number):

@@ -13,7 +13,7 @@ STAND_INS = CASES / "magic_stand_ins"
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
     """Put one stand-in first on PATH as magic, and return a function that runs the writer with it."""
-    def run(name):
+    def run(name, pins=None):
         folder = tmp_path / "bin"
         folder.mkdir()
         (folder / "magic").symlink_to(STAND_INS / name)
@@ -21,7 +21,7 @@ def stand_in(tmp_path, monkeypatch):
         gds = tmp_path / "cell.gds"
         gds.write_bytes(b"")
         print(f"writing a LEF with the stand-in {name}", flush=True)
-        return views.write_lef("cell", gds, tmp_path / "lef", tmp_path / "work")
+        return views.write_lef("cell", gds, tmp_path / "lef", tmp_path / "work", pins=pins)
     return run
 
 
@@ -92,3 +92,68 @@ def test_the_log_keeps_every_attempt(stand_in, tmp_path):
     print(log)
     assert [line for line in log.splitlines() if line.startswith("* attempt")] == [
         "* attempt 1 of 5: exit -11", "* attempt 2 of 5: exit -11", "* attempt 3 of 5: exit 0"]
+
+
+# Pin directions and uses from the xschem symbol
+
+LEF_PIN = """  PIN {name}
+    DIRECTION {direction} ;
+    USE {use} ;
+    PORT
+      LAYER met4 ;
+        RECT 0.000 0.000 1.000 1.000 ;
+    END
+  END {name}
+"""
+
+
+def test_the_neuron_symbol_gives_every_pin_its_direction_and_use():
+    pins = views.symbol_pins(views.Path("xschem/neuron.sym"))
+    print(pins)
+    assert list(pins) == ["vdd", "vss", "ibias", "ileak", "vth", "vmem", "w3", "w2", "w1", "w0", "pre", "spike"]
+    assert pins["vdd"] == ("inout", "power")
+    assert pins["vss"] == ("inout", "ground")
+    assert pins["vmem"] == ("inout", "signal")
+    assert pins["ibias"] == ("input", "signal")
+    assert pins["spike"] == ("output", "signal")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("B 5 0 0 1 1 {name=vdd dir=sideways}\n", "a pin without a name and a direction"),
+    ("B 5 0 0 1 1 {name=vdd}\n", "a pin without a name and a direction"),
+    ("B 4 0 0 1 1 {name=vdd dir=in}\n", "has no pin"),
+])
+def test_a_garbled_or_empty_symbol_fails(tmp_path, text, message):
+    symbol = tmp_path / "cell.sym"
+    symbol.write_text(text)
+    with pytest.raises(ValueError, match=message) as error:
+        views.symbol_pins(symbol)
+    print(error.value)
+
+
+def test_a_missing_symbol_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="cell.sym is missing"):
+        views.symbol_pins(tmp_path / "cell.sym")
+
+
+def test_the_script_sets_each_pin_on_its_label(stand_in, tmp_path):
+    # The stand-in writes a LEF without pins, so the writer fails on the first pin it was asked for.
+    with pytest.raises(RuntimeError, match="has no pin vdd"):
+        stand_in("crashes_then_writes", pins={"vdd": ("inout", "power"), "spike": ("output", "signal")})
+    script = (tmp_path / "work" / "cell_lef.tcl").read_text()
+    print(script)
+    assert "findlabel vdd\nport class inout\nport use power\n" in script
+    assert "findlabel spike\nport class output\nport use signal\n" in script
+
+
+@pytest.mark.parametrize("direction, use, passes", [("INPUT", "SIGNAL", True), ("OUTPUT", "SIGNAL", False),
+                                                    ("INPUT", "POWER", False)])
+def test_a_pin_whose_direction_or_use_differs_fails(tmp_path, direction, use, passes):
+    lef = tmp_path / "cell.lef"
+    lef.write_text("MACRO cell\n" + LEF_PIN.format(name="vth", direction=direction, use=use) + "END cell\n")
+    if passes:
+        views.check_lef_pins(lef, {"vth": ("input", "signal")})
+        return
+    with pytest.raises(RuntimeError, match="pin vth lacks") as error:
+        views.check_lef_pins(lef, {"vth": ("input", "signal")})
+    print(error.value)

@@ -81,6 +81,7 @@ def rate_raw(periods=None, spikes=None, width=179.4e-9, **changes):
         values[f"last_{case}"] = FIRST[case] + (count - 1) * periods[case]
     values["pulses_1ua"] = spikes.get("1ua", 8)
     values["width_1ua"] = width
+    values["supply_1ua"] = 1.8e-6
     values.update(changes)
     return values
 
@@ -89,13 +90,22 @@ def test_the_rate_figures_read_their_hand_values():
     figures = rate.figures(rate_raw(), "", "run")
     print(figures)
     assert sorted(figures) == sorted(["slope_10na_100na", "slope_100na_1ua", "refractory_ns", "rate_10na_khz",
-                                      "rate_100na_khz", "rate_1ua_khz"])
+                                      "rate_100na_khz", "rate_1ua_khz", "supply_current_1ua_ua"])
     assert figures["rate_10na_khz"] == pytest.approx(1e-3 / 144.877e-6, rel=1e-12)
     assert figures["rate_100na_khz"] == pytest.approx(1e-3 / 13.8352e-6, rel=1e-12)
     assert figures["rate_1ua_khz"] == pytest.approx(1e-3 / 1.77330e-6, rel=1e-12)
     assert figures["slope_10na_100na"] == pytest.approx(math.log10(144.877 / 13.8352), rel=1e-12)
     assert figures["slope_100na_1ua"] == pytest.approx(math.log10(13.8352 / 1.77330), rel=1e-12)
     assert figures["refractory_ns"] == pytest.approx(179.4, rel=1e-12)
+    assert figures["supply_current_1ua_ua"] == pytest.approx(1.8, rel=1e-12)
+
+
+def test_a_supply_current_out_of_vdd_fails():
+    print("a vdd current of 1 pA into vdd passes, none and 1 pA out of vdd fail")
+    assert rate.figures(rate_raw(supply_1ua=1e-12), "", "run")["supply_current_1ua_ua"] == pytest.approx(1e-6)
+    for current in (0.0, -1e-12):
+        with pytest.raises(EngineError, match="supply_current_1ua_ua: the mean vdd current at 1ua is .* not positive"):
+            rate.figures(rate_raw(supply_1ua=current), "", "run")
 
 
 @pytest.mark.parametrize("low, high, slope", [(100e-6, 10e-6, 1.0), (100e-6, 100e-6 / 10 ** 0.9, 0.9),
@@ -164,7 +174,8 @@ def test_a_missing_rate_value_fails(name):
 
 
 @pytest.mark.parametrize("name, garbled", [("first_10na", math.nan), ("last_1ua", math.inf),
-                                           ("spikes_100na", "8.0.1"), ("width_1ua", -math.inf)])
+                                           ("spikes_100na", "8.0.1"), ("width_1ua", -math.inf),
+                                           ("supply_1ua", math.nan)])
 def test_a_garbled_rate_value_fails(name, garbled):
     with pytest.raises(EngineError, match="not a finite number") as error:
         rate.figures(rate_raw(**{name: garbled}), "", "run")
@@ -336,12 +347,22 @@ def run_engine(bench, dut, folder):
     return printed_figures(subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600))
 
 
-def test_the_static_current_is_the_bias_branch_and_the_comparator_tail(neuron, tmp_path):
+@pytest.fixture(scope="module")
+def static_figures(neuron, tmp_path_factory):
+    return run_engine("static", neuron, tmp_path_factory.mktemp("static"))
+
+
+@pytest.fixture(scope="module")
+def rate_figures(neuron, tmp_path_factory):
+    return run_engine("rate", neuron, tmp_path_factory.mktemp("rate"))
+
+
+def test_the_static_current_is_the_bias_branch_and_the_comparator_tail(static_figures):
     # Hand value: the 1 uA bias branch and the comparator's tail of three units, 0.3 uA. The second stage's 0.1 uA
     # load carries current only while the stage pulls its output low, and at rest vmem sits below vth, so the output
     # is high and the load carries leakage alone. The leakage at tt is a few pA. The test holds the figure within
     # 10 %, which a missing tail or a second bias branch leaves.
-    measured = run_engine("static", neuron, tmp_path)["ivdd_ua"]
+    measured = static_figures["ivdd_ua"]
     expected = 1.0 + 0.3
     print(f"ivdd_ua = {measured:.5f} against {expected:.2f} uA, ratio {measured / expected:.4f}; with the load's "
           f"0.1 uA as well, {1.4:.2f} uA, ratio {measured / 1.4:.4f}")
@@ -380,12 +401,11 @@ echo charge = $&charge
     return charge
 
 
-def test_the_rate_at_100_na_is_the_membrane_charge_over_the_input_and_the_dead_time(neuron, tmp_path,
-                                                                                    membrane_charge):
+def test_the_rate_at_100_na_is_the_membrane_charge_over_the_input_and_the_dead_time(rate_figures, membrane_charge):
     # Hand value: the period at 100 nA is the charge from vss to vth over the input less the 1 nA leak, plus the dead
     # time that the 1 uA run shows beyond its own charging time. The charge counts every capacitance on vmem, about
     # 80 fF beside the 1 pF plate, which Cmem x vth alone leaves out and which then reads about 8 % fast.
-    figures = run_engine("rate", neuron, tmp_path)
+    figures = rate_figures
     fast = 1e-3 / figures["rate_1ua_khz"]
     measured = 1e-3 / figures["rate_100na_khz"]
     dead = fast - membrane_charge / 1e-6
@@ -396,6 +416,57 @@ def test_the_rate_at_100_na_is_the_membrane_charge_over_the_input_and_the_dead_t
           f"{measured / plate:.4f}")
     assert 0 < dead < fast
     assert measured == pytest.approx(expected, rel=0.10)
+
+
+def firing_supply(neuron, folder, load):
+    """Second simulation at tt: the mean vdd current and the period over six periods at 1 uA with this load on spike,
+    in A and s."""
+    corner = headers.corners(ROOT / "signoff" / "neuron.limits.toml")["tt"]
+    half = corner["vdd"] / 2
+    deck = f"""* vdd current while firing at 1 uA, from tests/test_neuron_benches.py
+{headers.header(corner)}
+.include {neuron}
+Vdd vdd 0 {corner['vdd']}
+Vfeed feed 0 {corner['vdd']}
+Ibias feed ibias 1u
+Vleak_supply leak_supply 0 {corner['vdd']}
+Ileak leak_supply ileak 1n
+Vth vth 0 {rate.VTH}
+Iinput 0 vmem PWL(0 0 1u 0 1.01u 1u)
+Cspike spike 0 {load}
+XDUT vdd 0 ibias ileak vth vmem 0 0 0 0 0 spike neuron
+.option reltol=1e-5
+.control
+tran 1n 16u 0 20n
+meas tran begin when v(spike)={half} rise=2
+meas tran end when v(spike)={half} rise=8
+meas tran drawn integ i(vdd) from=begin to=end
+let current = -drawn / (end - begin)
+let period = (end - begin) / 6
+echo current = $&current
+echo period = $&period
+.endc
+.end
+"""
+    print(f"running 1 uA into vmem with {load} on spike", flush=True)
+    output = run_ngspice(deck, folder, spice_init(folder, headers.kit_models()))
+    values = parse_values(output, ["current", "period"], str(folder))
+    return values["current"], values["period"]
+
+
+def test_the_supply_current_while_firing_agrees_with_a_second_simulation_and_the_load_charge(neuron, tmp_path,
+                                                                                           rate_figures):
+    # Second simulation: the vdd charge over six periods, over their time, agrees with the bench's mean within 1 %.
+    # Hand value: doubling the 200 fF load on spike adds 200 fF x 3.3 V, 0.66 pC, to the charge each spike takes from
+    # vdd. A current off by a factor of 2, or of the wrong sign, breaks one of the two.
+    single, single_period = firing_supply(neuron, tmp_path / "single", "200f")
+    double, double_period = firing_supply(neuron, tmp_path / "double", "400f")
+    measured = rate_figures["supply_current_1ua_ua"] * 1e-6
+    added = double * double_period - single * single_period
+    print(f"bench {measured * 1e6:.4f} uA, second simulation {single * 1e6:.4f} uA, ratio {measured / single:.5f}; "
+          f"400 fF adds {added * 1e12:.4f} pC a spike against {200e-15 * 3.3 * 1e12:.3f} pC")
+    assert measured == pytest.approx(single, rel=0.01)
+    assert added == pytest.approx(200e-15 * 3.3, rel=0.10)
 
 
 def test_the_membrane_bench_reads_the_charge_of_the_second_simulation(neuron, tmp_path, membrane_charge):

@@ -44,8 +44,14 @@ def test_an_ideal_staircase_is_linear():
     print(figures)
     assert figures["lsb_na"] == pytest.approx(100.0, abs=1e-9)
     for name, value in figures.items():
-        if name != "lsb_na":
+        if name != "lsb_na" and not name.startswith("current_"):
             assert value == pytest.approx(0.0, abs=1e-9), name
+
+
+def test_each_code_prints_its_current_in_nanoamps():
+    figures = dac.figures(staircase([100.0] * 15, start_na=-1.0), "", "run")
+    for code in range(16):
+        assert figures[f"current_c{code:02d}_na"] == pytest.approx(100.0 * code - 1.0, abs=1e-9), code
 
 
 def test_a_step_of_one_and_a_half_lsb_paid_back_at_the_top():
@@ -145,7 +151,8 @@ def test_the_leak_shifts_every_code_alike():
     print(f"lsb_na {without['lsb_na']} without the leak, {shifted['lsb_na']} with it")
     assert shifted.keys() == without.keys()
     for name, value in without.items():
-        assert shifted[name] == pytest.approx(value, abs=1e-9), name
+        moved = -1.0 if name.startswith("current_") else 0.0
+        assert shifted[name] - value == pytest.approx(moved, abs=1e-9), name
 
 
 # Pulse figure code on hand charges
@@ -408,7 +415,11 @@ def run_engine(tmp_path, bench, dut, *extra):
 def test_the_dac_bench_reads_the_heavy_unit(netlisted, tmp_path, cases):
     figures = printed_figures(run_engine(tmp_path, "dac", cases / "neuron_ideal.spice"))
     expect_one_heavy_unit(figures, 1e-4)
-    assert len(figures) == 15 + 14 + 3
+    assert len(figures) == 15 + 14 + 3 + 16
+
+    # The stand-in's w3 carries 850 nA, so code 8 delivers 850 nA and code 15 1550 nA, less the 1 nA leak.
+    assert figures["current_c08_na"] == pytest.approx(849.0, rel=1e-3)
+    assert figures["current_c15_na"] == pytest.approx(1549.0, rel=1e-3)
 
 
 def test_the_dac_bench_holds_vmem_where_a_run_asks(netlisted, tmp_path, cases):
@@ -443,7 +454,8 @@ def test_the_leak_shifts_every_code_of_the_stand_in_and_moves_no_figure(netliste
         print(f"{name}: {shifted[name]:.6g} A with the leak, {plain[name]:.6g} A without")
         assert shifted[name] - plain[name] == pytest.approx(-1e-9, abs=1e-12), name
     for name, value in without.items():
-        assert nominal[name] == pytest.approx(value, abs=1e-6), name
+        moved = -1.0 if name.startswith("current_") else 0.0
+        assert nominal[name] - value == pytest.approx(moved, abs=1e-6), name
 
 
 @pytest.fixture(scope="module")
@@ -561,6 +573,11 @@ def neuron_runs(netlisted, tmp_path_factory):
 def test_the_neuron_dac_is_linear(neuron_runs):
     figures, _ = neuron_runs("dac")
     assert figures["lsb_na"] == pytest.approx(100.0, rel=0.03)
+
+    # Hand values: code 15 is 15 units of 100 nA and code 0 none, each less the leak mirror's 1 nA out of vmem.
+    print(f"current_c00_na = {figures['current_c00_na']:.4f}, current_c15_na = {figures['current_c15_na']:.2f}")
+    assert figures["current_c00_na"] == pytest.approx(-1.0, abs=0.05)
+    assert figures["current_c15_na"] == pytest.approx(1500.0 - 1.0, rel=0.03)
     assert figures["dnl_abs_max"] < 0.1
     assert figures["inl_abs_max"] < 0.1
 
@@ -575,7 +592,9 @@ def test_the_neuron_leak_moves_no_dac_figure(neuron_runs):
         assert shift == pytest.approx(-1.0, abs=0.05), name
     assert figures["lsb_na"] == pytest.approx(plain_figures["lsb_na"], abs=1e-3)
     for name, value in plain_figures.items():
-        if name != "lsb_na":
+        if name.startswith("current_"):
+            assert figures[name] - value == pytest.approx(-1.0, abs=0.05), name
+        elif name != "lsb_na":
             assert figures[name] == pytest.approx(value, abs=1e-4), name
 
 

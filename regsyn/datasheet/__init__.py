@@ -1,0 +1,5 @@
+"""Neuron datasheet."""
+
+
+class DatasheetError(Exception):
+    pass

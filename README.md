@@ -13,7 +13,16 @@ make
 make check
 ```
 
-`make` installs the package and its Python dependencies when they are missing, builds every view of every cell into `build/`, builds the Verilog weight register and spike counter into shared libraries for ngspice's d_cosim in `build/verilog/`, and compiles the neuron's Verilog-A model into `build/va/neuron.osdi`. `make check` does the same set-up, runs the tests, and runs both sign-off runs, `signoff/primitives.toml` and `signoff/neuron.toml`. It prints the time each stage took and fails when any of them fails.
+`make` installs the package and its Python dependencies when they are missing, builds every view of every cell into `build/`, builds the Verilog weight register and spike counter into shared libraries for ngspice's d_cosim in `build/verilog/`, and compiles the neuron's Verilog-A model into `build/va/neuron.osdi`. `make check` does the same set-up, runs the tests, and runs both sign-off runs, `signoff/primitives.toml` and `signoff/neuron.toml`. It then writes the neuron's datasheet into `build/datasheet/` and fails when a number in its tables moved from the committed `doc/datasheet/neuron.md`. It prints the time each stage took and fails when any of them fails.
+
+Read the neuron's datasheet, `doc/datasheet/neuron.md`, first. It gives the pins, the operating conditions, every row of the specification at every corner with its margin, the usable weight resolution across neurons, and the hand-over views. To write it again after a change, run
+
+```
+make signoff-neuron
+make datasheet
+```
+
+and commit `doc/datasheet/` with the change.
 
 ## Cells
 
@@ -37,7 +46,20 @@ make check
 | `tap_ring_s`, `tap_ring_m`, `tap_ring_l` | closed p+ tap ring, 10, 20 and 40 um inner side, for `make check-layout` | vss |
 | `nwell_ring_s`, `nwell_ring_m`, `nwell_ring_l` | closed n+ ring in n-well, 10, 20 and 40 um inner side, for `make check-layout` | vdd |
 
-`signoff run signoff/primitives.toml` signs off the mirrors, the single devices, the pairs, the unit arrays and the MIM plates. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The primitives are described in `doc/primitives.rst`, the comparator in `doc/comparator.rst`, the synapse in `doc/synapse.rst`, the reset path in `doc/refractory.rst`, the whole neuron and its digital part in `doc/neuron.rst`, the neuron's Verilog-A model in `doc/model.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`.
+`signoff run signoff/primitives.toml` signs off the mirrors, the single devices, the pairs, the unit arrays and the MIM plates. The ring cells hold no device, so LVS cannot judge them alone, and they are signed off inside the single devices and the mirrors. The primitives are described in `doc/primitives.rst`, the comparator in `doc/comparator.rst`, the synapse in `doc/synapse.rst`, the reset path in `doc/refractory.rst`, the whole neuron and its digital part in `doc/neuron.rst`, the neuron's Verilog-A model in `doc/model.rst`, and the characterization engine that runs the benches in `doc/characterization.rst`. Each cell is written to `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/lef/CELL.lef`. The LEF of a drawn block gives each pin the direction of its xschem symbol, and vdd and vss the uses power and ground.
+
+## Views of the neuron
+
+| View | File | Make target |
+|---|---|---|
+| layout | `build/gds/neuron.gds` | `make layout` |
+| schematic netlist | `build/netlist/neuron.spice` | `make layout` |
+| extracted netlist | `build/extracted/neuron.spice` | `make extract` |
+| LEF abstract | `build/lef/neuron.lef` | `make lef` |
+| xschem symbol | `xschem/neuron.sym` | committed |
+| Verilog-A model | `va/neuron.va`, `va/neuron_model.spice` and `va/params/`, compiled to `build/va/neuron.osdi` | `make va` |
+| d_cosim libraries of the weight register and spike counter | `build/verilog/*.so` | `make verilog` |
+| datasheet | `doc/datasheet/neuron.md` and its plots, generated | `make datasheet` |
 
 ## Other targets
 
@@ -54,6 +76,9 @@ make check
 | `make verilog` | builds `build/verilog/weight_register.so` and `build/verilog/spike_counter.so` for d_cosim with Verilator, through ngspice's `vlnggen` script |
 | `make va` | compiles `va/neuron.va` into `build/va/neuron.osdi` with OpenVAF |
 | `make model-parameters` | writes `va/params/CORNER.spice` from the neuron's last sign-off run and its extracted netlist, after `make extract` |
+| `make signoff-neuron` | runs `signoff run signoff/neuron.toml` and keeps its output, with the commit and start time, in `build/signoff/neuron.run` for the datasheet |
+| `make datasheet` | writes the neuron's datasheet from the recorded run into `build/datasheet/` and copies it to `doc/datasheet/` |
+| `make datasheet-current` | writes the datasheet into `build/datasheet/` alone and fails when a number in its tables differs from the committed copy by more than one unit of its last digit |
 | `make verilog-test` | runs the Icarus testbenches of the weight register and the spike counter |
 | `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, that every strip of a matched primitive ends in a dummy on one net at both ends, and that the groups of a matched primitive share one gate centroid |
 | `make test` | runs pytest |
