@@ -531,6 +531,35 @@ The 27 points come from a copy of the neuron's sign-off configuration with the s
 
 The figure is the 1 uA bias branch and the comparator's 0.3 uA tail. The comparator's 0.1 uA second-stage load carries current only while that stage pulls its output low, and at rest its output is high.
 
+Two runs of one commit
+----------------------
+
+Two sign-off runs of the same commit, one in a clean clone and one in the working tree, drew identical layouts and extracted the same 928.5 fF and 7841 resistors of wiring on the neuron. The extractions numbered the wiring's internal nodes in different orders, so ngspice factored its matrix in a different order, and the transient figures moved by a little. Between the runs of ``make signoff-neuron`` at commit 32fd1d1, the largest moves of each bench's printed figures were these. Every other bench printed identical figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Largest move
+   * - kick
+     - ``charge_difference_lsb``
+     - 0.00048 LSB
+   * - pulse
+     - ``charge_error_lsb`` and its cases
+     - 0.0002 LSB
+   * - model
+     - ``rate_error_pct_*``
+     - 0.0003 %
+   * - dac
+     - ``current_c*_na`` of a sample
+     - 0.001 nA
+   * - rate
+     - ``rate_*_khz``
+     - 0.00006 kHz
+
+The datasheet prints each figure at a resolution above these moves, and its staleness check in ``make check`` allows one unit of the last printed digit.
+
 Firing rate bench
 -----------------
 

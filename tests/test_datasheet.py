@@ -181,7 +181,7 @@ def test_a_plotted_point_equals_its_table_value(stand_in, tmp_path):
 def test_the_energy_a_spike_reads_its_hand_value_in_the_table(stand_in, tmp_path):
     # Hand value: 3.3 V x 3.0 uA / 500 kHz = 19.8 pJ
     text = build(stand_in, tmp_path / "out").read_text()
-    assert "| `tt` | 3.3 | 3 | 500 | 19.80 |" in text
+    assert "| `tt` | 3.3 | 3.000 | 500 | 19.80 |" in text
 
 
 # Margins, picks and figures
@@ -274,6 +274,13 @@ def test_the_energy_a_spike_of_a_hand_case():
                                          (41.0, "41"), (0.0, "0"), (0.00092934, "0.0009293")])
 def test_a_figure_shows_four_significant_digits(value, text):
     assert figures.shown(value) == text
+
+
+@pytest.mark.parametrize("value, unit, text", [(-0.2571013, "LSB", "-0.257"), (-0.0002, "LSB", "0.000"),
+                                               (2.98117, "%", "2.98"), (37.0, "spikes", "37"), (1.31744, "uA", "1.317"),
+                                               (489.822, "kHz", "489.8"), (0.0325346, "nA", "0.03253")])
+def test_a_figure_prints_at_its_unit_s_resolution(value, unit, text):
+    assert figures.in_unit(value, unit) == text
 
 
 # Failures of the sources

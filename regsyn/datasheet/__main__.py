@@ -12,7 +12,7 @@ from regsyn.char import EngineError
 from regsyn.char.__main__ import load_bench
 from regsyn.char.figures import number as spice_number
 from regsyn.datasheet import DatasheetError, figures, plots, sources
-from regsyn.datasheet.figures import plain, shown
+from regsyn.datasheet.figures import in_unit, plain, shown
 
 CONFIG = Path("signoff/neuron.toml")
 RUN = Path("build/signoff/neuron")
@@ -138,7 +138,7 @@ def margin_text(row, values):
         return "no limit"
     value = figures.worst(values, least, most)
     found, relative = figures.margin(value, least, most)
-    return f"{found:.1f} %" if relative else f"{shown(found)} {row['unit']}".strip()
+    return f"{found:.0f} %" if relative else f"{in_unit(found, row['unit'])} {row['unit']}".strip()
 
 
 def place_of(where):
@@ -149,14 +149,15 @@ def place_of(where):
 
 def corner_cell(row, found):
     """One corner's value of a row: the value, its worst over several points, or their range without a limit."""
+    unit = row.get("unit", "")
     if len(found) == 1 and not found[0][0]:
-        return shown(found[0][1])
+        return in_unit(found[0][1], unit)
     if row.get("min") is None and row.get("max") is None:
         low, high = min(value for _, value in found), max(value for _, value in found)
-        return shown(low) if low == high else f"{shown(low)} to {shown(high)}"
+        return in_unit(low, unit) if low == high else f"{in_unit(low, unit)} to {in_unit(high, unit)}"
     chosen = figures.worst([value for _, value in found], row.get("min"), row.get("max"))
     point = next(conditions for conditions, value in found if value == chosen)
-    return f"{shown(chosen)} at {point}" if point else shown(chosen)
+    return f"{in_unit(chosen, unit)} at {point}" if point else in_unit(chosen, unit)
 
 
 def characteristics(run, pending):
@@ -183,14 +184,14 @@ def characteristics(run, pending):
         values = [value for _, value in found]
         if row.get("samples"):
             corner, _ = place_of(found[0][0])
-            shown_values = " to ".join(shown(value) for value in values)
+            shown_values = " to ".join(in_unit(value, unit) for value in values)
             sample_rows.append([f"`{row['name']}`", row["about"], kind, limit_text(row), unit,
                                 f"{row['statistic']} of {row['samples']} at {corner}", shown_values,
                                 margin_text(row, values), status])
             continue
         if place_of(found[0][0])[0] not in corners:
             layout_rows.append([f"`{row['name']}`", row["about"], kind, limit_text(row), unit,
-                                shown(values[0]), found[0][0], margin_text(row, values), status])
+                                in_unit(values[0], unit), found[0][0], margin_text(row, values), status])
             continue
         cells = []
         for corner in corners:
@@ -347,17 +348,18 @@ def dac(run, bench):
     for code in codes[1:]:
         dnl = f"dnl_c{code:02d}"
         inl = f"inl_c{code:02d}"
-        dnl_band = " to ".join(shown(value) for _, value in run.row_values(f"dac_{dnl}"))
-        inl_cells = ([shown(nominal[corner][inl]) for corner in corners]
-                     + [" to ".join(shown(value) for _, value in run.row_values(f"dac_{inl}"))]
+        dnl_band = " to ".join(in_unit(value, "LSB") for _, value in run.row_values(f"dac_{dnl}"))
+        inl_cells = ([in_unit(nominal[corner][inl], "LSB") for corner in corners]
+                     + [" to ".join(in_unit(value, "LSB") for _, value in run.row_values(f"dac_{inl}"))]
                      if inl in inl_names else ["0 by the endpoint fit"] * (len(corners) + 1))
-        rows.append([str(code)] + [shown(nominal[corner][dnl]) for corner in corners] + [dnl_band] + inl_cells)
+        rows.append([str(code)] + [in_unit(nominal[corner][dnl], "LSB") for corner in corners] + [dnl_band]
+                    + inl_cells)
     linearity = table(["Code"] + [f"DNL {corner}" for corner in corners] + [f"DNL mean +- 3 sigma at {sample_corner}"]
                       + [f"INL {corner}" for corner in corners] + [f"INL mean +- 3 sigma at {sample_corner}"], rows,
                       f"In LSB, DNL of the step into each code, from the sign-off run {run.name}.")
 
     # Resolution by step
-    rows = [[f"{step['code'] - 1} to {step['code']}", shown(step["gap"]), shown(step["separation"], 3),
+    rows = [[f"{step['code'] - 1} to {step['code']}", f"{step['gap']:.1f}", shown(step["separation"], 3),
              "yes" if step["resolved"] else "no"] for step in resolution["steps"]]
     steps_table = table(["Step", "Gap between 3 sigma bands (nA)", "Separation (sigma)", "Resolved"], rows,
                         f"Over {len(folders)} samples at {sample_corner}, from the sign-off run {run.name}.")
@@ -390,14 +392,16 @@ def rates(run, bench):
         supply = run.at("supply_current_1ua", corner)
         rate = run.at("rate_1ua", corner)
         energy = figures.energy_per_spike(vdd, supply * 1e-6, rate * 1e3)
-        rows.append([f"`{corner}`", plain(vdd), shown(supply), shown(rate), shown(energy * 1e12)])
+        rows.append([f"`{corner}`", plain(vdd), in_unit(supply, "uA"), shown(rate), shown(energy * 1e12)])
     energy_table = table(["Corner", "vdd (V)", "vdd current at 1 uA (uA)", "Rate at 1 uA (kHz)",
                           "Energy a spike (pJ)"], rows,
                          f"Energy a spike is vdd times the vdd current over the rate, from the sign-off run "
                          f"{run.name}.")
-    rows = [[f"`{name}`", run.row(name)["about"]] + [shown(run.at(name, corner)) for corner in corners]
+    rows = [[f"`{name}`", run.row(name)["about"], run.row(name).get("unit", "")]
+            + [in_unit(run.at(name, corner), run.row(name).get("unit", "")) for corner in corners]
             for name in ("rate_slope_low", "rate_slope_high", "refractory", "rate_10na", "rate_100na", "rate_1ua")]
-    rate_rows = table(["Row", "Parameter"] + corners, rows, f"From the rate bench of the sign-off run {run.name}.")
+    rate_rows = table(["Row", "Parameter", "Unit"] + corners, rows,
+                      f"From the rate bench of the sign-off run {run.name}.")
     return {"table": rate_table, "energy": energy_table, "rows": rate_rows, "series": series}
 
 
@@ -410,16 +414,16 @@ def comparator(run):
     mirror_corner, mirror_folders = run.samples("mirror")
     errors = [run.printed("mirror", folder.name, ["error_pct"])["error_pct"] for folder in mirror_folders]
     mirror_mean, mirror_sigma = figures.spread(errors)
-    mirror = [[f"{len(mirror_folders)} samples at {mirror_corner}", shown(mirror_mean), shown(mirror_sigma),
-               shown(min(errors)), shown(max(errors))]]
+    mirror = [[f"{len(mirror_folders)} samples at {mirror_corner}"]
+              + [in_unit(value, "%") for value in (mirror_mean, mirror_sigma, min(errors), max(errors))]]
     row = run.row("comparator_offset_3sigma")
     limits = [row[key] for key in ("min", "max") if row.get(key) is not None]
     return {"offsets": offsets, "mean": mean, "sigma": sigma, "samples": len(folders), "limits": limits,
             "offset_table": table(["Corner", "Offset without mismatch (mV)"],
-                                  [[f"`{corner}`", shown(run.at("comparator_offset_nominal", corner))]
+                                  [[f"`{corner}`", in_unit(run.at("comparator_offset_nominal", corner), "mV")]
                                    for corner in corners]
                                   + [[f"{len(folders)} samples at {sample_corner}",
-                                      f"mean {shown(mean)}, sigma {shown(sigma)}"]],
+                                      f"mean {in_unit(mean, 'mV')}, sigma {in_unit(sigma, 'mV')}"]],
                                   f"From the comparator bench of the sign-off run {run.name}."),
             "mirror": table(["Run", "Mean (%)", "Sigma (%)", "Least (%)", "Greatest (%)"], mirror,
                             f"From the mirror bench of the sign-off run {run.name}.")}
@@ -433,7 +437,7 @@ def static(run):
         for vdd in grid["vdd"]:
             conditions = f"temp={temp} vdd={vdd}"
             rows.append([plain(temp), plain(vdd)]
-                        + [shown(run.at("static_current", corner, conditions)) for corner in corners])
+                        + [in_unit(run.at("static_current", corner, conditions), "uA") for corner in corners])
     return table(["Temperature (C)", "vdd (V)"] + [f"{corner} (uA)" for corner in corners], rows,
                  f"vdd current with the weights at 0 and no input, from the sign-off run {run.name}.")
 
@@ -445,16 +449,19 @@ def pulse(run, bench):
     rows = []
     for case in bench.CASES:
         level, code = case.split("_")
-        cells = [shown(printed[corner][f"{prefix}charge_error_lsb_{case}"], 3)
+        cells = [in_unit(printed[corner][f"{prefix}charge_error_lsb_{case}"], "LSB")
                  for prefix in ("", "first_") for corner in corners]
         rows.append([plain(bench.LEVELS[level]), str(int(code[1:]))] + cells)
     pulse_table = table(["vmem (V)", "Code"] + [f"steady {corner}" for corner in corners]
                         + [f"first {corner}" for corner in corners], rows,
                         f"Charge error in LSB, from the pulse bench of the sign-off run {run.name}.")
-    rows = [[f"`{name}`", run.row(name)["about"], run.row(name).get("unit", "")]
-            + [shown(run.at(name, corner, run_at(run.row(name)))) for corner in corners]
-            for name in ("reset_residue", "vbp_kick", "kick_charge_difference", "spike_count_match",
-                         "spike_count_total", "operation_5v0", "operation_5v0_total")]
+    rows = []
+    for name in ("reset_residue", "vbp_kick", "kick_charge_difference", "spike_count_match", "spike_count_total",
+                 "operation_5v0", "operation_5v0_total"):
+        row = run.row(name)
+        unit = row.get("unit", "")
+        rows.append([f"`{name}`", row["about"], unit]
+                    + [in_unit(run.at(name, corner, run_at(row)), unit) for corner in corners])
     reset_table = table(["Row", "Parameter", "Unit"] + corners, rows,
                         f"From the sign-off run {run.name}.")
     return {"pulse": pulse_table, "reset": reset_table}
@@ -484,7 +491,7 @@ def features(run, dac_section, rate_bench):
         "rate_span": f"from {shown(run.at(f'rate_{low}', run.nominal))} kHz at "
                      f"{current_text(rate_bench.CURRENTS[low])} to {shown(run.at(f'rate_{high}', run.nominal))} kHz "
                      f"at {current_text(rate_bench.CURRENTS[high])}",
-        "static": shown(max(static_values)),
+        "static": in_unit(max(static_values), "uA"),
         "model_error": f"{max(abs(value) for value in model_errors):.2f}",
         "nominal": run.nominal,
     }
@@ -513,7 +520,8 @@ def build(out=OUT, config=CONFIG, run_folder=RUN, record=RECORD, lef=LEF, floorp
     context = {
         "dac": dac_section, "features": features(run, dac_section, load_bench(CONDITIONS_BENCH)), "run": run,
         "record": run.record, "verdict": run.report["verdict"], "size": [plain(side) for side in size],
-        "area": shown(total), "area_table": area_table, "pins": pin_table, "pin_layers": pin_layers, "conditions": conditions,
+        "area": shown(total), "area_table": area_table, "pins": pin_table, "pin_layers": pin_layers,
+        "conditions": conditions,
         "operating": operating(run), "characteristics": characteristics(run, pending_rows),
         "rates": rates(run, load_bench("model")), "comparator": comparator(run),
         "static": static(run), "pulse": pulse(run, load_bench("pulse")), "pending": pending_text,

@@ -76,6 +76,23 @@ def energy_per_spike(vdd, supply_current, rate):
     return vdd * supply_current / rate
 
 
+# Printed resolution of a unit as a count of decimals; every other unit prints four significant digits. Each lies
+# above the spread between two sign-off runs of one commit, whose extractions number the wiring's nodes in another
+# order: up to 0.0005 LSB in the kick, 0.0002 LSB in a pulse, 0.0003 % in a model rate error and 0.001 nA in a
+# DAC current.
+DECIMALS = {"LSB": 3, "%": 2, "mV": 3, "uA": 3, "spikes": 0}
+
+
+def in_unit(value, unit):
+    """A measured value at its unit's printed resolution."""
+    if unit not in DECIMALS:
+        return shown(value)
+    if not math.isfinite(value):
+        raise DatasheetError(f"a figure of {value} cannot be shown")
+    text = f"{value:.{DECIMALS[unit]}f}"
+    return text.lstrip("-") if float(text) == 0 else text
+
+
 def shown(value, digits=4):
     """A value to a fixed number of significant digits, in plain notation, a whole number as such."""
     if not math.isfinite(value):
