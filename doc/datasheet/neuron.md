@@ -70,36 +70,36 @@ The specification holds at -40, 27, 125 C and at 3, 3.3, 3.6 V. Sign-off runs ev
 
 ## Electrical characteristics
 
-Each row comes from the specification or from the project's own sign-off configuration. A row's value at a corner over several points is the worst of them, with its point. The margin is that of the row's worst value, as the distance to the nearer limit over that limit's size. For a limit of zero the margin is the distance itself. A stretch row is a goal beyond the specification, and signoff reports it as met, missed or measured without failing the run.
+Each row comes from the specification or from the project's own sign-off configuration. A row's value at a corner over several points is the worst of them, with its point. The margin is that of the row's worst value, as the distance to the nearer limit over that limit's size. For a limit of zero the margin is the distance itself. A stretch row is a goal beyond the specification, and signoff reports it as met, missed or measured without failing the run. Figures in LSB are printed to 0.001 LSB, in % to 0.01 %, in mV, uA and in spikes as the tables show, and all others to four significant digits. Two sign-off runs of one commit can differ below that resolution, because each extraction numbers the wiring's nodes in its own order.
 
 ### Rows at each corner
 
 | Row | Parameter | Set by | Limit | Unit | tt | ss_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `dac_dnl_nominal` | largest \|DNL\| over the 15 steps, no mismatch | specification | at most 0.5 | LSB | 0.001509 | 0.002458 | 0.001062 | 99.5 % | met |
-| `dac_inl_nominal` | largest \|INL\| over the 16 codes, no mismatch | specification | at most 1 | LSB | 0.001313 | 0.002179 | 0.0009293 | 99.8 % | met |
-| `comparator_offset_nominal` | input offset, no mismatch | specification | -9 to 9 | mV | -0.04600 | -0.04200 | -0.1410 | 98.4 % | met |
-| `static_current` | VDD current, weights at 0, no input | specification | at most 2 | uA | 1.317 at temp=-40 vdd=3.6 | 1.317 at temp=-40 vdd=3.6 | 1.317 at temp=-40 vdd=3.6 | 34.1 % | met |
+| `dac_dnl_nominal` | largest \|DNL\| over the 15 steps, no mismatch | specification | at most 0.5 | LSB | 0.002 | 0.002 | 0.001 | 100 % | met |
+| `dac_inl_nominal` | largest \|INL\| over the 16 codes, no mismatch | specification | at most 1 | LSB | 0.001 | 0.002 | 0.001 | 100 % | met |
+| `comparator_offset_nominal` | input offset, no mismatch | specification | -9 to 9 | mV | -0.046 | -0.042 | -0.141 | 98 % | met |
+| `static_current` | VDD current, weights at 0, no input | specification | at most 2 | uA | 1.317 at temp=-40 vdd=3.6 | 1.317 at temp=-40 vdd=3.6 | 1.317 at temp=-40 vdd=3.6 | 34 % | met |
 | `spike_count_match` | counter value minus spikes counted from the waveform | specification | 0 | spikes | 0 | 0 | 0 | 0 spikes | met |
-| `spike_count_total` | spikes counted from the waveform | specification | at least 32 | spikes | 41 | 37 | 44 | 15.6 % | met |
-| `model_rate_10na` | model firing rate minus the extracted netlist's, input 10 nA | specification | -10 to 10 | % | 1.471 | 1.354 | -0.3639 | 85.3 % | met |
-| `model_rate_32na` | model firing rate minus the extracted netlist's, input 31.6 nA | specification | -10 to 10 | % | 2.264 | 2.035 | 1.825 | 77.4 % | met |
-| `model_rate_100na` | model firing rate minus the extracted netlist's, input 100 nA | specification | -10 to 10 | % | 3.101 | 2.761 | 3.154 | 68.5 % | met |
-| `model_rate_316na` | model firing rate minus the extracted netlist's, input 316 nA | specification | -10 to 10 | % | 2.822 | 2.498 | 2.981 | 70.2 % | met |
-| `model_rate_1ua` | model firing rate minus the extracted netlist's, input 1 uA | specification | -10 to 10 | % | 0.08825 | 0.2589 | -0.4405 | 95.6 % | met |
-| `rate_slope_low` | log-log slope of firing rate, 10 nA to 100 nA | specification, stretch | 0.9 to 1.1 |  | 1.013 | 1.015 | 1.005 | 7.7 % | met (stretch) |
-| `rate_slope_high` | log-log slope of firing rate, 100 nA to 1 uA | specification, stretch | 0.9 to 1.1 |  | 0.8601 | 0.8696 | 0.8472 | -5.9 % | missed (stretch) |
+| `spike_count_total` | spikes counted from the waveform | specification | at least 32 | spikes | 41 | 37 | 44 | 16 % | met |
+| `model_rate_10na` | model firing rate minus the extracted netlist's, input 10 nA | specification | -10 to 10 | % | 1.47 | 1.35 | -0.36 | 85 % | met |
+| `model_rate_32na` | model firing rate minus the extracted netlist's, input 31.6 nA | specification | -10 to 10 | % | 2.26 | 2.04 | 1.82 | 77 % | met |
+| `model_rate_100na` | model firing rate minus the extracted netlist's, input 100 nA | specification | -10 to 10 | % | 3.10 | 2.76 | 3.15 | 68 % | met |
+| `model_rate_316na` | model firing rate minus the extracted netlist's, input 316 nA | specification | -10 to 10 | % | 2.82 | 2.50 | 2.98 | 70 % | met |
+| `model_rate_1ua` | model firing rate minus the extracted netlist's, input 1 uA | specification | -10 to 10 | % | 0.09 | 0.26 | -0.44 | 96 % | met |
+| `rate_slope_low` | log-log slope of firing rate, 10 nA to 100 nA | specification, stretch | 0.9 to 1.1 |  | 1.013 | 1.015 | 1.005 | 8 % | met (stretch) |
+| `rate_slope_high` | log-log slope of firing rate, 100 nA to 1 uA | specification, stretch | 0.9 to 1.1 |  | 0.8601 | 0.8696 | 0.8472 | -6 % | missed (stretch) |
 | `refractory` | refractory period | specification, stretch | no limit | ns | 219.0 | 228.7 | 221.8 | no limit | measured (stretch) |
 | `leakage_125c` | membrane leakage, no input, weights at 0 | specification, stretch | no limit | pA | not measured | not measured | not measured | not measured | not measured (stretch) |
 | `operation_5v0` | counter against waveform at 5.0 V | specification, stretch | 0 | spikes | 0 at vdd=5.0 | 0 at vdd=5.0 | 0 at vdd=5.0 | 0 spikes | met (stretch) |
-| `operation_5v0_total` | spikes counted from the waveform at 5.0 V | specification, stretch | at least 32 | spikes | 39 at vdd=5.0 | 37 at vdd=5.0 | 43 at vdd=5.0 | 15.6 % | met (stretch) |
-| `pulse_charge_error` | charge of a 1 us pre pulse in steady operation at codes 1, 8 and 15, vmem at 0.1 and 1.1 V: the second of two pulses 10 us apart over its own 10 us, less the same window with pre low, against code x 100 nA x 1 us | project | -0.1 to 0.1 | LSB | 0.03998 | -0.05365 | 0.05298 | 46.4 % | met |
-| `pulse_first_charge_error` | charge of the first 1 us pre pulse from idle, from 0.5 to 3.5 us, less the same window with pre low, against code x 100 nA x 1 us | project, stretch | no limit | LSB | -0.2467 | -0.2664 | -0.3147 | no limit | measured (stretch) |
+| `operation_5v0_total` | spikes counted from the waveform at 5.0 V | specification, stretch | at least 32 | spikes | 39 at vdd=5.0 | 37 at vdd=5.0 | 43 at vdd=5.0 | 16 % | met (stretch) |
+| `pulse_charge_error` | charge of a 1 us pre pulse in steady operation at codes 1, 8 and 15, vmem at 0.1 and 1.1 V: the second of two pulses 10 us apart over its own 10 us, less the same window with pre low, against code x 100 nA x 1 us | project | -0.1 to 0.1 | LSB | 0.040 | -0.054 | 0.053 | 46 % | met |
+| `pulse_first_charge_error` | charge of the first 1 us pre pulse from idle, from 0.5 to 3.5 us, less the same window with pre low, against code x 100 nA x 1 us | project, stretch | no limit | LSB | -0.247 | -0.266 | -0.315 | no limit | measured (stretch) |
 | `rate_10na` | firing rate with 10 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 6.557 | 5.899 | 7.413 | no limit | measured (stretch) |
 | `rate_100na` | firing rate with 100 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 67.59 | 61.13 | 75.06 | no limit | measured (stretch) |
 | `rate_1ua` | firing rate with 1 uA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 489.8 | 452.8 | 528.0 | no limit | measured (stretch) |
 | `supply_current_1ua` | mean vdd current over whole periods while the neuron fires at 1 uA, 200 fF on spike | project, stretch | no limit | uA | 3.015 | 2.258 | 4.130 | no limit | measured (stretch) |
-| `kick_charge_difference` | charge of a 400 ns code-15 pre pulse that starts as the reset ends, less that of the same pulse 5 us later with vmem at rest, each less the same window with pre low | project, stretch | no limit | LSB | 0.1297 | 0.1149 | 0.1235 | no limit | measured (stretch) |
+| `kick_charge_difference` | charge of a 400 ns code-15 pre pulse that starts as the reset ends, less that of the same pulse 5 us later with vmem at rest, each less the same window with pre low | project, stretch | no limit | LSB | 0.130 | 0.115 | 0.123 | no limit | measured (stretch) |
 | `membrane_capacitance` | charge that lifts vmem from vss to vth with the neuron idle, over vth: the plate, the wiring and the devices on vmem | project, stretch | no limit | pF | 1.128 | 1.257 | 1.008 | no limit | measured (stretch) |
 | `dac_lsb` | the DAC's LSB without mismatch, endpoint fit, at 1 uA into ibias | project, stretch | no limit | nA | 100.3 | 100.1 | 100.4 | no limit | measured (stretch) |
 | `model_bench_neuron_10na` | the extracted neuron's firing rate in the model bench, input 10 nA | project, stretch | no limit | kHz | 6.557 | 5.899 | 7.413 | no limit | measured (stretch) |
@@ -115,13 +115,13 @@ Each row comes from the specification or from the project's own sign-off configu
 | `synapse_static_current` | synapse's share of the neuron's static current: the 1 uA of ibias through the bias branch | project, stretch | no limit | uA | 1.002 to 1.004 | 1.002 to 1.004 | 1.002 to 1.006 | no limit | measured (stretch) |
 | `comparator_delay` | vmem ramping at 1 V/us through vth to out falling through vdd/2, 20 fF on out; design target 200 ns | project, stretch | no limit | ns | 467.5 | 466.7 | 470.2 | no limit | measured (stretch) |
 | `comparator_restore` | vmem stepped to vss to out rising through vdd/2 on the 0.1 uA load, 20 fF on out | project, stretch | no limit | ns | 506.3 | 452.7 | 568.5 | no limit | measured (stretch) |
-| `comparator_offset_vth` | input offset without mismatch at the ends of the input range | project, stretch | no limit | mV | not run | -0.04110 to -0.04000 | -0.1434 to -0.1410 | no limit | measured (stretch) |
+| `comparator_offset_vth` | input offset without mismatch at the ends of the input range | project, stretch | no limit | mV | not run | -0.041 to -0.040 | -0.143 to -0.141 | no limit | measured (stretch) |
 | `comparator_delay_vth` | delay at the ends of the input range | project, stretch | no limit | ns | not run | 463.0 to 478.0 | 467.7 to 472.3 | no limit | measured (stretch) |
 | `comparator_restore_vth` | restore time at the ends of the input range | project, stretch | no limit | ns | not run | 453.8 to 455.2 | 564.3 to 567.0 | no limit | measured (stretch) |
 | `comparator_delay_5v0` | delay at the 5.0 V stretch supply, vth 1.2 V | project, stretch | no limit | ns | 466.8 | 463.0 | 471.5 | no limit | measured (stretch) |
-| `comparator_offset_5v0` | input offset without mismatch at the 5.0 V stretch supply, vth 1.2 V | project, stretch | no limit | mV | -0.05600 | -0.04100 | -0.1410 | no limit | measured (stretch) |
-| `reset_residue` | vmem 20 ns after the reset ends, on 1.124 pF at ss_cold (the corner's Cmem at the others) precharged to vth + 0.5 V | project | -20 to 20 | mV | -4.660 | -3.699 | -5.845 | 70.8 % | met |
-| `vbp_kick` | largest excursion of vbp, fed from ten unit diodes at 1 uA, as the one-shot and the boost switch (design review, finding 24) | project | at most 5 | mV | 2.527 | 1.958 | 3.086 | 38.3 % | met |
+| `comparator_offset_5v0` | input offset without mismatch at the 5.0 V stretch supply, vth 1.2 V | project, stretch | no limit | mV | -0.056 | -0.041 | -0.141 | no limit | measured (stretch) |
+| `reset_residue` | vmem 20 ns after the reset ends, on 1.124 pF at ss_cold (the corner's Cmem at the others) precharged to vth + 0.5 V | project | -20 to 20 | mV | -4.660 | -3.699 | -5.845 | 71 % | met |
+| `vbp_kick` | largest excursion of vbp, fed from ten unit diodes at 1 uA, as the one-shot and the boost switch (design review, finding 24) | project | at most 5 | mV | 2.527 | 1.958 | 3.086 | 38 % | met |
 | `refractory_pulse` | reset held after cout has risen, read at spike: the one-shot's period | project, stretch | no limit | ns | 96.16 | 117.1 | 84.49 | no limit | measured (stretch) |
 | `spike_rise` | spike from 10 to 90 % of vdd into 200 fF | project, stretch | no limit | ns | 3.604 | 3.780 | 3.631 | no limit | measured (stretch) |
 | `spike_fall` | spike from 90 to 10 % of vdd into 200 fF | project, stretch | no limit | ns | 2.530 | 2.601 | 2.668 | no limit | measured (stretch) |
@@ -138,39 +138,39 @@ A 3 sigma row holds both the mean less three sigma and the mean plus three sigma
 
 | Row | Parameter | Set by | Limit | Unit | Statistic | Value | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| `dac_dnl_c01` | DNL of the step from code 0 to 1, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.07689 to 0.07099 | 84.6 % | met |
-| `dac_dnl_c02` | DNL of the step from code 1 to 2, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.1185 to 0.1168 | 76.3 % | met |
-| `dac_dnl_c03` | DNL of the step from code 2 to 3, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.07689 to 0.07099 | 84.6 % | met |
-| `dac_dnl_c04` | DNL of the step from code 3 to 4, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.1729 to 0.2037 | 59.3 % | met |
-| `dac_dnl_c05` | DNL of the step from code 4 to 5, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.07689 to 0.07099 | 84.6 % | met |
-| `dac_dnl_c06` | DNL of the step from code 5 to 6, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.1185 to 0.1168 | 76.3 % | met |
-| `dac_dnl_c07` | DNL of the step from code 6 to 7, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.07689 to 0.07098 | 84.6 % | met |
-| `dac_dnl_c08` | DNL of the step from code 7 to 8, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.2571 to 0.2494 | 48.6 % | met |
-| `dac_dnl_c09` | DNL of the step from code 8 to 9, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.07689 to 0.07099 | 84.6 % | met |
-| `dac_dnl_c10` | DNL of the step from code 9 to 10, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.1185 to 0.1168 | 76.3 % | met |
-| `dac_dnl_c11` | DNL of the step from code 10 to 11, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.07688 to 0.07098 | 84.6 % | met |
-| `dac_dnl_c12` | DNL of the step from code 11 to 12, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.1729 to 0.2037 | 59.3 % | met |
-| `dac_dnl_c13` | DNL of the step from code 12 to 13, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.07686 to 0.07096 | 84.6 % | met |
-| `dac_dnl_c14` | DNL of the step from code 13 to 14, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.1185 to 0.1168 | 76.3 % | met |
-| `dac_dnl_c15` | DNL of the step from code 14 to 15, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.07687 to 0.07096 | 84.6 % | met |
-| `dac_inl_c01` | INL at code 1, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.07689 to 0.07099 | 92.3 % | met |
-| `dac_inl_c02` | INL at code 2, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.09008 to 0.08248 | 91.0 % | met |
-| `dac_inl_c03` | INL at code 3, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.1162 to 0.1027 | 88.4 % | met |
-| `dac_inl_c04` | INL at code 4, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.1087 to 0.1260 | 87.4 % | met |
-| `dac_inl_c05` | INL at code 5, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.1257 to 0.1371 | 86.3 % | met |
-| `dac_inl_c06` | INL at code 6, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.1112 to 0.1209 | 87.9 % | met |
-| `dac_inl_c07` | INL at code 7, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.1247 to 0.1285 | 87.1 % | met |
-| `dac_inl_c08` | INL at code 8, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.1286 to 0.1247 | 87.1 % | met |
-| `dac_inl_c09` | INL at code 9, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.1209 to 0.1112 | 87.9 % | met |
-| `dac_inl_c10` | INL at code 10, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.1372 to 0.1257 | 86.3 % | met |
-| `dac_inl_c11` | INL at code 11, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.1260 to 0.1087 | 87.4 % | met |
-| `dac_inl_c12` | INL at code 12, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.1027 to 0.1162 | 88.4 % | met |
-| `dac_inl_c13` | INL at code 13, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.08249 to 0.09010 | 91.0 % | met |
-| `dac_inl_c14` | INL at code 14, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.07096 to 0.07687 | 92.3 % | met |
-| `comparator_offset_sigma` | input offset, sigma | specification | at most 3 | mV | sigma of 40 at tt | 1.878 | 37.4 % | met |
-| `comparator_offset_3sigma` | input offset, mean +- 3 sigma, so that a systematic offset counts | specification | -9 to 9 | mV | 3sigma of 40 at tt | -5.970 to 5.295 | 33.7 % | met |
-| `mirror_sigma` | sigma of (Iout / Iin - 1) at Iin = 1 uA | specification | at most 1 | % | sigma of 40 at tt | 0.6209 | 37.9 % | met |
-| `dac_lsb_spread` | spread of the LSB between neurons; 3 sigma at code 15 stays within 1 LSB | project | at most 0.022 |  | sigma/mean of 40 at tt | 0.01084 | 50.7 % | met |
+| `dac_dnl_c01` | DNL of the step from code 0 to 1, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.077 to 0.071 | 85 % | met |
+| `dac_dnl_c02` | DNL of the step from code 1 to 2, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.119 to 0.117 | 76 % | met |
+| `dac_dnl_c03` | DNL of the step from code 2 to 3, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.077 to 0.071 | 85 % | met |
+| `dac_dnl_c04` | DNL of the step from code 3 to 4, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.173 to 0.204 | 59 % | met |
+| `dac_dnl_c05` | DNL of the step from code 4 to 5, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.077 to 0.071 | 85 % | met |
+| `dac_dnl_c06` | DNL of the step from code 5 to 6, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.119 to 0.117 | 76 % | met |
+| `dac_dnl_c07` | DNL of the step from code 6 to 7, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.077 to 0.071 | 85 % | met |
+| `dac_dnl_c08` | DNL of the step from code 7 to 8, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.257 to 0.249 | 49 % | met |
+| `dac_dnl_c09` | DNL of the step from code 8 to 9, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.077 to 0.071 | 85 % | met |
+| `dac_dnl_c10` | DNL of the step from code 9 to 10, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.119 to 0.117 | 76 % | met |
+| `dac_dnl_c11` | DNL of the step from code 10 to 11, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.077 to 0.071 | 85 % | met |
+| `dac_dnl_c12` | DNL of the step from code 11 to 12, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.173 to 0.204 | 59 % | met |
+| `dac_dnl_c13` | DNL of the step from code 12 to 13, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.077 to 0.071 | 85 % | met |
+| `dac_dnl_c14` | DNL of the step from code 13 to 14, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.119 to 0.117 | 76 % | met |
+| `dac_dnl_c15` | DNL of the step from code 14 to 15, mean +- 3 sigma | specification | -0.5 to 0.5 | LSB | 3sigma of 40 at tt | -0.077 to 0.071 | 85 % | met |
+| `dac_inl_c01` | INL at code 1, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.077 to 0.071 | 92 % | met |
+| `dac_inl_c02` | INL at code 2, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.090 to 0.082 | 91 % | met |
+| `dac_inl_c03` | INL at code 3, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.116 to 0.103 | 88 % | met |
+| `dac_inl_c04` | INL at code 4, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.109 to 0.126 | 87 % | met |
+| `dac_inl_c05` | INL at code 5, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.126 to 0.137 | 86 % | met |
+| `dac_inl_c06` | INL at code 6, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.111 to 0.121 | 88 % | met |
+| `dac_inl_c07` | INL at code 7, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.125 to 0.129 | 87 % | met |
+| `dac_inl_c08` | INL at code 8, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.129 to 0.125 | 87 % | met |
+| `dac_inl_c09` | INL at code 9, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.121 to 0.111 | 88 % | met |
+| `dac_inl_c10` | INL at code 10, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.137 to 0.126 | 86 % | met |
+| `dac_inl_c11` | INL at code 11, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.126 to 0.109 | 87 % | met |
+| `dac_inl_c12` | INL at code 12, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.103 to 0.116 | 88 % | met |
+| `dac_inl_c13` | INL at code 13, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.082 to 0.090 | 91 % | met |
+| `dac_inl_c14` | INL at code 14, mean +- 3 sigma; codes 0 and 15 are zero by the endpoint fit | specification | -1 to 1 | LSB | 3sigma of 40 at tt | -0.071 to 0.077 | 92 % | met |
+| `comparator_offset_sigma` | input offset, sigma | specification | at most 3 | mV | sigma of 40 at tt | 1.878 | 37 % | met |
+| `comparator_offset_3sigma` | input offset, mean +- 3 sigma, so that a systematic offset counts | specification | -9 to 9 | mV | 3sigma of 40 at tt | -5.970 to 5.295 | 34 % | met |
+| `mirror_sigma` | sigma of (Iout / Iin - 1) at Iin = 1 uA | specification | at most 1 | % | sigma of 40 at tt | 0.62 | 38 % | met |
+| `dac_lsb_spread` | spread of the LSB between neurons; 3 sigma at code 15 stays within 1 LSB | project | at most 0.022 |  | sigma/mean of 40 at tt | 0.01084 | 51 % | met |
 
 *From the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
@@ -179,7 +179,7 @@ A 3 sigma row holds both the mean less three sigma and the mean plus three sigma
 
 | Row | Parameter | Set by | Limit | Unit | Value | Where | Margin | Status |
 |---|---|---|---|---|---|---|---|---|
-| `cell_area` | neuron plus synapse, guard rings included | specification | at most 6000 | um2 | 4593 | the bounding box of neuron | 23.4 % | met |
+| `cell_area` | neuron plus synapse, guard rings included | specification | at most 6000 | um2 | 4593 | the bounding box of neuron | 23 % | met |
 
 *From the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
@@ -225,21 +225,21 @@ The DAC bench holds vmem, raises pre and steps the weight through every code. Ea
 
 | Code | DNL tt | DNL ss_cold | DNL ff_hot | DNL mean +- 3 sigma at tt | INL tt | INL ss_cold | INL ff_hot | INL mean +- 3 sigma at tt |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.001313 | 0.002129 | 0.0008656 | -0.07689 to 0.07099 | 0.001313 | 0.002129 | 0.0008656 | -0.07689 to 0.07099 |
-| 2 | -0.001497 | -0.002425 | -0.0009875 | -0.1185 to 0.1168 | -0.0001835 | -0.0002960 | -0.0001220 | -0.09008 to 0.08248 |
-| 3 | 0.001314 | 0.002129 | 0.0008596 | -0.07689 to 0.07099 | 0.001130 | 0.001833 | 0.0007376 | -0.1162 to 0.1027 |
-| 4 | -0.001499 | -0.002448 | -0.0009925 | -0.1729 to 0.2037 | -0.0003685 | -0.0006148 | -0.0002549 | -0.1087 to 0.1260 |
-| 5 | 0.001314 | 0.002129 | 0.0008596 | -0.07689 to 0.07099 | 0.0009450 | 0.001514 | 0.0006047 | -0.1257 to 0.1371 |
-| 6 | -0.001499 | -0.002428 | -0.0009825 | -0.1185 to 0.1168 | -0.0005535 | -0.0009137 | -0.0003778 | -0.1112 to 0.1209 |
-| 7 | 0.001314 | 0.002129 | 0.0008596 | -0.07689 to 0.07098 | 0.0007600 | 0.001215 | 0.0004818 | -0.1247 to 0.1285 |
-| 8 | -0.001509 | -0.002458 | -0.001002 | -0.2571 to 0.2494 | -0.0007485 | -0.001243 | -0.0005207 | -0.1286 to 0.1247 |
-| 9 | 0.001314 | 0.002129 | 0.0008696 | -0.07689 to 0.07099 | 0.0005650 | 0.0008866 | 0.0003489 | -0.1209 to 0.1112 |
-| 10 | -0.001499 | -0.002428 | -0.001012 | -0.1185 to 0.1168 | -0.0009335 | -0.001541 | -0.0006635 | -0.1372 to 0.1257 |
-| 11 | 0.001304 | 0.002119 | 0.0009293 | -0.07688 to 0.07098 | 0.0003700 | 0.0005777 | 0.0002658 | -0.1260 to 0.1087 |
-| 12 | -0.001489 | -0.002418 | -0.001062 | -0.1729 to 0.2037 | -0.001119 | -0.001840 | -0.0007964 | -0.1027 to 0.1162 |
-| 13 | 0.001304 | 0.002079 | 0.0009293 | -0.07686 to 0.07096 | 0.0001850 | 0.0002389 | 0.0001329 | -0.08249 to 0.09010 |
-| 14 | -0.001489 | -0.002418 | -0.001062 | -0.1185 to 0.1168 | -0.001304 | -0.002179 | -0.0009293 | -0.07096 to 0.07687 |
-| 15 | 0.001304 | 0.002179 | 0.0009293 | -0.07687 to 0.07096 | 0 by the endpoint fit | 0 by the endpoint fit | 0 by the endpoint fit | 0 by the endpoint fit |
+| 1 | 0.001 | 0.002 | 0.001 | -0.077 to 0.071 | 0.001 | 0.002 | 0.001 | -0.077 to 0.071 |
+| 2 | -0.001 | -0.002 | -0.001 | -0.119 to 0.117 | 0.000 | 0.000 | 0.000 | -0.090 to 0.082 |
+| 3 | 0.001 | 0.002 | 0.001 | -0.077 to 0.071 | 0.001 | 0.002 | 0.001 | -0.116 to 0.103 |
+| 4 | -0.001 | -0.002 | -0.001 | -0.173 to 0.204 | 0.000 | -0.001 | 0.000 | -0.109 to 0.126 |
+| 5 | 0.001 | 0.002 | 0.001 | -0.077 to 0.071 | 0.001 | 0.002 | 0.001 | -0.126 to 0.137 |
+| 6 | -0.001 | -0.002 | -0.001 | -0.119 to 0.117 | -0.001 | -0.001 | 0.000 | -0.111 to 0.121 |
+| 7 | 0.001 | 0.002 | 0.001 | -0.077 to 0.071 | 0.001 | 0.001 | 0.000 | -0.125 to 0.129 |
+| 8 | -0.002 | -0.002 | -0.001 | -0.257 to 0.249 | -0.001 | -0.001 | -0.001 | -0.129 to 0.125 |
+| 9 | 0.001 | 0.002 | 0.001 | -0.077 to 0.071 | 0.001 | 0.001 | 0.000 | -0.121 to 0.111 |
+| 10 | -0.001 | -0.002 | -0.001 | -0.119 to 0.117 | -0.001 | -0.002 | -0.001 | -0.137 to 0.126 |
+| 11 | 0.001 | 0.002 | 0.001 | -0.077 to 0.071 | 0.000 | 0.001 | 0.000 | -0.126 to 0.109 |
+| 12 | -0.001 | -0.002 | -0.001 | -0.173 to 0.204 | -0.001 | -0.002 | -0.001 | -0.103 to 0.116 |
+| 13 | 0.001 | 0.002 | 0.001 | -0.077 to 0.071 | 0.000 | 0.000 | 0.000 | -0.082 to 0.090 |
+| 14 | -0.001 | -0.002 | -0.001 | -0.119 to 0.117 | -0.001 | -0.002 | -0.001 | -0.071 to 0.077 |
+| 15 | 0.001 | 0.002 | 0.001 | -0.077 to 0.071 | 0 by the endpoint fit | 0 by the endpoint fit | 0 by the endpoint fit | 0 by the endpoint fit |
 
 *In LSB, DNL of the step into each code, from the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
@@ -252,21 +252,21 @@ Across 40 neurons at tt, 15 of 15 steps are resolved, which gives **16 levels, 4
 
 | Step | Gap between 3 sigma bands (nA) | Separation (sigma) | Resolved |
 |---|---|---|---|
-| 0 to 1 | 92.47 | 39.4 | yes |
-| 1 to 2 | 82.88 | 17.3 | yes |
-| 2 to 3 | 77.42 | 13.2 | yes |
-| 3 to 4 | 70.91 | 9.85 | yes |
-| 4 to 5 | 61.14 | 7.71 | yes |
-| 5 to 6 | 56.97 | 6.94 | yes |
-| 6 to 7 | 52.69 | 6.34 | yes |
-| 7 to 8 | 44.81 | 5.44 | yes |
-| 8 to 9 | 37.82 | 4.82 | yes |
-| 9 to 10 | 32.80 | 4.46 | yes |
-| 10 to 11 | 27.44 | 4.13 | yes |
-| 11 to 12 | 21.72 | 3.81 | yes |
-| 12 to 13 | 12.16 | 3.41 | yes |
-| 13 to 14 | 7.712 | 3.25 | yes |
-| 14 to 15 | 2.889 | 3.09 | yes |
+| 0 to 1 | 92.5 | 39.4 | yes |
+| 1 to 2 | 82.9 | 17.3 | yes |
+| 2 to 3 | 77.4 | 13.2 | yes |
+| 3 to 4 | 70.9 | 9.85 | yes |
+| 4 to 5 | 61.1 | 7.71 | yes |
+| 5 to 6 | 57.0 | 6.94 | yes |
+| 6 to 7 | 52.7 | 6.34 | yes |
+| 7 to 8 | 44.8 | 5.44 | yes |
+| 8 to 9 | 37.8 | 4.82 | yes |
+| 9 to 10 | 32.8 | 4.46 | yes |
+| 10 to 11 | 27.4 | 4.13 | yes |
+| 11 to 12 | 21.7 | 3.81 | yes |
+| 12 to 13 | 12.2 | 3.41 | yes |
+| 13 to 14 | 7.7 | 3.25 | yes |
+| 14 to 15 | 2.9 | 3.09 | yes |
 
 *Over 40 samples at tt, from the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
@@ -290,14 +290,14 @@ The model bench steps each input current into vmem after the operating point, wi
 
 The rate bench gives both slopes and the refractory period.
 
-| Row | Parameter | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| `rate_slope_low` | log-log slope of firing rate, 10 nA to 100 nA | 1.013 | 1.015 | 1.005 |
-| `rate_slope_high` | log-log slope of firing rate, 100 nA to 1 uA | 0.8601 | 0.8696 | 0.8472 |
-| `refractory` | refractory period | 219.0 | 228.7 | 221.8 |
-| `rate_10na` | firing rate with 10 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | 6.557 | 5.899 | 7.413 |
-| `rate_100na` | firing rate with 100 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | 67.59 | 61.13 | 75.06 |
-| `rate_1ua` | firing rate with 1 uA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | 489.8 | 452.8 | 528.0 |
+| Row | Parameter | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| `rate_slope_low` | log-log slope of firing rate, 10 nA to 100 nA |  | 1.013 | 1.015 | 1.005 |
+| `rate_slope_high` | log-log slope of firing rate, 100 nA to 1 uA |  | 0.8601 | 0.8696 | 0.8472 |
+| `refractory` | refractory period | ns | 219.0 | 228.7 | 221.8 |
+| `rate_10na` | firing rate with 10 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | kHz | 6.557 | 5.899 | 7.413 |
+| `rate_100na` | firing rate with 100 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | kHz | 67.59 | 61.13 | 75.06 |
+| `rate_1ua` | firing rate with 1 uA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | kHz | 489.8 | 452.8 | 528.0 |
 
 *From the rate bench of the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
@@ -317,17 +317,17 @@ The rate bench gives both slopes and the refractory period.
 
 | Corner | Offset without mismatch (mV) |
 |---|---|
-| `tt` | -0.04600 |
-| `ss_cold` | -0.04200 |
-| `ff_hot` | -0.1410 |
-| 40 samples at tt | mean -0.3377, sigma 1.878 |
+| `tt` | -0.046 |
+| `ss_cold` | -0.042 |
+| `ff_hot` | -0.141 |
+| 40 samples at tt | mean -0.338, sigma 1.878 |
 
 *From the comparator bench of the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
 
 | Run | Mean (%) | Sigma (%) | Least (%) | Greatest (%) |
 |---|---|---|---|---|
-| 40 samples at tt | 0.5350 | 0.6209 | -0.7203 | 2.055 |
+| 40 samples at tt | 0.53 | 0.62 | -0.72 | 2.06 |
 
 *From the mirror bench of the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
@@ -355,12 +355,12 @@ The steady figure is the charge error of a pulse in steady operation, as the row
 
 | vmem (V) | Code | steady tt | steady ss_cold | steady ff_hot | first tt | first ss_cold | first ff_hot |
 |---|---|---|---|---|---|---|---|
-| 0.1 | 1 | 0.00849 | 0.00614 | 0.0272 | -0.0324 | -0.0334 | -0.0352 |
-| 0.1 | 8 | 0.0315 | 0.0167 | 0.0520 | -0.0620 | -0.0756 | -0.0577 |
-| 0.1 | 15 | 0.0400 | 0.0205 | 0.0530 | -0.247 | -0.266 | -0.315 |
-| 1.1 | 1 | 0.00378 | 0.000905 | 0.0199 | -0.0128 | -0.0142 | -0.0139 |
-| 1.1 | 8 | 0.000803 | -0.0197 | 0.0214 | -0.0664 | -0.0710 | -0.0674 |
-| 1.1 | 15 | -0.0222 | -0.0536 | -0.00664 | -0.207 | -0.201 | -0.268 |
+| 0.1 | 1 | 0.008 | 0.006 | 0.027 | -0.032 | -0.033 | -0.035 |
+| 0.1 | 8 | 0.032 | 0.017 | 0.052 | -0.062 | -0.076 | -0.058 |
+| 0.1 | 15 | 0.040 | 0.021 | 0.053 | -0.247 | -0.266 | -0.315 |
+| 1.1 | 1 | 0.004 | 0.001 | 0.020 | -0.013 | -0.014 | -0.014 |
+| 1.1 | 8 | 0.001 | -0.020 | 0.021 | -0.066 | -0.071 | -0.067 |
+| 1.1 | 15 | -0.022 | -0.054 | -0.007 | -0.207 | -0.201 | -0.268 |
 
 *Charge error in LSB, from the pulse bench of the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
@@ -369,7 +369,7 @@ The steady figure is the charge error of a pulse in steady operation, as the row
 |---|---|---|---|---|---|
 | `reset_residue` | vmem 20 ns after the reset ends, on 1.124 pF at ss_cold (the corner's Cmem at the others) precharged to vth + 0.5 V | mV | -4.660 | -3.699 | -5.845 |
 | `vbp_kick` | largest excursion of vbp, fed from ten unit diodes at 1 uA, as the one-shot and the boost switch (design review, finding 24) | mV | 2.527 | 1.958 | 3.086 |
-| `kick_charge_difference` | charge of a 400 ns code-15 pre pulse that starts as the reset ends, less that of the same pulse 5 us later with vmem at rest, each less the same window with pre low | LSB | 0.1297 | 0.1149 | 0.1235 |
+| `kick_charge_difference` | charge of a 400 ns code-15 pre pulse that starts as the reset ends, less that of the same pulse 5 us later with vmem at rest, each less the same window with pre low | LSB | 0.130 | 0.115 | 0.123 |
 | `spike_count_match` | counter value minus spikes counted from the waveform | spikes | 0 | 0 | 0 |
 | `spike_count_total` | spikes counted from the waveform | spikes | 41 | 37 | 44 |
 | `operation_5v0` | counter against waveform at 5.0 V | spikes | 0 | 0 | 0 |
