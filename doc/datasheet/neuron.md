@@ -195,7 +195,7 @@ A 3 sigma row holds both the mean less three sigma and the mean plus three sigma
 
 ## Weight DAC
 
-The DAC bench holds vmem, raises pre and steps the weight through every code. Each code's current includes the leak mirror's draw out of vmem, which is the whole current of code 0. DNL and INL use the endpoint fit, so the LSB is the current of code 15 less that of code 0 over 15.
+The DAC bench holds vmem, raises pre and steps the weight through every code. Each code's current includes the leak mirror's draw out of vmem, which is the whole current of code 0. DNL and INL use the endpoint fit, so the LSB is the current of code 15 less that of code 0 over 15. Sign-off draws its mismatch samples at tt alone, so the other corners show the current without mismatch.
 
 ![Current by code](dac_current.png)
 
