@@ -278,7 +278,8 @@ def test_a_figure_shows_four_significant_digits(value, text):
 
 @pytest.mark.parametrize("value, unit, text", [(-0.2571013, "LSB", "-0.257"), (-0.0002, "LSB", "0.000"),
                                                (2.98117, "%", "2.98"), (37.0, "spikes", "37"), (1.31744, "uA", "1.317"),
-                                               (489.822, "kHz", "489.8"), (0.0325346, "nA", "0.03253")])
+                                               (489.822, "kHz", "489.8"), (-0.959152, "nA", "-0.96"),
+                                               (1503.23, "nA", "1503.23"), (0.0325346, "ns", "0.03253")])
 def test_a_figure_prints_at_its_unit_s_resolution(value, unit, text):
     assert figures.in_unit(value, unit) == text
 

@@ -336,8 +336,9 @@ def dac(run, bench):
     # Currents by code
     rows = []
     for code, name, (mean, sigma) in zip(codes, current_names, resolution["bands"]):
-        rows.append([str(code)] + [shown(nominal[corner][name]) for corner in corners]
-                    + [shown(mean), shown(3 * sigma), f"{shown(mean - 3 * sigma)} to {shown(mean + 3 * sigma)}"])
+        rows.append([str(code)] + [in_unit(nominal[corner][name], "nA") for corner in corners]
+                    + [in_unit(value, "nA") for value in (mean, 3 * sigma)]
+                    + [f"{in_unit(mean - 3 * sigma, 'nA')} to {in_unit(mean + 3 * sigma, 'nA')}"])
     currents_table = table(["Code"] + [f"{corner} (nA)" for corner in corners]
                            + [f"mean of {len(folders)} at {sample_corner} (nA)", "3 sigma (nA)", "band (nA)"], rows,
                            f"Current into vmem held at {plain(bench.PARAMETERS['vmem'])} V, with the leak mirror's "

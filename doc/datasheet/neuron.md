@@ -101,7 +101,7 @@ Each row comes from the specification or from the project's own sign-off configu
 | `supply_current_1ua` | mean vdd current over whole periods while the neuron fires at 1 uA, 200 fF on spike | project, stretch | no limit | uA | 3.015 | 2.258 | 4.130 | no limit | measured (stretch) |
 | `kick_charge_difference` | charge of a 400 ns code-15 pre pulse that starts as the reset ends, less that of the same pulse 5 us later with vmem at rest, each less the same window with pre low | project, stretch | no limit | LSB | 0.130 | 0.115 | 0.123 | no limit | measured (stretch) |
 | `membrane_capacitance` | charge that lifts vmem from vss to vth with the neuron idle, over vth: the plate, the wiring and the devices on vmem | project, stretch | no limit | pF | 1.128 | 1.257 | 1.008 | no limit | measured (stretch) |
-| `dac_lsb` | the DAC's LSB without mismatch, endpoint fit, at 1 uA into ibias | project, stretch | no limit | nA | 100.3 | 100.1 | 100.4 | no limit | measured (stretch) |
+| `dac_lsb` | the DAC's LSB without mismatch, endpoint fit, at 1 uA into ibias | project, stretch | no limit | nA | 100.28 | 100.06 | 100.43 | no limit | measured (stretch) |
 | `model_bench_neuron_10na` | the extracted neuron's firing rate in the model bench, input 10 nA | project, stretch | no limit | kHz | 6.557 | 5.899 | 7.413 | no limit | measured (stretch) |
 | `model_bench_model_10na` | the Verilog-A model's firing rate in the model bench, input 10 nA | project, stretch | no limit | kHz | 6.654 | 5.978 | 7.386 | no limit | measured (stretch) |
 | `model_bench_neuron_32na` | the extracted neuron's firing rate in the model bench, input 31.6 nA | project, stretch | no limit | kHz | 21.80 | 19.64 | 24.39 | no limit | measured (stretch) |
@@ -127,7 +127,7 @@ Each row comes from the specification or from the project's own sign-off configu
 | `spike_fall` | spike from 90 to 10 % of vdd into 200 fF | project, stretch | no limit | ns | 2.530 | 2.601 | 2.668 | no limit | measured (stretch) |
 | `boost_restore` | cout from the pull-down's release to vdd/2 on 20 fF, with the 0.1 uA load and the boost | project, stretch | no limit | ns | 117.5 | 123.1 | 109.7 | no limit | measured (stretch) |
 | `leak_ratio` | current out of vmem held at 0.6 V over ileak at 1 nA | project, stretch | no limit |  | 1.001 | 0.9931 | 1.068 | no limit | measured (stretch) |
-| `refractory_idle_current` | the refractory cell's vdd current between spikes, cout high | project, stretch | no limit | nA | 0.03253 | 0.02700 | 0.8797 | no limit | measured (stretch) |
+| `refractory_idle_current` | the refractory cell's vdd current between spikes, cout high | project, stretch | no limit | nA | 0.03 | 0.03 | 0.88 | no limit | measured (stretch) |
 
 *From the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
@@ -201,22 +201,22 @@ The DAC bench holds vmem, raises pre and steps the weight through every code. Ea
 
 | Code | tt (nA) | ss_cold (nA) | ff_hot (nA) | mean of 40 at tt (nA) | 3 sigma (nA) | band (nA) |
 |---|---|---|---|---|---|---|
-| 0 | -0.9592 | -0.9593 | -0.6501 | -0.9785 | 0.3239 | -1.302 to -0.6546 |
-| 1 | 99.45 | 99.32 | 99.86 | 99.11 | 7.294 | 91.81 to 106.4 |
-| 2 | 199.6 | 199.1 | 200.2 | 199.4 | 10.14 | 189.3 to 209.6 |
-| 3 | 300.0 | 299.4 | 300.7 | 299.5 | 12.53 | 287.0 to 312.0 |
-| 4 | 400.1 | 399.2 | 401.0 | 401.5 | 18.51 | 382.9 to 420.0 |
-| 5 | 500.5 | 499.5 | 501.5 | 501.5 | 20.44 | 481.1 to 522.0 |
-| 6 | 600.7 | 599.3 | 601.9 | 601.8 | 22.89 | 579.0 to 624.7 |
-| 7 | 701.1 | 699.6 | 702.4 | 701.9 | 24.50 | 677.4 to 726.4 |
-| 8 | 801.2 | 799.4 | 802.7 | 802.0 | 30.70 | 771.2 to 832.7 |
-| 9 | 901.6 | 899.7 | 903.2 | 902.0 | 31.56 | 870.5 to 933.6 |
-| 10 | 1002 | 999.5 | 1004 | 1002 | 35.95 | 966.4 to 1038 |
-| 11 | 1102 | 1100 | 1104 | 1102 | 36.70 | 1066 to 1139 |
-| 12 | 1202 | 1200 | 1204 | 1204 | 43.54 | 1161 to 1248 |
-| 13 | 1303 | 1300 | 1305 | 1304 | 44.39 | 1260 to 1349 |
-| 14 | 1403 | 1400 | 1405 | 1405 | 48.20 | 1357 to 1453 |
-| 15 | 1503 | 1500 | 1506 | 1505 | 48.99 | 1456 to 1554 |
+| 0 | -0.96 | -0.96 | -0.65 | -0.98 | 0.32 | -1.30 to -0.65 |
+| 1 | 99.45 | 99.32 | 99.86 | 99.11 | 7.29 | 91.81 to 106.40 |
+| 2 | 199.58 | 199.13 | 200.19 | 199.42 | 10.14 | 189.28 to 209.55 |
+| 3 | 299.99 | 299.41 | 300.70 | 299.50 | 12.53 | 286.98 to 312.03 |
+| 4 | 400.12 | 399.23 | 401.03 | 401.45 | 18.51 | 382.94 to 419.97 |
+| 5 | 500.53 | 499.50 | 501.54 | 501.54 | 20.44 | 481.10 to 521.98 |
+| 6 | 600.66 | 599.32 | 601.87 | 601.85 | 22.89 | 578.96 to 624.74 |
+| 7 | 701.07 | 699.60 | 702.38 | 701.94 | 24.50 | 677.44 to 726.44 |
+| 8 | 801.20 | 799.41 | 802.71 | 801.95 | 30.70 | 771.25 to 832.66 |
+| 9 | 901.61 | 899.69 | 903.23 | 902.04 | 31.56 | 870.48 to 933.60 |
+| 10 | 1001.74 | 999.51 | 1003.55 | 1002.35 | 35.95 | 966.40 to 1038.30 |
+| 11 | 1102.15 | 1099.78 | 1104.07 | 1102.43 | 36.70 | 1065.74 to 1139.13 |
+| 12 | 1202.28 | 1199.60 | 1204.39 | 1204.39 | 43.54 | 1160.85 to 1247.92 |
+| 13 | 1302.69 | 1299.87 | 1304.91 | 1304.47 | 44.39 | 1260.08 to 1348.86 |
+| 14 | 1402.82 | 1399.69 | 1405.23 | 1404.78 | 48.20 | 1356.58 to 1452.98 |
+| 15 | 1503.23 | 1499.97 | 1505.75 | 1504.87 | 48.99 | 1455.87 to 1553.86 |
 
 *Current into vmem held at 0.6 V, with the leak mirror's draw, from the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
