@@ -200,6 +200,11 @@ def test_a_margin_to_a_limit_of_zero_is_the_distance():
     assert figures.margin(0, 0, 0) == (0, False)
     assert figures.margin(1, 0, 0) == (-1, False)
 
+    # With one limit of zero, the nearer limit by distance counts, in either place
+    assert figures.margin(2, 0, 10) == (2, False)
+    assert figures.margin(9, 0, 10) == (1, False)
+    assert figures.margin(-9, -10, 0) == (1, False)
+
 
 @pytest.mark.parametrize("values, least, most, expected", [
     ([0.1, -0.3], -0.5, 0.5, -0.3), ([-0.3, 0.1], -0.5, 0.5, -0.3), ([0.4, -0.3], -0.5, 0.5, 0.4),

@@ -1,8 +1,6 @@
 """Neuron model parameters from the sign-off tables."""
 
 import argparse
-import csv
-import math
 import re
 import subprocess
 import sys
@@ -16,6 +14,7 @@ from regsyn.char import EngineError  # noqa: E402
 from regsyn.char import header as headers  # noqa: E402
 from regsyn.char.figures import base_net, number  # noqa: E402
 from regsyn.char.netlist import logical_lines  # noqa: E402
+from regsyn.datasheet import DatasheetError, sources  # noqa: E402
 from regsyn.primitives import mim  # noqa: E402
 
 TABLE = Path("build/signoff/neuron/spec/values.csv")
@@ -50,21 +49,11 @@ def read_table(path):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path}: the sign-off table is missing; run signoff run signoff/neuron.toml first")
-    values = {}
-    with open(path, newline="") as table:
-        reader = csv.DictReader(table)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ParameterError(f"{path}: no row, where and value columns")
-        for line, entry in enumerate(reader, 2):
-            try:
-                value = float(entry["value"])
-            except (TypeError, ValueError):
-                raise ParameterError(f"{path}:{line}: {entry['row']} at {entry['where']} reads "
-                                     f"{entry['value']!r}, not a number") from None
-            if not math.isfinite(value):
-                raise ParameterError(f"{path}:{line}: {entry['row']} at {entry['where']} reads {entry['value']}")
-            values[(entry["row"], entry["where"])] = value
-    return values
+    try:
+        rows = sources.read_values(path)
+    except DatasheetError as error:
+        raise ParameterError(str(error)) from None
+    return {(row, where): value for row, entries in rows.items() for where, value, _ in entries}
 
 
 def place(where):

@@ -7,8 +7,9 @@ from regsyn.datasheet import DatasheetError
 
 
 def margin(value, least=None, most=None):
-    """The distance of a value inside its limits to the nearer one, over that limit's size, in percent; negative
-    outside. A limit of zero has no size, so its margin is the distance itself, returned as (distance, False)."""
+    """The distance of a value inside its limits to the nearer one, over that limit's size, in percent, as
+    (margin, True); negative outside. A limit of zero has no size, so a row with one gets the distance to its nearer
+    limit itself, as (distance, False)."""
     found = []
     if least is not None:
         found.append((value - least, least))
@@ -16,9 +17,11 @@ def margin(value, least=None, most=None):
         found.append((most - value, most))
     if not found:
         raise DatasheetError("a margin needs a limit")
-    distance, limit = min(found, key=lambda item: item[0] / abs(item[1]) if item[1] else item[0])
-    if limit == 0:
-        return distance, False
+
+    # Give the distance itself when either limit is zero, so that no relative margin is weighed against it
+    if any(limit == 0 for _, limit in found):
+        return min(distance for distance, _ in found), False
+    distance, limit = min(found, key=lambda item: item[0] / abs(item[1]))
     return 100 * distance / abs(limit), True
 
 
