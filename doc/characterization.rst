@@ -558,7 +558,9 @@ Two sign-off runs of the same commit, one in a clean clone and one in the workin
      - ``rate_*_khz``
      - 0.00006 kHz
 
-The datasheet prints each figure at a resolution above these moves, and its staleness check in ``make check`` allows one unit of the last printed digit.
+A later run moved one more figure. The project's CI run of commit 7fb5014 printed ``supply_current_1ua_ua`` at tt as 3.017 uA, where the run at 32fd1d1 printed 3.015 uA. The mean vdd current of a firing neuron integrates the short current pulse of every spike, so it follows the time steps more closely than the rate does.
+
+The datasheet prints each figure at a resolution above these moves, and its staleness check in ``make check`` allows one unit of the last printed digit. It prints the supply current at 1 uA to 0.01 uA and the energy a spike to three significant digits for this reason.
 
 Firing rate bench
 -----------------

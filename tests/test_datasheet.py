@@ -181,7 +181,19 @@ def test_a_plotted_point_equals_its_table_value(stand_in, tmp_path):
 def test_the_energy_a_spike_reads_its_hand_value_in_the_table(stand_in, tmp_path):
     # Hand value: 3.3 V x 3.0 uA / 500 kHz = 19.8 pJ
     text = build(stand_in, tmp_path / "out").read_text()
-    assert "| `tt` | 3.3 | 3.000 | 500 | 19.80 |" in text
+    assert "| `tt` | 3.3 | 3.00 | 500 | 19.8 |" in text
+
+
+@pytest.mark.parametrize("moved, agrees", [(3.017, True), (3.035, False)])
+def test_the_supply_current_of_two_runs_of_one_commit_agrees(tmp_path, monkeypatch, moved, agrees):
+    # The sign-off runs of 32fd1d1 and 7fb5014 printed 3.015 and 3.017 uA at tt; a move of 0.02 uA is a change
+    monkeypatch.setitem(KNOWN, ("supply_current_1ua", "tt"), 3.015)
+    first = build(make_run(tmp_path / "first"), tmp_path / "first" / "out")
+    monkeypatch.setitem(KNOWN, ("supply_current_1ua", "tt"), moved)
+    second = build(make_run(tmp_path / "second"), tmp_path / "second" / "out")
+    found = compare.differences(second, first)
+    print(found)
+    assert (found == []) is agrees
 
 
 # Margins, picks and figures
@@ -279,6 +291,12 @@ def test_the_energy_a_spike_of_a_hand_case():
                                          (41.0, "41"), (0.0, "0"), (0.00092934, "0.0009293")])
 def test_a_figure_shows_four_significant_digits(value, text):
     assert figures.shown(value) == text
+
+
+def test_the_supply_current_and_energy_print_coarser_than_their_unit():
+    assert figures.in_unit(3.01549, "uA", "supply_current_1ua") == "3.02"
+    assert figures.in_unit(3.01549, "uA", "static_current") == "3.015"
+    assert figures.shown(20.3115, figures.ENERGY_DIGITS) == "20.3"
 
 
 @pytest.mark.parametrize("value, unit, text", [(-0.2571013, "LSB", "-0.257"), (-0.0002, "LSB", "0.000"),

@@ -149,15 +149,17 @@ def place_of(where):
 
 def corner_cell(row, found):
     """One corner's value of a row: the value, its worst over several points, or their range without a limit."""
-    unit = row.get("unit", "")
+    unit, name = row.get("unit", ""), row["name"]
     if len(found) == 1 and not found[0][0]:
-        return in_unit(found[0][1], unit)
+        return in_unit(found[0][1], unit, name)
     if row.get("min") is None and row.get("max") is None:
         low, high = min(value for _, value in found), max(value for _, value in found)
-        return in_unit(low, unit) if low == high else f"{in_unit(low, unit)} to {in_unit(high, unit)}"
+        if low == high:
+            return in_unit(low, unit, name)
+        return f"{in_unit(low, unit, name)} to {in_unit(high, unit, name)}"
     chosen = figures.worst([value for _, value in found], row.get("min"), row.get("max"))
     point = next(conditions for conditions, value in found if value == chosen)
-    return f"{in_unit(chosen, unit)} at {point}" if point else in_unit(chosen, unit)
+    return f"{in_unit(chosen, unit, name)} at {point}" if point else in_unit(chosen, unit, name)
 
 
 def characteristics(run, pending):
@@ -393,7 +395,8 @@ def rates(run, bench):
         supply = run.at("supply_current_1ua", corner)
         rate = run.at("rate_1ua", corner)
         energy = figures.energy_per_spike(vdd, supply * 1e-6, rate * 1e3)
-        rows.append([f"`{corner}`", plain(vdd), in_unit(supply, "uA"), shown(rate), shown(energy * 1e12)])
+        rows.append([f"`{corner}`", plain(vdd), in_unit(supply, "uA", "supply_current_1ua"), shown(rate),
+                     shown(energy * 1e12, figures.ENERGY_DIGITS)])
     energy_table = table(["Corner", "vdd (V)", "vdd current at 1 uA (uA)", "Rate at 1 uA (kHz)",
                           "Energy a spike (pJ)"], rows,
                          f"Energy a spike is vdd times the vdd current over the rate, from the sign-off run "

@@ -85,14 +85,20 @@ def energy_per_spike(vdd, supply_current, rate):
 # DAC current.
 DECIMALS = {"LSB": 3, "%": 2, "mV": 3, "uA": 3, "nA": 2, "spikes": 0}
 
+# Print the mean supply current of a firing neuron to 0.01 uA, because it moved by 0.002 uA between two runs of
+# one commit while the static currents, from operating points, did not move. The energy a spike follows it.
+ROW_DECIMALS = {"supply_current_1ua": 2}
+ENERGY_DIGITS = 3
 
-def in_unit(value, unit):
-    """A measured value at its unit's printed resolution."""
-    if unit not in DECIMALS:
+
+def in_unit(value, unit, name=""):
+    """A measured value at the printed resolution of its row, if set, or else of its unit."""
+    decimals = ROW_DECIMALS.get(name, DECIMALS.get(unit))
+    if decimals is None:
         return shown(value)
     if not math.isfinite(value):
         raise DatasheetError(f"a figure of {value} cannot be shown")
-    text = f"{value:.{DECIMALS[unit]}f}"
+    text = f"{value:.{decimals}f}"
     return text.lstrip("-") if float(text) == 0 else text
 
 

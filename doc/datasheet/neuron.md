@@ -98,7 +98,7 @@ Each row comes from the specification or from the project's own sign-off configu
 | `rate_10na` | firing rate with 10 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 6.557 | 5.899 | 7.413 | no limit | measured (stretch) |
 | `rate_100na` | firing rate with 100 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 67.59 | 61.13 | 75.06 | no limit | measured (stretch) |
 | `rate_1ua` | firing rate with 1 uA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 489.8 | 452.8 | 528.0 | no limit | measured (stretch) |
-| `supply_current_1ua` | mean vdd current over whole periods while the neuron fires at 1 uA, 200 fF on spike | project, stretch | no limit | uA | 3.015 | 2.258 | 4.130 | no limit | measured (stretch) |
+| `supply_current_1ua` | mean vdd current over whole periods while the neuron fires at 1 uA, 200 fF on spike | project, stretch | no limit | uA | 3.02 | 2.26 | 4.13 | no limit | measured (stretch) |
 | `kick_charge_difference` | charge of a 400 ns code-15 pre pulse that starts as the reset ends, less that of the same pulse 5 us later with vmem at rest, each less the same window with pre low | project, stretch | no limit | LSB | 0.130 | 0.115 | 0.123 | no limit | measured (stretch) |
 | `membrane_capacitance` | charge that lifts vmem from vss to vth with the neuron idle, over vth: the plate, the wiring and the devices on vmem | project, stretch | no limit | pF | 1.128 | 1.257 | 1.008 | no limit | measured (stretch) |
 | `dac_lsb` | the DAC's LSB without mismatch, endpoint fit, at 1 uA into ibias | project, stretch | no limit | nA | 100.28 | 100.06 | 100.43 | no limit | measured (stretch) |
@@ -304,9 +304,9 @@ The rate bench gives both slopes and the refractory period.
 
 | Corner | vdd (V) | vdd current at 1 uA (uA) | Rate at 1 uA (kHz) | Energy a spike (pJ) |
 |---|---|---|---|---|
-| `tt` | 3.3 | 3.015 | 489.8 | 20.31 |
-| `ss_cold` | 3 | 2.258 | 452.8 | 14.96 |
-| `ff_hot` | 3.6 | 4.130 | 528.0 | 28.16 |
+| `tt` | 3.3 | 3.02 | 489.8 | 20.3 |
+| `ss_cold` | 3 | 2.26 | 452.8 | 15.0 |
+| `ff_hot` | 3.6 | 4.13 | 528.0 | 28.2 |
 
 *Energy a spike is vdd times the vdd current over the rate, from the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
 
