@@ -12,7 +12,8 @@ BENCH ?= mirror
 CORNER ?= tt
 
 .PHONY: all install layout lef comparator-views synapse-views neuron-views benches verilog verilog-test va \
-	model-parameters char extract check-layout test signoff-neuron datasheet datasheet-current check
+	model-parameters char extract check-layout test signoff-neuron datasheet datasheet-current check \
+	crossings crossings-report
 
 all: layout lef benches verilog va
 
@@ -145,6 +146,16 @@ datasheet: $(INSTALLED)
 datasheet-current: $(INSTALLED)
 	$(PYTHON) -m regsyn.datasheet --out $(DATASHEET)
 	$(PYTHON) -m regsyn.datasheet.compare $(DATASHEET)/neuron.md doc/datasheet/neuron.md
+
+# Run every binding row's bench at the 45 points of the corner crossings, outside CI, and write doc/crossings.md.
+# JOBS sets the ngspice runs at once; the default is every core of the affinity mask.
+JOBS ?=
+crossings: all extract
+	$(PYTHON) -m regsyn.crossings run $(if $(JOBS),--jobs $(JOBS))
+
+# Write doc/crossings.md and doc/crossings.csv again from the runs in build/crossings
+crossings-report: $(INSTALLED)
+	$(PYTHON) -m regsyn.crossings report
 
 # Run pytest, both sign-off runs whole and the datasheet's comparison, even when one fails, and fail when any does.
 check: all

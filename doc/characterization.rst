@@ -104,6 +104,12 @@ The engine writes its own header from the ``[[corner]]`` entries of ``signoff/ne
      - DUT netlist; by default ``build/netlist/DUT.spice``
    * - ``--extracted``
      - use ``build/extracted/DUT.spice``, which ``make extract`` writes with ``signoff extract``
+   * - ``--process P``
+     - change the corner's process to tt, ss, ff, sf or fs
+   * - ``--passives nom|high|low``
+     - change the corner's resistors and capacitors together, as the kit pairs them
+   * - ``--temp T``, ``--vdd V``
+     - change the corner's temperature in C or its supply in V
    * - ``--seed N``
      - switch mismatch on and draw sample N
    * - ``--out FOLDER``
@@ -116,6 +122,10 @@ A bench can take parameters besides vdd. Its figure code declares them in ``PARA
    python -m regsyn.char comparator --corner ss_cold --param vth=0.6
 
 The engine fails on a name that the bench does not declare, on a value that is not a number, and on nan or inf. A run given ``--param`` gets a folder of its own, such as ``build/char/comparator/ss_cold_vth0.6``. A bench without ``PARAMETERS``, such as the mirror bench, takes no ``--param``.
+
+The options ``--process``, ``--passives``, ``--temp`` and ``--vdd`` start from the named corner and change what you give. The changed corner is named by what it holds, such as ``ss_high_-40c_3v0``, and its runs get a folder of that name, so they never mix with the named corner's. The header takes the process's ``parameters_fet`` and corner files and the passives' ``parameters_res``, ``parameters_cap`` and rescap files, so any pairing of the kit can be written (design review, finding 3). This is how the crossings study reaches its 45 points::
+
+   python -m regsyn.char static --extracted --corner tt --process ss --passives low --temp 125 --vdd 3.6
 
 Sign-off mode
 -------------
@@ -860,3 +870,89 @@ Each transient holds the step at 1 us and seven periods of the extracted neuron 
 
 The bench sets ``reltol=1e-5`` and KLU, as the rate bench does. The model bounds ngspice's time step near its own events (``doc/model.rst``), which adds time points to the extracted neuron's solution too. On the extracted neuron at tt with one current each, the model took a 10 nA run from 3806 to 6888 time points and from 45 s to 63 s, and a 1 uA run from 2932 to 4136 points and from 34 s to 39 s. The figures and the run times are in ``doc/model.rst``.
 
+
+Power-up bench
+--------------
+
+``benches/powerup.sch`` shows that the neuron starts firing after the supply comes up with its inputs already flowing, and that it does not latch with an input present at the operating point (design review, findings 6 and 29). One ngspice run holds three cases, each with the weights and pre low and 200 fF on spike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Supplies
+     - Input into vmem
+     - Transient
+   * - ``10na``
+     - vdd and the supplies of ibias, ileak and the input ramp from 0 V to the corner's vdd in 10 us, and vth ramps from 0 to 1.2 V with them
+     - 10 nA from time 0
+     - 810 us, largest step 1 us
+   * - ``1ua``
+     - the same ramp
+     - 1 uA from time 0
+     - 28 us, largest step 20 ns
+   * - ``1ua_dc``
+     - every supply at its value from the operating point on
+     - 1 uA from the operating point on
+     - 18 us, largest step 20 ns
+
+ibias gets 1 uA, ileak 1 nA and vmem the input, each from a supply of its own that ramps with vdd. Each source is a B source that gives its current while its supply stands at least 0.15 V above the node it feeds, and whose current falls to nothing over a 30 mV knee below that, as a PMOS source's output does. An ideal source would force ibias and vmem above a supply that is still at 0 V. The input's level is a parameter that ``alterparam`` and ``reset`` change for each case, because a B source that read its level from a node of its own ran about ten times as slowly.
+
+In the ``1ua_dc`` case ngspice solves the operating point with Cmem open, so vmem starts at vth with the reset half on and sinking the input. That equilibrium is unstable, and the loop leaves it by its own gain. Without a disturbance the time it took followed the time step alone: 0.16, 0.34 and 4.9 us at largest steps of 5, 20 and 100 ns at tt. So in every case a bench source gives vmem 68 aC at 10 ns, sqrt(kT C) at 27 C on vmem's 1.13 pF, one sigma of its thermal noise. With it the first spike came 0.1053 us after time 0 at a 20 ns step and 0.1046 us at 10 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``first_spike_periods_CASE``
+     - (time of the first rise of spike through vdd/2 after the ramp ends - end of the ramp) / the steady period. The ramp ends at 10 us, or at time 0 in the ``1ua_dc`` case. A spike already high as the ramp ends is not counted, because its edge came while the supply was still rising.
+   * - ``first_spike_periods``
+     - the latest of the three cases, judged by the project's binding row ``powerup_first_spike`` at 1.5 periods at most
+   * - ``period_us_CASE``
+     - the mean period of the spikes after the first
+   * - ``first_spike_us_CASE``
+     - the first spike's time after the ramp's end, in us
+   * - ``release_us_CASE``
+     - the time at which the reset first releases vmem, where spike first falls through half of the present vdd once vdd has passed 1.0 V. Below about one thick-oxide threshold every logic node sits within millivolts of vss and of vdd/2, so a crossing there means nothing.
+   * - ``spikes_after_CASE``
+     - the spikes after the first, at least two at 10 nA and five at 1 uA, or the run fails
+   * - ``vmem_ramp_end_CASE``
+     - vmem as the ramp ends
+
+The engine fails the run when no spike rises after the ramp, and says whether spike stayed low or stayed high, when too few spikes follow the first, and when a transient stops early. Each transient leaves room for a first spike at 1.5 periods and the spikes after it, at longest periods of 200 us at 10 nA and 2.5 us at 1 uA, so a late first spike still gets its figure.
+
+During the ramp the comparator's output stays low until the bias is up, so the reset holds vmem at vss. The reset first lets go as vdd passes 1.38 V at tt, 1.50 V at ss_cold and 1.21 V at ff_hot, 42 %, 50 % and 34 % of the way up the ramp. The ramp then lifts vmem through the capacitance of the devices on it, to 0.18 V at tt as the ramp ends with 10 nA flowing. At 1 uA the neuron already fires during the ramp, with vth ramping too.
+
+The bench took 113 s of CPU time at tt on the extracted neuron, 111 s at ss_cold and 118 s at ff_hot, one ngspice thread each.
+
+Time step
+~~~~~~~~~
+
+At tt on the extracted neuron, with ``--param step_scale``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step_scale
+     - ``first_spike_periods_10na``
+     - ``first_spike_periods_1ua``
+     - ``first_spike_periods_1ua_dc``
+     - CPU time
+   * - 0.5
+     - 0.850622
+     - 0.178007
+     - 0.051468
+     - 118 s
+   * - 1
+     - 0.850629
+     - 0.177911
+     - 0.051798
+     - 113 s
+
+Tests
+~~~~~
+
+``tests/test_powerup.py`` runs the figure code on hand values and runs the bench on four stand-in neurons, each a few resistors and sources under ``tests/cases/``. Two give a train of 200 ns pulses every 2 us whose first rise through vdd/2 comes 1.4 and 1.6 periods after the ramp's end, just inside and just past the row. A sense node charged to vdd at the operating point tells the ``1ua_dc`` case from the ramps. The figures read 1.4 and 1.6 periods, the release 205 ns after the first rise, and vmem at the ramp's end reads the input current on 1 Mohm: 0.01 V at 10 nA and 1.0 V at 1 uA. One stand-in never fires and one holds spike at vdd, and the engine fails each, naming which.
+
+The hand check of the first spike uses the ``10na`` case at tt. From the ramp's end vmem charges from 0.1826 V to vth on the membrane bench's 1.128 pF with 10 nA less the leak's 1.001 nA, which takes 127.5 us, and the comparator adds its 0.467 us delay. The hand value of 128.0 us lies 1.5 % below the 129.9 us that the bench reads.

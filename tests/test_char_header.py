@@ -1,5 +1,6 @@
 """Standalone header against signoff's, on a MIM charged at 1 uA."""
 
+import argparse
 import re
 import subprocess
 
@@ -8,6 +9,7 @@ import pytest
 from conftest import ROOT
 from regsyn.char import EngineError
 from regsyn.char import header as headers
+from regsyn.char.__main__ import point
 from regsyn.char.netlist import render
 from regsyn.char.run import parse_values, run_ngspice, spice_init
 
@@ -84,3 +86,36 @@ def test_missing_and_garbled_limits_fail(tmp_path):
     garbled.write_text("[[corner]\nname = tt\n")
     with pytest.raises(EngineError):
         headers.corners(garbled)
+
+
+# Points off the named corners
+
+def point_options(**changes):
+    options = {"corner": "tt", "limits": str(ROOT / headers.LIMITS), "process": None, "passives": None, "temp": None,
+               "vdd": None}
+    return argparse.Namespace(**{**options, **changes})
+
+
+def test_a_changed_corner_is_named_by_what_it_holds_and_writes_its_files():
+    corner = point(headers.corners(), point_options(process="ss", passives="low", temp=125.0, vdd=3.6))
+    print(corner)
+    assert corner == {"name": "ss_low_125c_3v6", "process": "ss", "vdd": 3.6, "temp": 125.0, "res": "low",
+                      "cap": "low"}
+    text = headers.header(corner)
+    assert "parameters_fet_ss.spice" in text and "parameters_res_low.spice" in text
+    assert "parameters_cap_low.spice" in text and "res_low__cap_low.spice" in text and ".temp 125" in text
+
+    # Keep the named corner's own entries where no option changes them
+    kept = point(headers.corners(), point_options(corner="ss_cold", temp=27.0))
+    assert kept["name"] == "ss_high_27c_3v0" and kept["cap"] == "high"
+    assert point(headers.corners(), point_options()) == headers.corners()["tt"]
+
+
+@pytest.mark.parametrize("changes, words", [({"passives": "typical"}, "give nom, high or low"),
+                                            ({"vdd": 0.0}, "not a positive supply"),
+                                            ({"temp": float("nan")}, "not a finite number"),
+                                            ({"corner": "nokit"}, "no corner nokit")])
+def test_a_garbled_point_fails(changes, words):
+    with pytest.raises(EngineError, match=words) as error:
+        point(headers.corners(), point_options(**changes))
+    print(error.value)

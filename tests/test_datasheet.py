@@ -8,11 +8,15 @@ import math
 import pytest
 
 from conftest import ROOT
+from regsyn import crossings
 from regsyn.datasheet import DatasheetError, compare, figures, plots, sources
 from regsyn.datasheet import __main__ as datasheet
 
 CONFIG = ROOT / "signoff" / "neuron.toml"
 SAMPLES = 40
+
+# The crossings point of the stand-in's highest static current
+CROSSING_WORST = "ff_high_125c_3v6"
 
 # Values that the tests read back, by row and corner
 KNOWN = {("model_bench_neuron_10na", "tt"): 6.557, ("model_bench_model_10na", "tt"): 6.654,
@@ -116,6 +120,10 @@ def make_run(root):
         write_log(spec / "pulse" / corner, {f"{prefix}charge_error_lsb_{level}_c{code:02d}": 0.01 * code
                                             for prefix in ("", "first_") for level in ("v01", "v11")
                                             for code in (1, 8, 15)})
+        write_log(spec / "powerup" / corner, {f"{key}_{case}": value for case in ("10na", "1ua", "1ua_dc")
+                                              for key, value in (("first_spike_periods", 0.85), ("first_spike_us", 130),
+                                                                 ("period_us", 152.7), ("release_us", 4.2),
+                                                                 ("vmem_ramp_end", 0.18))})
     for index in range(1, SAMPLES + 1):
         gain = 1 + 0.01 * (1 if index % 2 else -1)
         write_log(spec / "dac" / f"tt_sample_{index}",
@@ -135,8 +143,20 @@ def make_run(root):
     floorplan.write_bytes(b"png")
     pending = root / "pending"
     pending.write_text("regsyn:stretch:leakage_125c  the leakage bench is not written yet\n")
+
+    # Crossings table with each row in the middle of its limits, and the highest static current at one point
+    study_rows, _ = crossings.binding_rows(CONFIG)
+    points = [point[0] for point in crossings.grid()]
+    values = {}
+    for row in study_rows:
+        where = [points[0], crossings.named_points()["tt"]] if row.get("samples") else points
+        values[row["name"]] = {point: value_of(row, "tt") for point in where}
+    values["static_current"][CROSSING_WORST] = 1.75
+    crossings_table = root / "crossings.csv"
+    crossings.write_table(crossings_table, study_rows, values)
     return {"config": CONFIG, "run_folder": run, "record": record, "lef": lef, "floorplan": floorplan,
-            "pending": pending, "rate_netlist": rate_netlist, "schematic": ROOT / "xschem" / "neuron.sch"}
+            "pending": pending, "rate_netlist": rate_netlist, "schematic": ROOT / "xschem" / "neuron.sch",
+            "crossings_table": crossings_table}
 
 
 @pytest.fixture
@@ -164,6 +184,28 @@ def test_the_stand_in_run_gives_a_whole_datasheet(stand_in, tmp_path):
         assert f"]({name}.png)" in text
     assert "| `neuron` | 4500 | 100.0 % |" in text
     assert "routing and gaps between blocks | 100 | 2.2 %" in text
+
+
+def test_the_crossings_section_shows_the_grid_worst_beside_sign_offs(stand_in, tmp_path):
+    text = build(stand_in, tmp_path / "out").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("| `static_current` | at most 2 uA |"))
+    print(line)
+    assert f"| 1.750 uA | {CROSSING_WORST} | 12 % |" in line
+    assert line.endswith("| no |")
+
+
+def test_a_missing_crossings_table_fails_naming_it(stand_in, tmp_path):
+    stand_in["crossings_table"].unlink()
+    with pytest.raises(DatasheetError, match="crossings.csv is missing; run make crossings"):
+        build(stand_in, tmp_path / "out")
+
+
+def test_the_power_up_table_holds_each_case_at_each_corner(stand_in, tmp_path):
+    text = build(stand_in, tmp_path / "out").read_text()
+    lines = [line for line in text.splitlines() if line.startswith("| 1 uA | operating point |")]
+    print("\n".join(lines))
+    assert len(lines) == 3
+    assert lines[0] == "| 1 uA | operating point | tt | 0.850 | 130 | 153 | 4.20 | 0.180 |"
 
 
 def test_a_plotted_point_equals_its_table_value(stand_in, tmp_path):

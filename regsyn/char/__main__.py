@@ -81,7 +81,7 @@ def characterize(name, bench, conditions, header_text, dut_path, folder, standal
     deck = render(bench_text, dut_text, conditions, header_text, bench_source or name, str(dut_path), others)
     init = spice_init(folder, headers.kit_models()) if standalone else None
     output = run_ngspice(deck, folder, init, label=f"bench {name} at corner {conditions['CORNER']}")
-    raw = parse_values(output, bench.RAW, str(Path(folder) / "run.out"))
+    raw = parse_values(output, bench.RAW, str(Path(folder) / "run.out"), getattr(bench, "OPTIONAL", ()))
     return bench.figures(raw, dut_text, str(dut_path))
 
 
@@ -127,24 +127,54 @@ def conditions_for(bench, corner_name, vdd, temp, parameters):
     return conditions
 
 
+# Passives settings of a point, as the kit pairs res and cap
+PASSIVES = ("nom", "high", "low")
+
+
+def point(corners, args):
+    """The named corner, with the process, passives, temperature or supply that the options change.
+
+    A changed corner is named by what it holds, as ss_high_-40c_3v0, so that its runs never mix with the named
+    corner's.
+    """
+    corner = corners.get(args.corner)
+    if corner is None:
+        raise EngineError(f"no corner {args.corner} in {args.limits}")
+    changes = {"process": args.process, "temp": args.temp, "vdd": args.vdd}
+    changes = {key: value for key, value in changes.items() if value is not None}
+    if args.passives is not None:
+        if args.passives not in PASSIVES:
+            raise EngineError(f"--passives {args.passives}: give nom, high or low")
+        changes.update({"res": args.passives, "cap": args.passives})
+    if not changes:
+        return corner
+    for key in ("temp", "vdd"):
+        if key in changes and not math.isfinite(changes[key]):
+            raise EngineError(f"--{key} {changes[key]}: not a finite number")
+    if "vdd" in changes and changes["vdd"] <= 0:
+        raise EngineError(f"--vdd {changes['vdd']:g}: not a positive supply")
+    changed = {**corner, **changes}
+    changed["name"] = headers.point_name(changed["process"], changed.get("res") or "nom", changed["temp"],
+                                         changed["vdd"])
+    return changed
+
+
 def standalone(args):
     bench = load_bench(args.bench)
     given = option_parameters(args.param)
     parameters = bench_parameters(args.bench, bench, given, "--param")
-    corner = headers.corners(args.limits).get(args.corner)
-    if corner is None:
-        raise EngineError(f"no corner {args.corner} in {args.limits}")
+    corner = point(headers.corners(args.limits), args)
     dut = args.dut or (BUILD / ("extracted" if args.extracted else "netlist") / f"{bench.DUT}.spice")
     mismatch = args.seed is not None
     text = headers.header(corner, mismatch=mismatch, seed=args.seed if mismatch else 1)
-    run = f"{args.corner}_seed{args.seed}" if mismatch else args.corner
+    run = f"{corner['name']}_seed{args.seed}" if mismatch else corner["name"]
 
     # Give each run with parameters of its own a folder of its own
     run += "".join(f"_{key}{parameters[key]:g}" for key in given)
     folder = Path(args.out or BUILD / "char" / args.bench / run)
     told = "".join(f", {key} {value:g}" for key, value in parameters.items())
-    print(f"char: {args.bench} at {args.corner}{told} on {dut} in {folder}", file=sys.stderr, flush=True)
-    conditions = conditions_for(bench, args.corner, corner["vdd"], corner["temp"], parameters)
+    print(f"char: {args.bench} at {corner['name']}{told} on {dut} in {folder}", file=sys.stderr, flush=True)
+    conditions = conditions_for(bench, corner["name"], corner["vdd"], corner["temp"], parameters)
     return characterize(args.bench, bench, conditions, text, dut, folder)
 
 
@@ -179,6 +209,10 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(headers.LIMITS), help="locked limits file with the corners")
     parser.add_argument("--dut", help="DUT netlist; default build/netlist/DUT.spice")
     parser.add_argument("--extracted", action="store_true", help="use build/extracted/DUT.spice")
+    parser.add_argument("--process", choices=["tt", "ss", "ff", "sf", "fs"], help="change the corner's process")
+    parser.add_argument("--passives", help="change the corner's res and cap together: nom, high or low")
+    parser.add_argument("--temp", type=float, help="change the corner's temperature, in C")
+    parser.add_argument("--vdd", type=float, help="change the corner's supply, in V")
     parser.add_argument("--seed", type=int, help="switch mismatch on with this seed")
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--param", action="append", metavar="NAME=VALUE",

@@ -34,6 +34,12 @@ def corners(limits=LIMITS):
     return found
 
 
+def point_name(process, passives, temp, vdd):
+    """The name of a corner that the options change, as ss_high_-40c_3v0."""
+    supply = f"{vdd:.1f}".replace(".", "v")
+    return f"{process}_{passives}_{temp:g}c_{supply}"
+
+
 def lib_section(library, section):
     """The lines of one .lib section of the kit's model library."""
     text = Path(library).read_text()

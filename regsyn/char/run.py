@@ -109,12 +109,16 @@ def run_ngspice(deck, folder, init=None, label=None):
     return output
 
 
-def parse_values(output, names, source):
-    """Pick the named values from 'name = value' lines; each must appear, once, as a finite number."""
+def parse_values(output, names, source, optional=()):
+    """Pick the named values from 'name = value' lines; each must appear, once, as a finite number.
+
+    A name in optional is picked the same way when it is printed, and left out when it is not, for a value that a
+    bench prints only when what it measures came, such as a first spike.
+    """
     found = {}
     for line in output.splitlines():
         match = VALUE.match(line)
-        if not match or match.group(1) not in names:
+        if not match or (match.group(1) not in names and match.group(1) not in optional):
             continue
         name, text = match.groups()
         try:

@@ -11,6 +11,7 @@ import jinja2
 from regsyn.char import EngineError
 from regsyn.char.__main__ import load_bench
 from regsyn.char.figures import number as spice_number
+from regsyn import crossings
 from regsyn.datasheet import DatasheetError, figures, plots, sources
 from regsyn.datasheet.figures import in_unit, plain, shown
 
@@ -471,6 +472,39 @@ def pulse(run, bench):
     return {"pulse": pulse_table, "reset": reset_table}
 
 
+def powerup(run, bench):
+    """Each power-up case at each corner: the first spike after the ramp, the steady period, the first release of
+    the reset and vmem as the ramp ends."""
+    corners = list(run.corners)
+    keys = ["first_spike_periods", "first_spike_us", "period_us", "release_us", "vmem_ramp_end"]
+    names = [f"{key}_{case}" for case in bench.CASES for key in keys]
+    printed = {corner: run.printed("powerup", corner, names) for corner in corners}
+    rows = []
+    for case in bench.CASES:
+        start = "operating point" if bench.RAMPS[case] == 0 else "ramp from 0 V"
+        for corner in corners:
+            found = printed[corner]
+            rows.append([current_text(bench.LEVELS[case] * 1e-6), start, corner]
+                        + [shown(found[f"{key}_{case}"], 3) for key in keys])
+    return table(["Input", "Supplies", "Corner", "First spike (periods)", "First spike (us)", "Period (us)",
+                  "First release (us)", "vmem at ramp end (V)"], rows,
+                 f"From the power-up bench of the sign-off run {run.name}.")
+
+
+def crossings_section(config=CONFIG, path=crossings.TABLE):
+    """The summary of the committed crossings table: each row's worst over the grid beside sign-off's worst."""
+    try:
+        rows, values = crossings.read_table(path, config)
+    except crossings.CrossingsError as error:
+        raise DatasheetError(str(error)) from None
+    lines = crossings.summary(rows, values)
+    cells = [[f"`{line['row']}`", line["limit"], line["grid_value"], line["grid_point"], line["grid_margin"],
+              line["named_value"], line["named_point"], line["bounded"]] for line in lines]
+    return table(["Row", "Limit", "Worst over the grid", "At", "Margin", "Worst at sign-off's points", "At",
+                  "Bounded"], cells, f"From the committed `{path}`, which `make crossings` writes; "
+                                     f"`doc/crossings.md` names its run.")
+
+
 def run_at(row):
     """The conditions of a row with one point, as signoff writes them, such as 'vdd=5.0'."""
     return " ".join(f"{key}={value}" for key, value in row.get("at", {}).items())
@@ -509,7 +543,7 @@ def current_text(current):
 # Datasheet
 
 def build(out=OUT, config=CONFIG, run_folder=RUN, record=RECORD, lef=LEF, floorplan=FLOORPLAN, pending=PENDING,
-          rate_netlist=RATE_NETLIST, schematic=SCHEMATIC, template=TEMPLATE):
+          rate_netlist=RATE_NETLIST, schematic=SCHEMATIC, template=TEMPLATE, crossings_table=crossings.TABLE):
     """Write the datasheet and its plots into out, and return the Markdown's path."""
     out = Path(out)
     print(f"datasheet: reading the sign-off run in {run_folder}", flush=True)
@@ -529,6 +563,7 @@ def build(out=OUT, config=CONFIG, run_folder=RUN, record=RECORD, lef=LEF, floorp
         "operating": operating(run), "characteristics": characteristics(run, pending_rows),
         "rates": rates(run, load_bench("model")), "comparator": comparator(run),
         "static": static(run), "pulse": pulse(run, load_bench("pulse")), "pending": pending_text,
+        "powerup": powerup(run, load_bench("powerup")), "crossings": crossings_section(config, crossings_table),
         "floorplan": Path("..") / Path(floorplan).name,
     }
     out.mkdir(parents=True, exist_ok=True)
