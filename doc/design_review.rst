@@ -25,8 +25,8 @@ This table answers each finding of the design review of the plan, and each case 
    * - 3
      - A standalone header built from the kit's lib sections cannot give ss_cold with capacitors high.
      - blocks a requirement
-     - The standalone header takes the kit's tt section as its pattern and swaps in the parameter, corner and rescap files that the locked corners name.
-     - ``tests/test_char_header.py``: a 22.2 um MIM reads 1.1234 pF at ss_cold and 0.8816 pF at ff_hot standalone, the same as ``signoff sim``. ``tests/test_char_signoff.py``: 40 standalone samples of the extracted mirror give signoff's sigma.
+     - The standalone header takes the kit's tt section as its pattern and swaps in the parameter, corner and rescap files that the locked corners name. The engine's ``--process``, ``--passives``, ``--temp`` and ``--vdd`` change a named corner into any pairing of process and passives at any temperature and supply, which the crossings study uses at its 45 points.
+     - ``tests/test_char_header.py``: a 22.2 um MIM reads 1.1234 pF at ss_cold and 0.8816 pF at ff_hot standalone, the same as ``signoff sim``, and a changed corner names its own files. ``tests/test_char_signoff.py``: 40 standalone samples of the extracted mirror give signoff's sigma. ``tests/test_crossings.py``: the static bench at the study's ss_high_-40c_3v0 agrees with ``signoff sim`` at ss_cold, -40 C and 3.0 V within 1 %.
    * - 4
      - A dummy tied to the wrong net shorts a diffusion it shares, and LVS drops a shorted dummy, so it cannot see a missing one.
      - likely to fail a row
@@ -41,7 +41,7 @@ This table answers each finding of the design review of the plan, and each case 
      - An input current present at the operating point drives vmem past vth before the one-shot can act, and spike never has an edge.
      - likely to fail a row
      - The reset is driven by spike OR the one-shot, and benches step the input on after the operating point.
-     - Built in the cell ``refractory`` as reset = NOT(cout) OR one-shot, level-sensitive, with the one-shot's timer held at vss while cout is low. ``tests/test_refractory_power_up.py`` joins the comparator's and the refractory's schematics, ramps vdd from 0 V in 10 us with 1 uA into vmem from 1.7 V, and finds reset high wherever cout is low once vdd passes 2.0 V, each release 40 to 93 ns after cout rises, and the neuron still firing after vdd settles, with no latch, at all three corners. The neuron's crossings come in step 9.
+     - Built in the cell ``refractory`` as reset = NOT(cout) OR one-shot, level-sensitive, with the one-shot's timer held at vss while cout is low. ``tests/test_refractory_power_up.py`` joins the comparator's and the refractory's schematics, ramps vdd from 0 V in 10 us with 1 uA into vmem from 1.7 V, and finds reset high wherever cout is low once vdd passes 2.0 V, each release 40 to 93 ns after cout rises, and the neuron still firing after vdd settles, with no latch, at all three corners. The power-up bench's ``1ua_dc`` case runs the extracted neuron with 1 uA present at the operating point at every corner. vmem starts at vth with the reset half on, and the first spike comes 0.09 to 0.11 us later (``doc/neuron.rst``, Power-up). ``make crossings`` runs the same case at 45 points (``doc/crossings.md``).
    * - 7
      - A one-stage comparator either rests half-on at ff_hot or cannot reach the rail at 5.0 V.
      - likely to fail a row
@@ -182,13 +182,13 @@ The fifth review read the plan for the datasheet and step 9 against the measured
    * - 28
      - A datasheet that reads ``build/mc`` fails on every clean clone, because ``make mc`` runs outside CI and ``build/`` is never committed.
      - blocks a requirement
-     - The datasheet reads only the neuron's recorded sign-off run, the LEF, the floor plan and ``signoff/pending``. It will read the committed reports of ``make mc`` and ``make crossings``, never their build folders. Its staleness check in ``make check`` leaves the run line out.
-     - ``make check`` writes the datasheet on a clean clone in CI and compares its tables with ``doc/datasheet/neuron.md``. ``tests/test_datasheet.py`` holds the comparison to one unit of the last printed digit and passes a changed run line. The reports of ``make mc`` and ``make crossings`` come in step 9.
+     - The datasheet reads only the neuron's recorded sign-off run, the LEF, the floor plan and ``signoff/pending``. It reads the committed ``doc/crossings.csv`` of ``make crossings`` and will read the committed report of ``make mc``, never their build folders. Its staleness check in ``make check`` leaves the run line out.
+     - ``make check`` writes the datasheet on a clean clone in CI and compares its tables with ``doc/datasheet/neuron.md``. ``tests/test_datasheet.py`` holds the comparison to one unit of the last printed digit and passes a changed run line. A datasheet without ``doc/crossings.csv`` fails, naming the file. The report of ``make mc`` comes later in step 9.
    * - 29
      - A power-up row of one steady period fails a healthy neuron, because the reset holds vmem until the bias is up and the first period carries the comparator's delay but not the whole dead time.
      - likely to fail a row
      - The first spike is timed from the end of the ramp and held within 1.5 steady periods, and the bench prints when the reset first releases vmem.
-     - Not built yet: step 9, the power-up bench.
+     - The project's binding row ``powerup_first_spike`` in ``signoff/neuron.toml``, on the power-up bench. The sign-off run reads 0.851, 0.966 and 0.807 periods at tt, ss_cold and ff_hot, and the reset first lets go with vdd at 34 to 50 % of its ramp (``doc/neuron.rst``, Power-up). ``tests/test_powerup.py`` runs stand-in neurons whose first spike comes at 1.4 and 1.6 periods, one that never fires and one whose spike stays high.
    * - 30
      - With ileak at 0, ngspice's gmin and default abstol are near or above the membrane's leakage, and at 27 C the droop is too slow to see.
      - likely to fail a row

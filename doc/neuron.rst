@@ -442,6 +442,138 @@ The spikes bench loads code 11 into the weight register at 0.4 us, steps 1 uA in
 
 ``spike_count_match`` and ``spike_count_total`` are met at every corner, and so are the stretch rows ``operation_5v0`` and ``operation_5v0_total``. The register read code 11 at the end of every run. By hand, vmem takes 1.130 pF x 1.2 V, 1.356 pC, for each spike. The input and the pre pulses give 1 uA + 11 x 100 nA x 1/4, 1.275 uA on average, less the 1 nA leak, so charging takes 1.064 us, and with the 0.684 us dead time of the rate bench the period is 1.748 us. The 74 us after the input steps on then hold 42 spikes at tt, against the 41 that the bench counts.
 
+Power-up
+~~~~~~~~
+
+The figures in this subsection come from ``signoff run signoff/neuron.toml`` at commit RUN_COMMIT, on the neuron extracted with RC parasitics. Its verdict was ``SIGNOFF PASS neuron: 7 passed; not applicable: rebuilt, goals``. ``doc/characterization.rst`` describes the power-up bench.
+
+The project's binding row ``powerup_first_spike`` holds the first spike after the supply ramp within 1.5 steady periods of the ramp's end, in the latest of the three cases. It is met at every corner, at 0.851 periods at tt, 0.966 at ss_cold and 0.807 at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - First spike (periods)
+     - First spike after the ramp (us)
+     - Steady period (us)
+     - First release (us)
+     - vmem as the ramp ends (V)
+   * - 10 nA, ramp
+     - tt
+     - 0.851
+     - 129.9
+     - 152.7
+     - 4.17
+     - 0.183
+   * - 10 nA, ramp
+     - ss_cold
+     - 0.892
+     - 151.3
+     - 169.7
+     - 5.02
+     - 0.130
+   * - 10 nA, ramp
+     - ff_hot
+     - 0.807
+     - 109.2
+     - 135.3
+     - 3.36
+     - 0.249
+   * - 1 uA, ramp
+     - tt
+     - 0.178
+     - 0.363
+     - 2.042
+     - 4.17
+     - 1.284
+   * - 1 uA, ramp
+     - ss_cold
+     - 0.966
+     - 2.135
+     - 2.209
+     - 5.01
+     - 0.004
+   * - 1 uA, ramp
+     - ff_hot
+     - 0.203
+     - 0.384
+     - 1.895
+     - 3.36
+     - 1.275
+   * - 1 uA at the operating point
+     - tt
+     - 0.052
+     - 0.105
+     - 2.032
+     - 0.251
+     - 1.200
+   * - 1 uA at the operating point
+     - ss_cold
+     - 0.040
+     - 0.088
+     - 2.200
+     - 0.247
+     - 1.200
+   * - 1 uA at the operating point
+     - ff_hot
+     - 0.060
+     - 0.112
+     - 1.886
+     - 0.255
+     - 1.200
+
+While vdd ramps, the comparator's output stays low until the bias comes up, so the reset holds vmem at vss. It first lets go at 4.17 us at tt, 5.02 us at ss_cold and 3.36 us at ff_hot, with vdd at 42, 50 and 34 % of its final value. The bias branch's stack thus needs about half the ramp at ss_cold and -40 C, as the design review's finding 29 expected.
+
+At 10 nA vmem then charges from where the ramp left it, 0.13 to 0.25 V. The ramp lifts vmem through the capacitance of the devices on it, about 2.5 times as far as the input does after the release at tt, so the first spike comes 11 to 19 % of a period earlier than a steady period would bring it. At 1 uA the neuron already fires during the ramp, with vth ramping too. At ss_cold a spike is still high as the ramp ends, and its edge came during the ramp, so the first spike counted is the next one, 0.966 periods later. That case sets the row's worst margin, 36 %.
+
+With 1 uA present at the operating point, vmem starts at vth with the reset half on and sinking the input, and the neuron leaves that point within 0.11 us and fires at its steady rate. The level-sensitive reset thus keeps the neuron from latching (design review, finding 6).
+
+The first spike at 10 nA at tt has a hand value of 128.0 us after the ramp, from vmem's 0.183 V at the ramp's end, the membrane bench's 1.128 pF, 10 nA less the 1.001 nA leak, and the comparator's 0.467 us delay. The bench reads 129.9 us, 1.5 % later.
+
+The bench took 113 s of CPU time at tt, 111 s at ss_cold and 118 s at ff_hot on the extracted neuron.
+
+Corner crossings
+~~~~~~~~~~~~~~~~
+
+``make crossings`` ran every binding row but ``cell_area`` and the ``model_rate`` rows at 45 points: tt, and ss and ff with passives low and high, each at -40, 27 and 125 C and at 3.0, 3.3 and 3.6 V. The run started at commit 765a6e5 on 6 cores and took 4.5 CPU hours and 45 minutes. Its record counts 7 changed files, because the study counted them as it ended. The engine and the benches had not changed since that commit. ``doc/crossings.md`` gives every row, and ``doc/characterization.rst`` describes the study.
+
+No point of the grid breaks a row. Sign-off's points hold the grid's worst for the static current, the DAC's nominal rows, the spike counts, the reset residue and the vbp kick. These rows are worst off the named corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst over the grid
+     - At
+     - Worst at sign-off's points
+   * - ``mirror_sigma``
+     - 0.78 %, 22 % margin
+     - ff_low_-40c_3v6
+     - 0.62 % at tt
+   * - ``dac_dnl_c08``
+     - -0.287 LSB, 43 % margin
+     - ss_low_-40c_3v3
+     - -0.257 LSB at tt
+   * - ``dac_lsb_spread``
+     - 0.0122, 44 % margin
+     - ss_low_-40c_3v3
+     - 0.0108 at tt
+   * - ``comparator_offset_3sigma``
+     - -6.06 mV, 33 % margin
+     - ff_low_125c_3v0
+     - -5.97 mV at tt
+   * - ``pulse_charge_error``
+     - 0.056 LSB, 44 % margin
+     - ss_low_27c_3v6
+     - -0.054 LSB at ss_cold
+   * - ``powerup_first_spike``
+     - 0.993 periods, 34 % margin
+     - tt_nom_-40c_3v6
+     - 0.966 periods at ss_cold
+
+Sign-off samples mismatch at tt alone. The mismatch rows are worse at -40 C, where a unit at a fixed current runs at a higher gm/Id and so turns the same threshold spread into more current spread. The reference mirror's sigma is the nearest its limit. The 95 % chi-square interval of a sigma from 40 samples runs up to 1.28 times the figure, which is 1.00 % here, at the row's limit. So ``make mc`` should sample the mirror at ff_low_-40c_3v6 as well as at tt.
+
 Faults
 ~~~~~~
 

@@ -285,11 +285,8 @@ def read_study(folder=FOLDER, config=CONFIG):
 # Judging
 
 def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    least, most = row.get("min"), row.get("max")
-    if least is not None and most is not None:
-        return f"{sheet.plain(least)} to {sheet.plain(most)}{unit}" if least != most else f"{sheet.plain(least)}{unit}"
-    return f"at least {sheet.plain(least)}{unit}" if least is not None else f"at most {sheet.plain(most)}{unit}"
+    unit = row.get("unit", "")
+    return f"{sheet.limit_text(row)} {unit}".strip()
 
 
 def worst_of(row, found, points):
@@ -315,13 +312,15 @@ def margin_text(margin, row):
     if margin is None:
         return "none"
     amount, relative = margin
-    return f"{amount:.0f} %" if relative else f"{sheet.shown(amount, 3)} {row.get('unit', '')}".strip()
+    unit = row.get("unit", "")
+    return f"{amount:.0f} %" if relative else f"{sheet.in_unit(amount, unit)} {unit}".strip()
 
 
 def value_text(value, row):
     if isinstance(value, str):
         return "fails"
-    return f"{sheet.shown(value, 4)} {row.get('unit', '')}".strip()
+    unit = row.get("unit", "")
+    return f"{sheet.in_unit(value, unit, row['name'])} {unit}".strip()
 
 
 def summary(rows, values):
@@ -404,11 +403,17 @@ def read_table(path=TABLE, config=CONFIG):
 
 # Run record
 
-def write_record(folder, started, cores, cpu, wall):
+def tree_state():
+    """The commit and the count of changed files in the working tree, as a run starts."""
     commit = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True).stdout.strip() or "none"
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                              text=True).stdout
-    lines = [f"commit = {commit}", f"changed files = {len(changed.splitlines())}", f"started = {started}",
+    return commit, len(changed.splitlines())
+
+
+def write_record(folder, tree, started, cores, cpu, wall):
+    commit, changed = tree
+    lines = [f"commit = {commit}", f"changed files = {changed}", f"started = {started}",
              f"cores = {cores}", f"cpu seconds = {cpu:.0f}", f"wall seconds = {wall:.0f}"]
     (Path(folder) / RECORD).write_text("\n".join(lines) + "\n")
 
@@ -434,10 +439,10 @@ def read_record(folder):
 def summary_table(lines):
     out = ["| Row | Limit | Points | Worst over the grid | At | Margin | Worst at sign-off's points | At | Margin "
            "| Bounded |", "|---|---|---|---|---|---|---|---|---|---|"]
+    keys = ["row", "limit", "points", "grid_value", "grid_point", "grid_margin", "named_value", "named_point",
+            "named_margin", "bounded"]
     for line in lines:
-        out.append(f"| {line['row']} | {line['limit']} | {line['points']} | {line['grid_value']} | {line['grid_point']} "
-                   f"| {line['grid_margin']} | {line['named_value']} | {line['named_point']} | {line['named_margin']} "
-                   f"| {line['bounded']} |")
+        out.append("| " + " | ".join(str(line[key]) for key in keys) + " |")
     return out
 
 
@@ -488,6 +493,7 @@ def run_study(folder=FOLDER, config=CONFIG, workers=None):
     """Run every bench at every point, then the mismatch runs at each sampled bench's worst points."""
     rows, _ = binding_rows(config)
     workers = workers or len(os.sched_getaffinity(0))
+    tree = tree_state()
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
     clock = time.monotonic()
     points = grid()
@@ -523,7 +529,7 @@ def run_study(folder=FOLDER, config=CONFIG, workers=None):
 
     wall = time.monotonic() - clock
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    write_record(folder, started, workers, usage.ru_utime + usage.ru_stime, wall)
+    write_record(folder, tree, started, workers, usage.ru_utime + usage.ru_stime, wall)
     print(f"crossings: {total} runs, {failed} failed, in {wall / 60:.0f} min on {workers} cores", flush=True)
 
 

@@ -61,7 +61,7 @@ def write_study(folder, changes=None, failures=None):
         for point in crossings.sample_points(bench, nominal, rows):
             for seed in range(1, crossings.SAMPLES + 1):
                 write_run(crossings.run_folder(folder, point, bench, seed), sample_figures(bench, seed))
-    crossings.write_record(folder, "2026-12-26T00:00:00Z", 8, 3600, 600)
+    crossings.write_record(folder, ("0123456789abcdef", 0), "2026-12-26T00:00:00Z", 8, 3600, 600)
     return folder
 
 

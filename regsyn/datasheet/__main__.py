@@ -13,7 +13,7 @@ from regsyn.char.__main__ import load_bench
 from regsyn.char.figures import number as spice_number
 from regsyn import crossings
 from regsyn.datasheet import DatasheetError, figures, plots, sources
-from regsyn.datasheet.figures import in_unit, plain, shown
+from regsyn.datasheet.figures import in_unit, limit_text, plain, shown
 
 CONFIG = Path("signoff/neuron.toml")
 RUN = Path("build/signoff/neuron")
@@ -121,15 +121,6 @@ class Run:
 
 def table(columns, rows, caption):
     return {"columns": columns, "rows": rows, "caption": caption}
-
-
-def limit_text(row):
-    least, most = row.get("min"), row.get("max")
-    if least is None and most is None:
-        return "no limit"
-    if least is not None and most is not None:
-        return plain(least) if least == most else f"{plain(least)} to {plain(most)}"
-    return f"at least {plain(least)}" if least is not None else f"at most {plain(most)}"
 
 
 def margin_text(row, values):

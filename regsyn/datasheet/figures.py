@@ -116,3 +116,13 @@ def shown(value, digits=4):
 def plain(value):
     """A specified value, such as a limit or a condition, as written: no padding digits."""
     return f"{value:g}"
+
+
+def limit_text(row):
+    """A row's limits in words, as at most 2 or -0.5 to 0.5."""
+    least, most = row.get("min"), row.get("max")
+    if least is None and most is None:
+        return "no limit"
+    if least is not None and most is not None:
+        return plain(least) if least == most else f"{plain(least)} to {plain(most)}"
+    return f"at least {plain(least)}" if least is not None else f"at most {plain(most)}"

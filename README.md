@@ -79,6 +79,8 @@ and commit `doc/datasheet/` with the change.
 | `make signoff-neuron` | runs `signoff run signoff/neuron.toml` and keeps its output, with the commit and start time, in `build/signoff/neuron.run` for the datasheet |
 | `make datasheet` | writes the neuron's datasheet from the recorded run into `build/datasheet/` and copies it to `doc/datasheet/` |
 | `make datasheet-current` | writes the datasheet into `build/datasheet/` alone and fails when a number in its tables differs from the committed copy by more than one unit of its last digit |
+| `make crossings JOBS=6` | runs every binding row's bench at the 45 points of the corner crossings, outside CI, and writes `doc/crossings.md` and `doc/crossings.csv` |
+| `make crossings-report` | writes the crossings report again from the runs in `build/crossings` |
 | `make verilog-test` | runs the Icarus testbenches of the weight register and the spike counter |
 | `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, that every strip of a matched primitive ends in a dummy on one net at both ends, and that the groups of a matched primitive share one gate centroid |
 | `make test` | runs pytest |
