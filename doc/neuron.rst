@@ -445,7 +445,7 @@ The spikes bench loads code 11 into the weight register at 0.4 us, steps 1 uA in
 Power-up
 ~~~~~~~~
 
-The figures in this subsection come from ``signoff run signoff/neuron.toml`` at commit RUN_COMMIT, on the neuron extracted with RC parasitics. Its verdict was ``SIGNOFF PASS neuron: 7 passed; not applicable: rebuilt, goals``. ``doc/characterization.rst`` describes the power-up bench.
+The figures in this subsection come from ``signoff run signoff/neuron.toml`` at commit bf4bc67, on the neuron extracted with RC parasitics. Its verdict was ``SIGNOFF PASS neuron: 7 passed; not applicable: rebuilt, goals``. ``doc/characterization.rst`` describes the power-up bench.
 
 The project's binding row ``powerup_first_spike`` holds the first spike after the supply ramp within 1.5 steady periods of the ramp's end, in the latest of the three cases. It is met at every corner, at 0.851 periods at tt, 0.966 at ss_cold and 0.807 at ff_hot.
 
@@ -486,11 +486,11 @@ The project's binding row ``powerup_first_spike`` holds the first spike after th
      - 0.363
      - 2.042
      - 4.17
-     - 1.284
+     - 1.285
    * - 1 uA, ramp
      - ss_cold
      - 0.966
-     - 2.135
+     - 2.134
      - 2.209
      - 5.01
      - 0.004

@@ -30,7 +30,7 @@ You place many identical neurons on a tile, so the mismatch between neurons sets
 | routing and gaps between blocks | 144.6 | 3.1 % |
 | `neuron` | 4593 | 100.0 % |
 
-*Bounding boxes with guard rings, from the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*Bounding boxes with guard rings, from the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ## Pins
@@ -52,7 +52,7 @@ The pins lie on met4. The centre of each is given from the cell's lower left cor
 | `w2` | input | signal | weight bit 2 | met4 | 25.58, 64.87 | CMOS logic from vss to vdd, as every bench drives it |
 | `w3` | input | signal | weight bit 3, the most significant | met4 | 25.58, 65.89 | CMOS logic from vss to vdd, as every bench drives it |
 
-*From build/lef/neuron.lef and the benches of the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*From build/lef/neuron.lef and the benches of the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ## Operating conditions
@@ -94,12 +94,13 @@ Each row comes from the specification or from the project's own sign-off configu
 | `operation_5v0` | counter against waveform at 5.0 V | specification, stretch | 0 | spikes | 0 at vdd=5.0 | 0 at vdd=5.0 | 0 at vdd=5.0 | 0 spikes | met (stretch) |
 | `operation_5v0_total` | spikes counted from the waveform at 5.0 V | specification, stretch | at least 32 | spikes | 39 at vdd=5.0 | 37 at vdd=5.0 | 43 at vdd=5.0 | 16 % | met (stretch) |
 | `pulse_charge_error` | charge of a 1 us pre pulse in steady operation at codes 1, 8 and 15, vmem at 0.1 and 1.1 V: the second of two pulses 10 us apart over its own 10 us, less the same window with pre low, against code x 100 nA x 1 us | project | -0.1 to 0.1 | LSB | 0.040 | -0.054 | 0.053 | 46 % | met |
+| `powerup_first_spike` | first rise of spike through vdd/2 after a 10 us ramp of vdd from 0 V, over the steady period after it, the latest of 10 nA and 1 uA flowing from time 0 and 1 uA present at the operating point | project | at most 1.5 | periods | 0.8506 | 0.9663 | 0.8068 | 36 % | met |
 | `pulse_first_charge_error` | charge of the first 1 us pre pulse from idle, from 0.5 to 3.5 us, less the same window with pre low, against code x 100 nA x 1 us | project, stretch | no limit | LSB | -0.247 | -0.266 | -0.315 | no limit | measured (stretch) |
 | `rate_10na` | firing rate with 10 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 6.557 | 5.899 | 7.413 | no limit | measured (stretch) |
 | `rate_100na` | firing rate with 100 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 67.59 | 61.13 | 75.06 | no limit | measured (stretch) |
 | `rate_1ua` | firing rate with 1 uA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 489.8 | 452.8 | 528.0 | no limit | measured (stretch) |
 | `supply_current_1ua` | mean vdd current over whole periods while the neuron fires at 1 uA, 200 fF on spike | project, stretch | no limit | uA | 3.02 | 2.26 | 4.13 | no limit | measured (stretch) |
-| `kick_charge_difference` | charge of a 400 ns code-15 pre pulse that starts as the reset ends, less that of the same pulse 5 us later with vmem at rest, each less the same window with pre low | project, stretch | no limit | LSB | 0.130 | 0.115 | 0.123 | no limit | measured (stretch) |
+| `kick_charge_difference` | charge of a 400 ns code-15 pre pulse that starts as the reset ends, less that of the same pulse 5 us later with vmem at rest, each less the same window with pre low | project, stretch | no limit | LSB | 0.130 | 0.114 | 0.123 | no limit | measured (stretch) |
 | `membrane_capacitance` | charge that lifts vmem from vss to vth with the neuron idle, over vth: the plate, the wiring and the devices on vmem | project, stretch | no limit | pF | 1.128 | 1.257 | 1.008 | no limit | measured (stretch) |
 | `dac_lsb` | the DAC's LSB without mismatch, endpoint fit, at 1 uA into ibias | project, stretch | no limit | nA | 100.28 | 100.06 | 100.43 | no limit | measured (stretch) |
 | `model_bench_neuron_10na` | the extracted neuron's firing rate in the model bench, input 10 nA | project, stretch | no limit | kHz | 6.557 | 5.899 | 7.413 | no limit | measured (stretch) |
@@ -129,7 +130,7 @@ Each row comes from the specification or from the project's own sign-off configu
 | `leak_ratio` | current out of vmem held at 0.6 V over ileak at 1 nA | project, stretch | no limit |  | 1.001 | 0.9931 | 1.068 | no limit | measured (stretch) |
 | `refractory_idle_current` | the refractory cell's vdd current between spikes, cout high | project, stretch | no limit | nA | 0.03 | 0.03 | 0.88 | no limit | measured (stretch) |
 
-*From the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*From the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ### Rows over mismatch samples
@@ -172,7 +173,7 @@ A 3 sigma row holds both the mean less three sigma and the mean plus three sigma
 | `mirror_sigma` | sigma of (Iout / Iin - 1) at Iin = 1 uA | specification | at most 1 | % | sigma of 40 at tt | 0.62 | 38 % | met |
 | `dac_lsb_spread` | spread of the LSB between neurons; 3 sigma at code 15 stays within 1 LSB | project | at most 0.022 |  | sigma/mean of 40 at tt | 0.01084 | 51 % | met |
 
-*From the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*From the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ### Rows of the layout
@@ -181,7 +182,7 @@ A 3 sigma row holds both the mean less three sigma and the mean plus three sigma
 |---|---|---|---|---|---|---|---|---|
 | `cell_area` | neuron plus synapse, guard rings included | specification | at most 6000 | um2 | 4593 | the bounding box of neuron | 23 % | met |
 
-*From the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*From the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ### Rows that are open or not run
@@ -218,7 +219,7 @@ The DAC bench holds vmem, raises pre and steps the weight through every code. Ea
 | 14 | 1402.82 | 1399.69 | 1405.23 | 1404.78 | 48.20 | 1356.58 to 1452.98 |
 | 15 | 1503.23 | 1499.97 | 1505.75 | 1504.87 | 48.99 | 1455.87 to 1553.86 |
 
-*Current into vmem held at 0.6 V, with the leak mirror's draw, from the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*Current into vmem held at 0.6 V, with the leak mirror's draw, from the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ![DNL and INL by code](dac_linearity.png)
@@ -241,7 +242,7 @@ The DAC bench holds vmem, raises pre and steps the weight through every code. Ea
 | 14 | -0.001 | -0.002 | -0.001 | -0.119 to 0.117 | -0.001 | -0.002 | -0.001 | -0.071 to 0.077 |
 | 15 | 0.001 | 0.002 | 0.001 | -0.077 to 0.071 | 0 by the endpoint fit | 0 by the endpoint fit | 0 by the endpoint fit | 0 by the endpoint fit |
 
-*In LSB, DNL of the step into each code, from the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*In LSB, DNL of the step into each code, from the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ### Usable weight resolution
@@ -268,7 +269,7 @@ Across 40 neurons at tt, 15 of 15 steps are resolved, which gives **16 levels, 4
 | 13 to 14 | 7.7 | 3.25 | yes |
 | 14 to 15 | 2.9 | 3.09 | yes |
 
-*Over 40 samples at tt, from the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*Over 40 samples at tt, from the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ## Firing rate
@@ -285,7 +286,7 @@ The model bench steps each input current into vmem after the operating point, wi
 | 316 nA | 195.3 | 200.8 | +2.82 | 178.0 | 182.5 | +2.50 | 214.2 | 220.6 | +2.98 |
 | 1 uA | 489.8 | 490.3 | +0.09 | 452.8 | 453.9 | +0.26 | 528.0 | 525.7 | -0.44 |
 
-*From the model bench of the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*From the model bench of the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 The rate bench gives both slopes and the refractory period.
@@ -299,7 +300,7 @@ The rate bench gives both slopes and the refractory period.
 | `rate_100na` | firing rate with 100 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | kHz | 67.59 | 61.13 | 75.06 |
 | `rate_1ua` | firing rate with 1 uA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | kHz | 489.8 | 452.8 | 528.0 |
 
-*From the rate bench of the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*From the rate bench of the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 | Corner | vdd (V) | vdd current at 1 uA (uA) | Rate at 1 uA (kHz) | Energy a spike (pJ) |
@@ -308,7 +309,7 @@ The rate bench gives both slopes and the refractory period.
 | `ss_cold` | 3 | 2.26 | 452.8 | 15.0 |
 | `ff_hot` | 3.6 | 4.13 | 528.0 | 28.2 |
 
-*Energy a spike is vdd times the vdd current over the rate, from the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*Energy a spike is vdd times the vdd current over the rate, from the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ## Comparator and reference mirror
@@ -322,14 +323,14 @@ The rate bench gives both slopes and the refractory period.
 | `ff_hot` | -0.141 |
 | 40 samples at tt | mean -0.338, sigma 1.878 |
 
-*From the comparator bench of the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*From the comparator bench of the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 | Run | Mean (%) | Sigma (%) | Least (%) | Greatest (%) |
 |---|---|---|---|---|
 | 40 samples at tt | 0.53 | 0.62 | -0.72 | 2.06 |
 
-*From the mirror bench of the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*From the mirror bench of the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ## Static current
@@ -346,7 +347,7 @@ The rate bench gives both slopes and the refractory period.
 | 125 | 3.3 | 1.313 | 1.312 | 1.315 |
 | 125 | 3.6 | 1.315 | 1.314 | 1.317 |
 
-*vdd current with the weights at 0 and no input, from the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*vdd current with the weights at 0 and no input, from the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 ## Pulse charge, reset and spike count
@@ -356,26 +357,98 @@ The steady figure is the charge error of a pulse in steady operation, as the row
 | vmem (V) | Code | steady tt | steady ss_cold | steady ff_hot | first tt | first ss_cold | first ff_hot |
 |---|---|---|---|---|---|---|---|
 | 0.1 | 1 | 0.008 | 0.006 | 0.027 | -0.032 | -0.033 | -0.035 |
-| 0.1 | 8 | 0.032 | 0.017 | 0.052 | -0.062 | -0.076 | -0.058 |
+| 0.1 | 8 | 0.031 | 0.017 | 0.052 | -0.062 | -0.076 | -0.058 |
 | 0.1 | 15 | 0.040 | 0.021 | 0.053 | -0.247 | -0.266 | -0.315 |
 | 1.1 | 1 | 0.004 | 0.001 | 0.020 | -0.013 | -0.014 | -0.014 |
 | 1.1 | 8 | 0.001 | -0.020 | 0.021 | -0.066 | -0.071 | -0.067 |
 | 1.1 | 15 | -0.022 | -0.054 | -0.007 | -0.207 | -0.201 | -0.268 |
 
-*Charge error in LSB, from the pulse bench of the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*Charge error in LSB, from the pulse bench of the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
 
 | Row | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | `reset_residue` | vmem 20 ns after the reset ends, on 1.124 pF at ss_cold (the corner's Cmem at the others) precharged to vth + 0.5 V | mV | -4.660 | -3.699 | -5.845 |
 | `vbp_kick` | largest excursion of vbp, fed from ten unit diodes at 1 uA, as the one-shot and the boost switch (design review, finding 24) | mV | 2.527 | 1.958 | 3.086 |
-| `kick_charge_difference` | charge of a 400 ns code-15 pre pulse that starts as the reset ends, less that of the same pulse 5 us later with vmem at rest, each less the same window with pre low | LSB | 0.130 | 0.115 | 0.123 |
+| `kick_charge_difference` | charge of a 400 ns code-15 pre pulse that starts as the reset ends, less that of the same pulse 5 us later with vmem at rest, each less the same window with pre low | LSB | 0.130 | 0.114 | 0.123 |
 | `spike_count_match` | counter value minus spikes counted from the waveform | spikes | 0 | 0 | 0 |
 | `spike_count_total` | spikes counted from the waveform | spikes | 41 | 37 | 44 |
 | `operation_5v0` | counter against waveform at 5.0 V | spikes | 0 | 0 | 0 |
 | `operation_5v0_total` | spikes counted from the waveform at 5.0 V | spikes | 39 | 37 | 43 |
 
-*From the sign-off run `signoff run signoff/neuron.toml` at commit 32fd1d1634, 2026-12-26T08:43:36Z.*
+*From the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
+
+
+## Power-up
+
+The power-up bench ramps vdd from 0 V in 10 us, with the supplies of ibias, ileak and the input ramping with it and vth ramping in proportion. The input flows from time 0. A third case holds 1 uA into vmem at the operating point, where ngspice solves with Cmem open and so starts vmem at vth. The first spike is the first rise of spike through vdd/2 after the ramp ends, in steady periods of the same run, and the row `powerup_first_spike` holds the latest case within its limit. The first release is when spike first falls through half of the present vdd once vdd has passed 1 V.
+
+| Input | Supplies | Corner | First spike (periods) | First spike (us) | Period (us) | First release (us) | vmem at ramp end (V) |
+|---|---|---|---|---|---|---|---|
+| 10 nA | ramp from 0 V | tt | 0.851 | 130 | 153 | 4.17 | 0.183 |
+| 10 nA | ramp from 0 V | ss_cold | 0.892 | 151 | 170 | 5.02 | 0.130 |
+| 10 nA | ramp from 0 V | ff_hot | 0.807 | 109 | 135 | 3.36 | 0.249 |
+| 1 uA | ramp from 0 V | tt | 0.178 | 0.363 | 2.04 | 4.17 | 1.28 |
+| 1 uA | ramp from 0 V | ss_cold | 0.966 | 2.13 | 2.21 | 5.01 | 0.00402 |
+| 1 uA | ramp from 0 V | ff_hot | 0.203 | 0.384 | 1.90 | 3.36 | 1.27 |
+| 1 uA | operating point | tt | 0.0518 | 0.105 | 2.03 | 0.251 | 1.20 |
+| 1 uA | operating point | ss_cold | 0.0401 | 0.0883 | 2.20 | 0.247 | 1.20 |
+| 1 uA | operating point | ff_hot | 0.0596 | 0.112 | 1.89 | 0.255 | 1.20 |
+
+*From the power-up bench of the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
+
+
+## Corner crossings
+
+The crossings study runs every binding row at 45 points: tt, and ss and ff with passives low and high, each at three temperatures and three supplies. Sign-off runs only the named corners. This table sets each row's worst over the grid beside its worst at sign-off's points, so you can see whether the named corners bound the grid.
+
+| Row | Limit | Worst over the grid | At | Margin | Worst at sign-off's points | At | Bounded |
+|---|---|---|---|---|---|---|---|
+| `dac_dnl_c01` | -0.5 to 0.5 LSB | -0.085 LSB | ss_low_-40c_3v3 | 83 % | -0.077 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c02` | -0.5 to 0.5 LSB | -0.133 LSB | ss_low_-40c_3v0 | 73 % | -0.119 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c03` | -0.5 to 0.5 LSB | -0.085 LSB | ss_low_-40c_3v3 | 83 % | -0.077 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c04` | -0.5 to 0.5 LSB | 0.226 LSB | ss_low_-40c_3v3 | 55 % | 0.204 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c05` | -0.5 to 0.5 LSB | -0.085 LSB | ss_low_-40c_3v3 | 83 % | -0.077 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c06` | -0.5 to 0.5 LSB | -0.133 LSB | ss_low_-40c_3v0 | 73 % | -0.119 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c07` | -0.5 to 0.5 LSB | -0.085 LSB | ss_low_-40c_3v3 | 83 % | -0.077 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c08` | -0.5 to 0.5 LSB | -0.286 LSB | ss_low_-40c_3v3 | 43 % | -0.257 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c09` | -0.5 to 0.5 LSB | -0.085 LSB | ss_low_-40c_3v3 | 83 % | -0.077 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c10` | -0.5 to 0.5 LSB | -0.133 LSB | ss_low_-40c_3v0 | 73 % | -0.119 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c11` | -0.5 to 0.5 LSB | -0.085 LSB | ss_low_-40c_3v3 | 83 % | -0.077 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c12` | -0.5 to 0.5 LSB | 0.226 LSB | ss_low_-40c_3v3 | 55 % | 0.204 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c13` | -0.5 to 0.5 LSB | -0.085 LSB | ss_low_-40c_3v3 | 83 % | -0.077 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c14` | -0.5 to 0.5 LSB | -0.133 LSB | ss_low_-40c_3v0 | 73 % | -0.119 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_c15` | -0.5 to 0.5 LSB | -0.085 LSB | ss_low_-40c_3v3 | 83 % | -0.077 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c01` | -1 to 1 LSB | -0.085 LSB | ss_low_-40c_3v3 | 91 % | -0.077 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c02` | -1 to 1 LSB | -0.101 LSB | ss_low_-40c_3v0 | 90 % | -0.090 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c03` | -1 to 1 LSB | -0.129 LSB | ss_low_-40c_3v3 | 87 % | -0.116 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c04` | -1 to 1 LSB | 0.139 LSB | ss_low_-40c_3v3 | 86 % | 0.126 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c05` | -1 to 1 LSB | 0.152 LSB | ss_low_-40c_3v3 | 85 % | 0.137 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c06` | -1 to 1 LSB | 0.134 LSB | ss_low_-40c_3v3 | 87 % | 0.121 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c07` | -1 to 1 LSB | 0.143 LSB | ss_low_-40c_3v3 | 86 % | 0.129 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c08` | -1 to 1 LSB | -0.143 LSB | ss_low_-40c_3v3 | 86 % | -0.129 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c09` | -1 to 1 LSB | -0.134 LSB | ss_low_-40c_3v3 | 87 % | -0.121 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c10` | -1 to 1 LSB | -0.152 LSB | ss_low_-40c_3v3 | 85 % | -0.137 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c11` | -1 to 1 LSB | -0.139 LSB | ss_low_-40c_3v3 | 86 % | -0.126 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c12` | -1 to 1 LSB | 0.129 LSB | ss_low_-40c_3v3 | 87 % | 0.116 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c13` | -1 to 1 LSB | 0.101 LSB | ss_low_-40c_3v3 | 90 % | 0.090 LSB | tt_nom_27c_3v3 | no |
+| `dac_inl_c14` | -1 to 1 LSB | 0.085 LSB | ss_low_-40c_3v3 | 91 % | 0.077 LSB | tt_nom_27c_3v3 | no |
+| `dac_dnl_nominal` | at most 0.5 LSB | 0.002 LSB | ss_low_-40c_3v0 | 100 % | 0.002 LSB | ss_high_-40c_3v0 | yes |
+| `dac_inl_nominal` | at most 1 LSB | 0.002 LSB | ss_low_-40c_3v0 | 100 % | 0.002 LSB | ss_high_-40c_3v0 | yes |
+| `comparator_offset_sigma` | at most 3 mV | 1.894 mV | ff_low_125c_3v0 | 37 % | 1.878 mV | tt_nom_27c_3v3 | no |
+| `comparator_offset_3sigma` | -9 to 9 mV | -6.063 mV | ff_low_125c_3v0 | 33 % | -5.970 mV | tt_nom_27c_3v3 | no |
+| `comparator_offset_nominal` | -9 to 9 mV | -0.142 mV | ff_low_125c_3v0 | 98 % | -0.141 mV | ff_low_125c_3v6 | no |
+| `mirror_sigma` | at most 1 % | 0.78 % | ff_low_-40c_3v6 | 22 % | 0.62 % | tt_nom_27c_3v3 | no |
+| `static_current` | at most 2 uA | 1.317 uA | ff_low_-40c_3v6 | 34 % | 1.317 uA | ff_low_-40c_3v6 | yes |
+| `spike_count_match` | 0 spikes | 0 spikes | tt_nom_-40c_3v0 | 0 spikes | 0 spikes | tt_nom_27c_3v3 | yes |
+| `spike_count_total` | at least 32 spikes | 37 spikes | ss_high_-40c_3v0 | 16 % | 37 spikes | ss_high_-40c_3v0 | yes |
+| `pulse_charge_error` | -0.1 to 0.1 LSB | 0.056 LSB | ss_low_27c_3v6 | 44 % | -0.054 LSB | ss_high_-40c_3v0 | no |
+| `powerup_first_spike` | at most 1.5 periods | 0.9925 periods | tt_nom_-40c_3v6 | 34 % | 0.9663 periods | ss_high_-40c_3v0 | no |
+| `dac_lsb_spread` | at most 0.022 | 0.01224 | ss_low_-40c_3v3 | 44 % | 0.01084 | tt_nom_27c_3v3 | no |
+| `reset_residue` | -20 to 20 mV | -5.845 mV | ff_low_125c_3v6 | 71 % | -5.845 mV | ff_low_125c_3v6 | yes |
+| `vbp_kick` | at most 5 mV | 3.086 mV | ff_low_125c_3v6 | 38 % | 3.086 mV | ff_low_125c_3v6 | yes |
+
+*From the committed `doc/crossings.csv`, which `make crossings` writes; `doc/crossings.md` names its run.*
 
 
 ## Hand-over views
@@ -398,8 +471,8 @@ The steady figure is the charge error of a pulse in steady operation, as the row
 Every table above comes from one sign-off run.
 
 - Command: `signoff run signoff/neuron.toml`, run through `make signoff-neuron`, which keeps its output.
-- Commit: 32fd1d163461ebd001ba05e03b7e9e68aa72efa4, with 0 changed files in the working tree.
-- Started: 2026-12-26T08:43:36Z.
+- Commit: bf4bc676ff51bdf45d84dc154c136572aad4e38b, with 0 changed files in the working tree.
+- Started: 2026-12-26T12:54:15Z.
 - Verdict: `SIGNOFF PASS neuron: 7 passed; not applicable: rebuilt, goals`.
 
 ## Open items
@@ -410,7 +483,6 @@ Every table above comes from one sign-off run.
 regsyn:miss:rate_slope_high         the upper decade's firing-rate slope reads 0.847 to 0.870 after extraction, under the stretch row's 0.9: the comparator's delay of about 467 ns and the 219 ns reset leave a dead time near 0.68 us at 1 uA, and the offset rows win every trade against the delay
 regsyn:miss:kick_charge_difference  a code-15 pulse that starts as the reset ends delivers 0.114 to 0.130 LSB more than the same pulse 5 us later after extraction (0.03 to 0.05 LSB on the schematic), more than the 0.1 LSB that the pulse_charge_error row allows a pulse in steady operation
 regsyn:stretch:leakage_125c         the leakage bench is not written yet
-regsyn:study:crossings              the corner crossings have not been run yet
 regsyn:study:mc500                  the 500-sample Monte Carlo has not been run yet
 next:dpi_synapse                    the differential-pair-integrator synapse is not built yet
 next:wta                            the winner-take-all block is not built yet
