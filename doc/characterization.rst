@@ -924,7 +924,7 @@ The engine fails the run when no spike rises after the ramp, and says whether sp
 
 During the ramp the comparator's output stays low until the bias is up, so the reset holds vmem at vss. The reset first lets go as vdd passes 1.38 V at tt, 1.50 V at ss_cold and 1.21 V at ff_hot, 42 %, 50 % and 34 % of the way up the ramp. The ramp then lifts vmem through the capacitance of the devices on it, to 0.18 V at tt as the ramp ends with 10 nA flowing. At 1 uA the neuron already fires during the ramp, with vth ramping too.
 
-The bench took 113 s of CPU time at tt on the extracted neuron, 111 s at ss_cold and 118 s at ff_hot, one ngspice thread each.
+The bench took 113 s of CPU time at tt on the extracted neuron, 111 s at ss_cold and 118 s at ff_hot, one ngspice thread each. These times and the figures below come from standalone runs, ``python -m regsyn.char powerup --extracted --corner CORNER``, of the bench as committed at 765a6e5.
 
 Time step
 ~~~~~~~~~

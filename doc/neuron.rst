@@ -531,7 +531,7 @@ With 1 uA present at the operating point, vmem starts at vth with the reset half
 
 The first spike at 10 nA at tt has a hand value of 128.0 us after the ramp, from vmem's 0.183 V at the ramp's end, the membrane bench's 1.128 pF, 10 nA less the 1.001 nA leak, and the comparator's 0.467 us delay. The bench reads 129.9 us, 1.5 % later.
 
-The bench took 113 s of CPU time at tt, 111 s at ss_cold and 118 s at ff_hot on the extracted neuron.
+Standalone, the bench took 113 s of CPU time at tt, 111 s at ss_cold and 118 s at ff_hot on the extracted neuron.
 
 Corner crossings
 ~~~~~~~~~~~~~~~~
