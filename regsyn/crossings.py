@@ -15,6 +15,7 @@ from fnmatch import fnmatch
 from pathlib import Path
 
 from regsyn.char import EngineError
+from regsyn.char import header as headers
 from regsyn.char.header import point_name
 from regsyn.char.run import VALUE
 from regsyn.datasheet import DatasheetError
@@ -31,9 +32,6 @@ RECORD = "run.txt"
 PAIRINGS = [("tt", "nom"), ("ss", "low"), ("ss", "high"), ("ff", "low"), ("ff", "high")]
 TEMPERATURES = [-40, 27, 125]
 SUPPLIES = [3.0, 3.3, 3.6]
-
-# The specification's corners as points of the grid
-NAMED = {"tt": ("tt", "nom", 27, 3.3), "ss_cold": ("ss", "high", -40, 3.0), "ff_hot": ("ff", "low", 125, 3.6)}
 
 # Benches of the binding rows, longest first, so that the pool ends on short runs
 BENCHES = ["pulse", "powerup", "spikes", "refractory", "dac", "comparator", "static", "mirror"]
@@ -61,18 +59,24 @@ def grid():
             for process, passives in PAIRINGS for temp in TEMPERATURES for vdd in SUPPLIES]
 
 
+def named_places():
+    """Each corner of the specification as (process, passives, temperature, supply)."""
+    return {name: (corner["process"], corner.get("res") or "nom", corner["temp"], corner["vdd"])
+            for name, corner in headers.corners().items()}
+
+
 def named_points():
-    """The grid's name of each named corner."""
-    return {corner: point_name(*place) for corner, place in NAMED.items()}
+    """The grid's name of each corner of the specification."""
+    return {name: point_name(*place) for name, place in named_places().items()}
 
 
 def signed_off(row):
     """The points that sign-off covers for a row: the named corners, and for a row swept over temperature and
-    supply every point of the named corners' process and passives."""
+    supply every point of the named corners' process and passives. Sign-off samples mismatch at tt alone."""
     if row.get("samples"):
         return [named_points()["tt"]]
     if row.get("at"):
-        pairs = {(process, passives) for process, passives, _, _ in NAMED.values()}
+        pairs = {(process, passives) for process, passives, _, _ in named_places().values()}
         return [name for name, process, passives, _, _ in grid() if (process, passives) in pairs]
     return list(named_points().values())
 
@@ -201,8 +205,8 @@ def nominal_badness(bench, run, rows):
     return used
 
 
-# The nominal figure that ranks the points of a sampled bench that has no nominal row of its own
-RANKING = {"mirror": ("error_pct", 1.0)}
+# The nominal figure whose magnitude ranks the points of a sampled bench that has no nominal row of its own
+RANKING = {"mirror": "error_pct"}
 
 
 def worst_points(bench, nominal, rows, count=WORST_POINTS):
@@ -211,8 +215,7 @@ def worst_points(bench, nominal, rows, count=WORST_POINTS):
     for index, (point, _, _, _, _) in enumerate(grid()):
         run = nominal[(point, bench)]
         if bench in RANKING and not isinstance(run, str):
-            figure, scale = RANKING[bench]
-            badness = abs(figure_of(run, figure, point)) / scale
+            badness = abs(figure_of(run, RANKING[bench], point))
         else:
             badness = nominal_badness(bench, run, rows)
         ranked.append((-badness, index, point))
@@ -229,7 +232,7 @@ def sample_points(bench, nominal, rows):
 # Statistics
 
 def statistic(values, kind, where):
-    """A mismatch statistic over samples: 3sigma gives the mean and sigma for both ends."""
+    """A mismatch statistic over samples, as (figure, None), or for 3sigma the two ends of mean +- 3 sigma."""
     if len(values) < 2:
         raise CrossingsError(f"{where}: {len(values)} samples, too few for a sigma")
     if len(set(values)) == 1:
