@@ -570,7 +570,9 @@ Two sign-off runs of the same commit, one in a clean clone and one in the workin
 
 A later run moved one more figure. The project's CI run of commit 7fb5014 printed ``supply_current_1ua_ua`` at tt as 3.017 uA, where the run at 32fd1d1 printed 3.015 uA. The mean vdd current of a firing neuron integrates the short current pulse of every spike, so it follows the time steps more closely than the rate does.
 
-The datasheet prints each figure at a resolution above these moves, and its staleness check in ``make check`` allows one unit of the last printed digit. It prints the supply current at 1 uA to 0.01 uA and the energy a spike to three significant digits for this reason.
+The power-up bench's ``first_spike_periods`` at ss_cold read 0.966435 in a run at 765a6e5 and 0.966254 in the run at bf4bc67, a move of 0.0002 periods, with the same bench and netlist.
+
+The datasheet prints each figure at a resolution above these moves, and its staleness check in ``make check`` allows one unit of the last printed digit. It prints the supply current at 1 uA to 0.01 uA, the energy a spike to three significant digits, and the power-up figure in periods to 0.01 for this reason.
 
 Firing rate bench
 -----------------

@@ -205,7 +205,7 @@ def test_the_power_up_table_holds_each_case_at_each_corner(stand_in, tmp_path):
     lines = [line for line in text.splitlines() if line.startswith("| 1 uA | operating point |")]
     print("\n".join(lines))
     assert len(lines) == 3
-    assert lines[0] == "| 1 uA | operating point | tt | 0.850 | 130 | 153 | 4.20 | 0.180 |"
+    assert lines[0] == "| 1 uA | operating point | tt | 0.85 | 130 | 153 | 4.20 | 0.180 |"
 
 
 def test_a_plotted_point_equals_its_table_value(stand_in, tmp_path):
@@ -344,7 +344,8 @@ def test_the_supply_current_and_energy_print_coarser_than_their_unit():
 @pytest.mark.parametrize("value, unit, text", [(-0.2571013, "LSB", "-0.257"), (-0.0002, "LSB", "0.000"),
                                                (2.98117, "%", "2.98"), (37.0, "spikes", "37"), (1.31744, "uA", "1.317"),
                                                (489.822, "kHz", "489.8"), (-0.959152, "nA", "-0.96"),
-                                               (1503.23, "nA", "1503.23"), (0.0325346, "ns", "0.03253")])
+                                               (1503.23, "nA", "1503.23"), (0.0325346, "ns", "0.03253"),
+                                               (0.966435, "periods", "0.97"), (0.966254, "periods", "0.97")])
 def test_a_figure_prints_at_its_unit_s_resolution(value, unit, text):
     assert figures.in_unit(value, unit) == text
 

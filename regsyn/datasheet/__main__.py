@@ -475,8 +475,9 @@ def powerup(run, bench):
         start = "operating point" if bench.RAMPS[case] == 0 else "ramp from 0 V"
         for corner in corners:
             found = printed[corner]
-            rows.append([current_text(bench.LEVELS[case] * 1e-6), start, corner]
-                        + [shown(found[f"{key}_{case}"], 3) for key in keys])
+            rows.append([current_text(bench.LEVELS[case] * 1e-6), start, corner,
+                         in_unit(found[f"first_spike_periods_{case}"], "periods")]
+                        + [shown(found[f"{key}_{case}"], 3) for key in keys[1:]])
     return table(["Input", "Supplies", "Corner", "First spike (periods)", "First spike (us)", "Period (us)",
                   "First release (us)", "vmem at ramp end (V)"], rows,
                  f"From the power-up bench of the sign-off run {run.name}.")

@@ -83,7 +83,7 @@ def energy_per_spike(vdd, supply_current, rate):
 # above the spread between two sign-off runs of one commit, whose extractions number the wiring's nodes in another
 # order: up to 0.0005 LSB in the kick, 0.0002 LSB in a pulse, 0.0003 % in a model rate error and 0.001 nA in a
 # DAC current.
-DECIMALS = {"LSB": 3, "%": 2, "mV": 3, "uA": 3, "nA": 2, "spikes": 0}
+DECIMALS = {"LSB": 3, "%": 2, "mV": 3, "uA": 3, "nA": 2, "spikes": 0, "periods": 2}
 
 # Print the mean supply current of a firing neuron to 0.01 uA, because it moved by 0.002 uA between two runs of
 # one commit while the static currents, from operating points, did not move. The energy a spike follows it.

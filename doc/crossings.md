@@ -61,7 +61,7 @@ Each row's worst value over its points stands beside its worst at the points tha
 | spike_count_match | 0 spikes | 45 | 0 spikes | tt_nom_-40c_3v0 | 0 spikes | 0 spikes | tt_nom_27c_3v3 | 0 spikes | yes |
 | spike_count_total | at least 32 spikes | 45 | 37 spikes | ss_high_-40c_3v0 | 16 % | 37 spikes | ss_high_-40c_3v0 | 16 % | yes |
 | pulse_charge_error | -0.1 to 0.1 LSB | 45 | 0.056 LSB | ss_low_27c_3v6 | 44 % | -0.054 LSB | ss_high_-40c_3v0 | 46 % | no |
-| powerup_first_spike | at most 1.5 periods | 45 | 0.9925 periods | tt_nom_-40c_3v6 | 34 % | 0.9663 periods | ss_high_-40c_3v0 | 36 % | no |
+| powerup_first_spike | at most 1.5 periods | 45 | 0.99 periods | tt_nom_-40c_3v6 | 34 % | 0.97 periods | ss_high_-40c_3v0 | 36 % | no |
 | dac_lsb_spread | at most 0.022 | 5 | 0.01224 | ss_low_-40c_3v3 | 44 % | 0.01084 | tt_nom_27c_3v3 | 51 % | no |
 | reset_residue | -20 to 20 mV | 45 | -5.845 mV | ff_low_125c_3v6 | 71 % | -5.845 mV | ff_low_125c_3v6 | 71 % | yes |
 | vbp_kick | at most 5 mV | 45 | 3.086 mV | ff_low_125c_3v6 | 38 % | 3.086 mV | ff_low_125c_3v6 | 38 % | yes |

@@ -94,7 +94,7 @@ Each row comes from the specification or from the project's own sign-off configu
 | `operation_5v0` | counter against waveform at 5.0 V | specification, stretch | 0 | spikes | 0 at vdd=5.0 | 0 at vdd=5.0 | 0 at vdd=5.0 | 0 spikes | met (stretch) |
 | `operation_5v0_total` | spikes counted from the waveform at 5.0 V | specification, stretch | at least 32 | spikes | 39 at vdd=5.0 | 37 at vdd=5.0 | 43 at vdd=5.0 | 16 % | met (stretch) |
 | `pulse_charge_error` | charge of a 1 us pre pulse in steady operation at codes 1, 8 and 15, vmem at 0.1 and 1.1 V: the second of two pulses 10 us apart over its own 10 us, less the same window with pre low, against code x 100 nA x 1 us | project | -0.1 to 0.1 | LSB | 0.040 | -0.054 | 0.053 | 46 % | met |
-| `powerup_first_spike` | first rise of spike through vdd/2 after a 10 us ramp of vdd from 0 V, over the steady period after it, the latest of 10 nA and 1 uA flowing from time 0 and 1 uA present at the operating point | project | at most 1.5 | periods | 0.8506 | 0.9663 | 0.8068 | 36 % | met |
+| `powerup_first_spike` | first rise of spike through vdd/2 after a 10 us ramp of vdd from 0 V, over the steady period after it, the latest of 10 nA and 1 uA flowing from time 0 and 1 uA present at the operating point | project | at most 1.5 | periods | 0.85 | 0.97 | 0.81 | 36 % | met |
 | `pulse_first_charge_error` | charge of the first 1 us pre pulse from idle, from 0.5 to 3.5 us, less the same window with pre low, against code x 100 nA x 1 us | project, stretch | no limit | LSB | -0.247 | -0.266 | -0.315 | no limit | measured (stretch) |
 | `rate_10na` | firing rate with 10 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 6.557 | 5.899 | 7.413 | no limit | measured (stretch) |
 | `rate_100na` | firing rate with 100 nA stepped into vmem after the operating point, ileak 1 nA, from the mean period after the first spike | project, stretch | no limit | kHz | 67.59 | 61.13 | 75.06 | no limit | measured (stretch) |
@@ -385,15 +385,15 @@ The power-up bench ramps vdd from 0 V in 10 us, with the supplies of ibias, ilea
 
 | Input | Supplies | Corner | First spike (periods) | First spike (us) | Period (us) | First release (us) | vmem at ramp end (V) |
 |---|---|---|---|---|---|---|---|
-| 10 nA | ramp from 0 V | tt | 0.851 | 130 | 153 | 4.17 | 0.183 |
-| 10 nA | ramp from 0 V | ss_cold | 0.892 | 151 | 170 | 5.02 | 0.130 |
-| 10 nA | ramp from 0 V | ff_hot | 0.807 | 109 | 135 | 3.36 | 0.249 |
-| 1 uA | ramp from 0 V | tt | 0.178 | 0.363 | 2.04 | 4.17 | 1.28 |
-| 1 uA | ramp from 0 V | ss_cold | 0.966 | 2.13 | 2.21 | 5.01 | 0.00402 |
-| 1 uA | ramp from 0 V | ff_hot | 0.203 | 0.384 | 1.90 | 3.36 | 1.27 |
-| 1 uA | operating point | tt | 0.0518 | 0.105 | 2.03 | 0.251 | 1.20 |
-| 1 uA | operating point | ss_cold | 0.0401 | 0.0883 | 2.20 | 0.247 | 1.20 |
-| 1 uA | operating point | ff_hot | 0.0596 | 0.112 | 1.89 | 0.255 | 1.20 |
+| 10 nA | ramp from 0 V | tt | 0.85 | 130 | 153 | 4.17 | 0.183 |
+| 10 nA | ramp from 0 V | ss_cold | 0.89 | 151 | 170 | 5.02 | 0.130 |
+| 10 nA | ramp from 0 V | ff_hot | 0.81 | 109 | 135 | 3.36 | 0.249 |
+| 1 uA | ramp from 0 V | tt | 0.18 | 0.363 | 2.04 | 4.17 | 1.28 |
+| 1 uA | ramp from 0 V | ss_cold | 0.97 | 2.13 | 2.21 | 5.01 | 0.00402 |
+| 1 uA | ramp from 0 V | ff_hot | 0.20 | 0.384 | 1.90 | 3.36 | 1.27 |
+| 1 uA | operating point | tt | 0.05 | 0.105 | 2.03 | 0.251 | 1.20 |
+| 1 uA | operating point | ss_cold | 0.04 | 0.0883 | 2.20 | 0.247 | 1.20 |
+| 1 uA | operating point | ff_hot | 0.06 | 0.112 | 1.89 | 0.255 | 1.20 |
 
 *From the power-up bench of the sign-off run `signoff run signoff/neuron.toml` at commit bf4bc676ff, 2026-12-26T12:54:15Z.*
 
@@ -443,7 +443,7 @@ The crossings study runs every binding row at 45 points: tt, and ss and ff with 
 | `spike_count_match` | 0 spikes | 0 spikes | tt_nom_-40c_3v0 | 0 spikes | 0 spikes | tt_nom_27c_3v3 | yes |
 | `spike_count_total` | at least 32 spikes | 37 spikes | ss_high_-40c_3v0 | 16 % | 37 spikes | ss_high_-40c_3v0 | yes |
 | `pulse_charge_error` | -0.1 to 0.1 LSB | 0.056 LSB | ss_low_27c_3v6 | 44 % | -0.054 LSB | ss_high_-40c_3v0 | no |
-| `powerup_first_spike` | at most 1.5 periods | 0.9925 periods | tt_nom_-40c_3v6 | 34 % | 0.9663 periods | ss_high_-40c_3v0 | no |
+| `powerup_first_spike` | at most 1.5 periods | 0.99 periods | tt_nom_-40c_3v6 | 34 % | 0.97 periods | ss_high_-40c_3v0 | no |
 | `dac_lsb_spread` | at most 0.022 | 0.01224 | ss_low_-40c_3v3 | 44 % | 0.01084 | tt_nom_27c_3v3 | no |
 | `reset_residue` | -20 to 20 mV | -5.845 mV | ff_low_125c_3v6 | 71 % | -5.845 mV | ff_low_125c_3v6 | yes |
 | `vbp_kick` | at most 5 mV | 3.086 mV | ff_low_125c_3v6 | 38 % | 3.086 mV | ff_low_125c_3v6 | yes |
