@@ -572,7 +572,7 @@ No point of the grid breaks a row. Sign-off's points hold the grid's worst for t
      - tt_nom_-40c_3v6
      - 0.966 periods at ss_cold
 
-Sign-off samples mismatch at tt alone. The mismatch rows are worse at -40 C, where a unit at a fixed current runs at a higher gm/Id and so turns the same threshold spread into more current spread. The reference mirror's sigma is the nearest its limit. The 95 % chi-square interval of a sigma from 40 samples runs up to 1.28 times the figure, which is 1.00 % here, at the row's limit. So ``make mc`` should sample the mirror at ff_low_-40c_3v6 as well as at tt.
+Sign-off samples mismatch at tt alone. The DAC's and the mirror's mismatch rows are worse at -40 C. That fits a device at a fixed current running at a higher gm/Id when cold, which turns the same threshold spread into more current spread. The comparator's offset sigma moves by under 1 % over its sampled points. The reference mirror's sigma is the nearest its limit. The 95 % chi-square interval of a sigma from 40 samples runs up to 1.28 times the figure, which is 1.00 % here, at the row's limit. So ``make mc`` should sample the mirror at ff_low_-40c_3v6 as well as at tt.
 
 Faults
 ~~~~~~
