@@ -1,7 +1,7 @@
 """Power-up bench figures."""
 
 from regsyn.char import EngineError
-from regsyn.char.figures import printed
+from regsyn.char.figures import printed, train_period
 
 SCHEMATIC = "benches/powerup.sch"
 DUT = "neuron"
@@ -68,48 +68,36 @@ def value(raw, name, what, source):
 def case_figures(raw, case, source):
     """The first spike after the ramp in steady periods and in us, the steady period, the first release of the reset
     and the spikes after the first, for one case."""
-    ramp = RAMPS[case]
-
-    # Check the run's end
-    end = value(raw, f"stop_{case}", f"end time of the transient at {case}", source)
-    if end < STOPS[case] * (1 - 1e-9):
-        raise EngineError(f"{source}: powerup: the transient at {case} stopped at {end:.6g} s, before its end at "
-                          f"{STOPS[case]:g} s")
+    ramp, where = RAMPS[case], f"at {case}"
 
     # Tell a neuron that never fires from one whose spike stays high
-    spikes = value(raw, f"spikes_{case}", f"spike count at {case}", source)
-    if spikes != round(spikes) or spikes < 0:
-        raise EngineError(f"{source}: powerup: the spike count at {case} is {spikes:g}, not a whole number")
-    if spikes == 0:
-        level = value(raw, f"spike_end_{case}", f"spike at the end of the run at {case}", source)
+    if value(raw, f"spikes_{case}", f"spike count {where}", source) == 0:
+        end = value(raw, f"stop_{case}", f"end time of the transient {where}", source)
+        level = value(raw, f"spike_end_{case}", f"spike at the end of the run {where}", source)
         half = value(raw, "half", "half of vdd", source)
         state = "spike stays high" if level > half else "the neuron never fires"
-        raise EngineError(f"{source}: powerup: no spike rose after the ramp at {case} in {end - ramp:.6g} s: "
+        raise EngineError(f"{source}: powerup: no spike rose after the ramp {where} in {end - ramp:.6g} s: "
                           f"{state}, at {level:.4g} V as the run ends")
-    after = int(spikes) - 1
-    if after < LEAST_AFTER[case]:
-        raise EngineError(f"{source}: powerup: {after} spikes followed the first at {case}, fewer than "
-                          f"{LEAST_AFTER[case]}, so the neuron stopped firing or the run is too short for a period")
 
-    # Take the steady period from the spikes after the first
-    first = value(raw, f"first_{case}", f"first spike time at {case}", source)
-    last = value(raw, f"last_{case}", f"last spike time at {case}", source)
-    if not ramp <= first < last <= end:
-        raise EngineError(f"{source}: powerup: the spikes at {case} run from {first:.6g} s to {last:.6g} s, which is "
-                          f"no span between the ramp's end at {ramp:g} s and the run's end")
-    period = (last - first) / after
+    # Take the steady period from the spikes after the first, as the rate bench does
+    names = {key: f"{key}_{case}" for key in ("stop", "spikes", "first", "last")}
+    period = train_period(raw, names, STOPS[case], LEAST_AFTER[case] + 1, where, source, "powerup")
+    first = value(raw, names["first"], f"first spike time {where}", source)
+    if first < ramp:
+        raise EngineError(f"{source}: powerup: the first spike {where} comes at {first:.6g} s, before the ramp's end "
+                          f"at {ramp:g} s")
 
     # Read the first release of the reset
-    release = value(raw, f"release_{case}", f"time the reset first releases vmem at {case}", source)
-    if not 0 <= release <= end:
-        raise EngineError(f"{source}: powerup: the reset first releases vmem at {release:.6g} s at {case}, not "
+    release = value(raw, f"release_{case}", f"time the reset first releases vmem {where}", source)
+    if not 0 <= release <= STOPS[case]:
+        raise EngineError(f"{source}: powerup: the reset first releases vmem at {release:.6g} s {where}, not "
                           f"within the run")
-    vmem = value(raw, f"vmem_end_{case}", f"vmem as the ramp ends at {case}", source)
+    vmem = value(raw, f"vmem_end_{case}", f"vmem as the ramp ends {where}", source)
     return {f"first_spike_periods_{case}": (first - ramp) / period,
             f"first_spike_us_{case}": (first - ramp) * 1e6,
             f"period_us_{case}": period * 1e6,
             f"release_us_{case}": release * 1e6,
-            f"spikes_after_{case}": float(after),
+            f"spikes_after_{case}": raw[names["spikes"]] - 1,
             f"vmem_ramp_end_{case}": vmem}
 
 

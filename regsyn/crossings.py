@@ -312,11 +312,7 @@ def meets(row, value):
 
 
 def margin_text(margin, row):
-    if margin is None:
-        return "none"
-    amount, relative = margin
-    unit = row.get("unit", "")
-    return f"{amount:.0f} %" if relative else f"{sheet.in_unit(amount, unit)} {unit}".strip()
+    return "none" if margin is None else sheet.margin_shown(margin, row.get("unit", ""))
 
 
 def value_text(value, row):

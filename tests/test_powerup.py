@@ -61,9 +61,10 @@ def test_the_row_figure_is_the_latest_case_in_either_order(late):
 
 def test_two_spikes_after_the_first_pass_at_10na_and_one_fails():
     assert powerup.figures(raw_run(spikes={"10na": 3}), "", "hand")["spikes_after_10na"] == 2
-    with pytest.raises(EngineError, match="1 spikes followed the first at 10na, fewer than 2"):
+    with pytest.raises(EngineError, match="2 spikes came at 10na in .*, fewer than 3, so the mean period holds "
+                                          "fewer than 2 periods"):
         powerup.figures(raw_run(spikes={"10na": 2}), "", "hand")
-    with pytest.raises(EngineError, match="4 spikes followed the first at 1ua, fewer than 5"):
+    with pytest.raises(EngineError, match="5 spikes came at 1ua in .*, fewer than 6"):
         powerup.figures(raw_run(spikes={"1ua": 5}), "", "hand")
 
 
@@ -79,7 +80,7 @@ def test_no_spike_after_the_ramp_fails_and_says_why(level, state):
 
 
 def test_a_first_spike_before_the_ramp_ends_fails():
-    with pytest.raises(EngineError, match="no span between the ramp's end"):
+    with pytest.raises(EngineError, match="before the ramp's end at 1e-05 s"):
         powerup.figures(raw_run({"1ua": -0.1}), "", "hand")
 
 

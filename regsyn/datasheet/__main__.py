@@ -8,10 +8,10 @@ from pathlib import Path
 
 import jinja2
 
+from regsyn import crossings
 from regsyn.char import EngineError
 from regsyn.char.__main__ import load_bench
 from regsyn.char.figures import number as spice_number
-from regsyn import crossings
 from regsyn.datasheet import DatasheetError, figures, plots, sources
 from regsyn.datasheet.figures import in_unit, limit_text, plain, shown
 
@@ -129,8 +129,7 @@ def margin_text(row, values):
     if least is None and most is None:
         return "no limit"
     value = figures.worst(values, least, most)
-    found, relative = figures.margin(value, least, most)
-    return f"{found:.0f} %" if relative else f"{in_unit(found, row['unit'])} {row['unit']}".strip()
+    return figures.margin_shown(figures.margin(value, least, most), row["unit"])
 
 
 def place_of(where):

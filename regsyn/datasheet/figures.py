@@ -118,6 +118,12 @@ def plain(value):
     return f"{value:g}"
 
 
+def margin_shown(margin, unit):
+    """A margin from margin() in words: a percentage, or the distance itself in the row's unit."""
+    amount, relative = margin
+    return f"{amount:.0f} %" if relative else f"{in_unit(amount, unit)} {unit}".strip()
+
+
 def limit_text(row):
     """A row's limits in words, as at most 2 or -0.5 to 0.5."""
     least, most = row.get("min"), row.get("max")
