@@ -56,7 +56,7 @@ A size may also leave the ring out, ``ring=None``, and take a ring drawn close a
 Guard rings
 -----------
 
-``regsyn.guard.draw_ring`` draws a closed tap ring 0.29 um wide around an opening, with contacts, li1 and met1 along all four sides. A p+ ring sits in the substrate and is tied to vss. An n+ ring sits in n-well and is tied to vdd. The ring cells alone are still built at three sizes, and ``make check-layout`` checks that each is closed.
+``regsyn.guard.draw_ring`` draws a closed tap ring 0.29 um wide around an opening, with contacts, li1 and met1 along all four sides. A p+ ring sits in the substrate and is tied to vss. An n+ ring sits in n-well and is tied to vdd. The ring's implant extends 0.125 um past both edges of the tap, as nsd.5b and psd.5b of the kit's periphery rules ask. The ring cells alone are still built at three sizes, and ``make check-layout`` checks that each is closed.
 
 .. list-table::
    :header-rows: 1
@@ -492,6 +492,8 @@ Layout check
 
 ``make check-layout`` reads each cell's GDS with klayout.db. It fails, naming the strip and its cell, when a device's diffusion is not inside a closed tap ring of the right type: p+ outside n-well for an nfet, n+ in n-well for a pfet. In a matched primitive it also fails when a strip does not end, at both ends, in a gate whose poly and both neighbouring diffusions are on one net. LVS drops such a shorted dummy, so LVS cannot see a missing one. A ring cell fails when its ring is not closed, and a MIM cell, which holds no diffusion, has nothing for the check to judge.
 
+The check also holds every diffusion and tap to its implant, in every cell. It fails, saying implant enclosure short, when nsdm or psdm encloses its diffusion or tap by less than 0.125 um, and saying implant missing when a diffusion or tap lies in neither implant. These are nsd.5a, nsd.5b, psd.5a and psd.5b of the kit's periphery rules. An edge where the diffusion butts one of the other doping is exempt, as those rules allow. The kit's KLayout deck as installed here, which the drc check of ``signoff run`` runs, has no such rule, so this check holds it. The finding gives the least enclosure, where it is and how many edges fall short.
+
 Once every strip of a matched primitive passes, the check also groups the primitive's gates by drain net. It takes the source to be the one net that every gate's diffusions touch, and each gate's other net as its drain. It fails, saying centroid broken, when the gate-area centroids of two groups lie more than 5 nm apart in x or in y, one step of the drawing grid. The nets are named by the port labels.
 
 .. list-table::
@@ -512,6 +514,9 @@ Once every strip of a matched primitive passes, the check also groups the primit
    * - ``centroid_broken``
      - in each unit array, the MSB unit above the middle row swaps places with the bias unit above it, which moves the MSB group's centroid by one eighth of a row pitch
      - centroid broken
+   * - ``ring_implant_short``
+     - the implant of every tap ring is drawn 40 nm too far in, so that it encloses the tap's outer edge by 0.085 um
+     - implant enclosure short
 
 LEF view
 --------

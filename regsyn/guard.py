@@ -51,13 +51,15 @@ def draw_ring(cell, kind, net, inner):
         raise ValueError(f"ring opening {inner} is too small")
     t = TAP_WIDTH
 
-    # Tap, implant and met1
+    # Tap and met1
     for side in ring_sides(x1, y1, x2, y2, t):
         cell.box("tap", *side)
         cell.box("met1", *side)
+
+    # Grow the implant past both edges of the tap
     sdm = "psdm" if kind == "p" else "nsdm"
     grow = R["sdm_enclose_diff"]
-    for side in ring_sides(x1 - grow + t, y1 - grow + t, x2 + grow - t, y2 + grow - t, t + 2 * grow):
+    for side in ring_sides(x1 + grow, y1 + grow, x2 - grow, y2 - grow, t + 2 * grow):
         cell.box(sdm, *side)
 
     # li over the tap

@@ -15,7 +15,7 @@ FAULTS = [(config.name, fault) for config in sorted((ROOT / "signoff").glob("*.t
 def test_the_sign_off_runs_list_the_faults_of_every_part():
     names = {fault["name"] for _, fault in FAULTS}
     assert {"guard_ring_removed", "dummy_removed", "dummy_removed_diffpair", "centroid_broken",
-            "comparator_half_w", "msb_unit_removed", "spike_counter_both_edges",
+            "comparator_half_w", "msb_unit_removed", "spike_counter_both_edges", "ring_implant_short",
             "spike_counter_both_edges_cosim"} <= names
 
 

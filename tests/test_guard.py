@@ -35,6 +35,20 @@ def test_ring_implant_covers_the_tap(kind, implant):
     assert cell.region(other).is_empty()
 
 
+@pytest.mark.parametrize("kind, implant", [("p", "psdm"), ("n", "nsdm")])
+def test_ring_implant_reaches_0_125_um_past_both_edges_of_the_tap(kind, implant):
+    cell = Cell(name="ring", ports=["vss"])
+    ring = guard.draw_ring(cell, kind, "vss", (0, 0, 5000, 5000))
+    merged = cell.region(implant)
+    merged.merge()
+    polygons = list(merged.each())
+    assert len(polygons) == 1 and polygons[0].holes() == 1
+    hole = db.Polygon(list(polygons[0].each_point_hole(0)))
+    assert hole.bbox() == db.Box(125, 125, 4875, 4875)
+    x1, y1, x2, y2 = ring.outer
+    assert polygons[0].bbox() == db.Box(x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+
+
 def test_ring_is_strapped_in_li_and_met1():
     cell = Cell(name="ring", ports=["vss"])
     guard.draw_ring(cell, "p", "vss", (0, 0, 5000, 5000))

@@ -125,6 +125,71 @@ def test_command_line_passes_a_clean_mirror(mirror_gds, capsys):
     assert "1 of 1 files pass" in capsys.readouterr().out
 
 
+# Implant enclosure
+
+
+def boxes(*corners):
+    region = db.Region()
+    for corner in corners:
+        region.insert(db.Box(*corner))
+    return region
+
+
+def implant_faults(diff, nsdm, psdm=()):
+    return layout.implant_faults("probe", boxes(*diff), {"nsdm": boxes(*nsdm), "psdm": boxes(*psdm)}, 0.001)
+
+
+def test_implant_enclosure_at_the_limit_passes():
+    assert implant_faults([(0, 0, 1000, 500)], [(-125, -125, 1125, 625)]) == []
+
+
+def test_implant_enclosure_one_grid_step_short_fails_with_its_figure():
+    findings = implant_faults([(0, 0, 1000, 500)], [(-120, -125, 1125, 625)])
+    assert len(findings) == 1
+    assert "nsdm encloses n+ diffusion or tap by 0.120 um at (0.000, 0.250) um" in findings[0]
+    assert "on 1 edges (implant enclosure short)" in findings[0]
+
+
+@pytest.mark.parametrize("short_side", ["left", "right"])
+def test_implant_enclosure_names_the_least_of_two_short_edges(short_side):
+    left, right = (50, 100) if short_side == "left" else (100, 50)
+    findings = implant_faults([(0, 0, 1000, 500), (2000, 0, 3000, 500)], [(-left, -125, 3000 + right, 625)])
+    assert len(findings) == 1
+    place = "(0.000, 0.250)" if short_side == "left" else "(3.000, 0.250)"
+    assert f"by 0.050 um at {place} um" in findings[0] and "on 2 edges" in findings[0]
+
+
+def test_butting_edge_needs_no_implant_enclosure():
+    diff = [(0, 0, 1000, 500), (1000, 0, 1500, 500)]
+    assert implant_faults(diff, [(-125, -125, 1000, 625)], [(1000, -125, 1625, 625)]) == []
+
+
+def test_edge_that_butts_nothing_needs_the_enclosure():
+    findings = implant_faults([(0, 0, 1000, 500)], [(-125, -125, 1000, 625)])
+    assert len(findings) == 1 and "by 0.000 um at (1.000, 0.250) um" in findings[0]
+
+
+def test_psdm_enclosure_is_judged_too():
+    findings = implant_faults([(0, 0, 1000, 500)], [], [(-125, -125, 1125, 585)])
+    assert len(findings) == 1 and "psdm encloses p+ diffusion or tap by 0.085 um" in findings[0]
+
+
+def test_diffusion_without_implant_fails():
+    findings = implant_faults([(0, 0, 1000, 500), (3000, 0, 4000, 500)], [(-125, -125, 1125, 625)])
+    assert len(findings) == 1
+    assert "(3.000, 0.000)-(4.000, 0.500) um lies in neither nsdm nor psdm (implant missing)" in findings[0]
+
+
+@pytest.mark.parametrize("kind, implant", [("p", "psdm"), ("n", "nsdm")])
+def test_ring_cell_whose_implant_is_one_grid_step_short_fails(tmp_path, kind, implant):
+    path = write(guard.ring_cell(kind, "s"), tmp_path)
+    rewrite_layer(path, implant, lambda region: region.sized(-5))
+    findings = layout.check_layout(path, matched=False)
+    assert len(findings) == 1
+    assert f"{implant} encloses" in findings[0] and "by 0.120 um" in findings[0]
+    assert "(implant enclosure short)" in findings[0]
+
+
 # Folded reference mirror
 
 

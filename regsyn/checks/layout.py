@@ -1,4 +1,4 @@
-"""Guard ring and dummy layout check."""
+"""Guard ring, dummy and implant layout check."""
 
 import argparse
 import sys
@@ -13,6 +13,11 @@ RING = {"n": "p+ tap ring", "p": "n+ tap ring in n-well"}
 
 # Largest distance between the gate centroids of the groups of one matched primitive, in layout units
 CENTROID_LIMIT = tech.GRID
+
+# Least enclosure of diffusion and tap by their implant except on butting edges, in um.
+# The kit's KLayout deck as installed here has no such rule, so this check holds it (nsd.5a, nsd.5b, psd.5a, psd.5b).
+IMPLANT_ENCLOSURE = 0.125
+IMPLANTS = {"nsdm": "n+", "psdm": "p+"}
 
 
 class LayoutError(Exception):
@@ -61,6 +66,37 @@ def closed_around(ring_region, strip):
             if (db.Region(strip) - db.Region(hole)).is_empty():
                 return True
     return False
+
+
+def implant_faults(name, difftap, implants, dbu):
+    """Say where an implant encloses its diffusion or tap by less than IMPLANT_ENCLOSURE, or leaves some bare.
+
+    An edge where a diffusion meets one of the other doping is a butting edge, which the implant
+    boundary may follow.
+    """
+    findings = []
+    bare = difftap - implants["nsdm"] - implants["psdm"]
+    if not bare.is_empty():
+        findings.append(f"{name}: diffusion or tap at {um(bare.bbox(), dbu)} lies in neither nsdm nor psdm "
+                        f"(implant missing)")
+    limit = round(IMPLANT_ENCLOSURE / dbu)
+    for layer, kind in IMPLANTS.items():
+        other = "psdm" if layer == "nsdm" else "nsdm"
+        inside = difftap & implants[layer]
+        butting = inside.edges() & (difftap & implants[other]).edges()
+        pairs = []
+        for pair in implants[layer].enclosing_check(inside, limit).each():
+            if (db.Edges(pair.second) - butting).is_empty():
+                continue
+            pairs.append(pair)
+        if not pairs:
+            continue
+        least = min(pairs, key=lambda pair: (pair.distance(), pair.second.bbox().left, pair.second.bbox().bottom))
+        place = least.second.bbox().center()
+        findings.append(f"{name}: {layer} encloses {kind} diffusion or tap by {least.distance() * dbu:.3f} um at "
+                        f"({place.x * dbu:.3f}, {place.y * dbu:.3f}) um, under {IMPLANT_ENCLOSURE:.3f} um, "
+                        f"on {len(pairs)} edges (implant enclosure short)")
+    return findings
 
 
 def connectivity(layout, top):
@@ -159,7 +195,8 @@ def centroid_faults(name, devices, dbu):
 
 
 def check_layout(path, matched):
-    """Return the findings of one GDS file: empty when every device is ringed and every strip ends in dummies."""
+    """Return the findings of one GDS file: empty when every device is ringed, every strip ends in dummies and
+    every implant encloses its diffusion."""
     layout, top = read_top(path)
     dbu = layout.dbu
     name = top.name
@@ -171,7 +208,9 @@ def check_layout(path, matched):
     psdm = region(layout, top, "psdm")
     gates_all = diff & poly
     rings = {"n": (tap & psdm) - nwell, "p": (tap & nsdm) & nwell}
-    findings = []
+
+    # Implant enclosure of every diffusion and tap
+    findings = implant_faults(name, diff + tap, {"nsdm": nsdm, "psdm": psdm}, dbu)
 
     # A cell without transistors or diffusion is a MIM, with nothing for this check to judge
     if gates_all.is_empty() and diff.is_empty() and tap.is_empty() and not region(layout, top, "capm").is_empty():

@@ -82,7 +82,7 @@ and commit `doc/datasheet/` with the change.
 | `make crossings JOBS=6` | runs every binding row's bench at the 45 points of the corner crossings, outside CI, and writes `doc/crossings.md` and `doc/crossings.csv` |
 | `make crossings-report` | writes the crossings report again from the runs in `build/crossings` |
 | `make verilog-test` | runs the Icarus testbenches of the weight register and the spike counter |
-| `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, that every strip of a matched primitive ends in a dummy on one net at both ends, and that the groups of a matched primitive share one gate centroid |
+| `make check-layout` | checks that every device sits inside a closed tap ring of its well's type, that every strip of a matched primitive ends in a dummy on one net at both ends, that the groups of a matched primitive share one gate centroid, and that every implant encloses its diffusion and tap by 0.125 um |
 | `make test` | runs pytest |
 
 ## What is open
